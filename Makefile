@@ -50,7 +50,7 @@ tt: all
 # measurement tests, then every configuration whole; SIGNOFF FAIL stops here
 test: all
 	$(PYTHON) -m pytest -q tests
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
+	for config in $$(ls signoff/*.toml | grep -vE '\.(limits|benches)\.toml$$'); do signoff run $$config || exit 1; done
 	$(PYTHON) tools/bench_times.py build/signoff/ingavar
 	@echo "pending items, each still run and printed above:"
 	@cat signoff/pending
