@@ -6,7 +6,7 @@ CELLS := ingavar_input ingavar_dmgtr ingavar_buffer ingavar_bias ingavar_detecto
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LOGIC := logic/ingavar_ctrl.sv logic/ingavar_ctrl_cosim.sv
 
-.PHONY: all setup netlists logic tt test blocks clean
+.PHONY: all setup netlists logic tt test blocks crossings clean
 
 all: setup netlists logic
 
@@ -58,6 +58,10 @@ test: all
 # block benches at tt, recorded for the design review
 blocks: all
 	sh benches/blocks/record.sh > doc/block_benches_tt.txt
+
+# each block's shortest bench once at the four crossings, recorded for the design review
+crossings: all
+	sh benches/crossings.sh > doc/crossings.txt
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 * the board around the IP: source, coupling, pin drivers and loads
 
-* 50 ohm source held at 290 K, since noise figure is defined against that temperature
-rsource rf_src rf_pad 50 temp=16.85
+* 50 ohm source at the circuit's temperature. The noise bench replaces its own output noise with
+* the 290 K value, because ngspice 45 puts a resistor given temp=16.85 at 317 K at any circuit temperature.
+rsource rf_src rf_pad 50
 ccouple rf_pad rf_in 100p
 
 * digital pins through 100 ohm

@@ -1,4 +1,4 @@
-Ingavar gain at 433.92 MHz for every code
+Ingavar gain at 433.92 MHz for every code, at every trim code from 1 to 7
 
 .include chain/ingavar.spice
 .include build/logic/ingavar_logic_gates.spice
@@ -10,17 +10,23 @@ Ingavar gain at 433.92 MHz for every code
 vsource rf_src 0 dc 0 ac 1
 vstrobe strobe_drive 0 0
 
+* every trim code that the search could hold, so the worst of them bounds the part
 .control
-let index = 0
-while index < 16
-  alterparam code = $&index
-  reset
-  ac lin 1 433.92e6 433.92e6
-  let output = mag(v(out_p) - v(out_n))
-  let input = mag(v(rf_in))
-  echo "output$&index $&output" >> gain.txt
-  echo "input$&index $&input" >> gain.txt
-  let index = index + 1
+let trim_index = 1
+while trim_index < 8
+  alterparam trim = $&trim_index
+  let index = 0
+  while index < 16
+    alterparam code = $&index
+    reset
+    ac lin 1 433.92e6 433.92e6
+    let output = mag(v(out_p) - v(out_n))
+    let input = mag(v(rf_in))
+    echo "output$&trim_index:$&index $&output" >> gain.txt
+    echo "input$&trim_index:$&index $&input" >> gain.txt
+    let index = index + 1
+  end
+  let trim_index = trim_index + 1
 end
 rusage time
 .endc

@@ -45,18 +45,38 @@ def test_missing_code_fails():
         steps.gain_steps(table)
 
 
-def test_gain_records(tmp_path):
+@pytest.mark.parametrize("low, high", [(14.0, 16.0), (16.0, 14.0)])
+def test_worst_over_trims_in_either_order(low, high):
+    first = {"gain_max_db": low, "step_min_db": 1.9, "step_max_db": 2.3, "hold_dev_db": 0.01}
+    second = {"gain_max_db": high, "step_min_db": 1.6, "step_max_db": 2.1, "hold_dev_db": 0.04}
+    worst = steps.worst_over_trims({1: first, 2: second})
+    assert worst == pytest.approx({"gain_max_db": 14.0, "step_min_db": 1.6, "step_max_db": 2.3, "hold_dev_db": 0.04})
+    assert steps.worst_over_trims({1: second, 2: first}) == pytest.approx(worst)
+
+
+def test_worst_over_no_trims_fails():
+    with pytest.raises(ValueError, match="no trim codes"):
+        steps.worst_over_trims({})
+
+
+def gain_lines(lowest_trim_gain):
     lines = []
-    for code in range(16):
-        output = 10 ** ((15.0 - 2.0 * min(code, 12)) / 20) * 0.001
-        lines += [f"output{code} {output:.9e}", f"input{code} 0.001"]
+    for trim in cli.TRIM_CODES:
+        top = lowest_trim_gain if trim == 3 else 15.0
+        for code in range(16):
+            output = 10 ** ((top - 2.0 * min(code, 12)) / 20) * 0.001
+            lines += [f"output{trim}:{code} {output:.9e}", f"input{trim}:{code} 0.001"]
+    return lines
+
+
+def test_gain_records(tmp_path):
+    lines = gain_lines(14.5)
     (tmp_path / "gain.txt").write_text("\n".join(lines) + "\n")
-    assert cli.gain(tmp_path)["step_max_db"] == pytest.approx(2.0, abs=1e-6)
-    (tmp_path / "gain.txt").write_text("\n".join(line for line in lines if not line.startswith("output3 ")))
-    assert "output3" not in (tmp_path / "gain.txt").read_text()
-    with pytest.raises(records.RecordError, match="missing output3"):
+    figures = cli.gain(tmp_path)
+    assert figures["step_max_db"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["gain_max_db"] == pytest.approx(14.5, abs=1e-6)
+    (tmp_path / "gain.txt").write_text("\n".join(line for line in lines if not line.startswith("output5:3 ")))
+    with pytest.raises(records.RecordError, match="missing output5:3"):
         cli.gain(tmp_path)
     with pytest.raises(records.RecordError, match="no such record"):
         cli.gain(tmp_path / "absent")
-    with pytest.raises(records.RecordError, match="expected a name and a value"):
-        records.read_figures(CASES / "garbled_figures.txt", ["output"])

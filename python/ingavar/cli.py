@@ -9,16 +9,23 @@ import numpy as np
 from . import linearity, noise, records, settling, spectrum, steps, testmode, wholecircuit
 
 
+TRIM_CODES = range(1, 8)
+
+
 def gain(folder):
-    names = [f"{part}{code}" for code in range(16) for part in ("output", "input")]
+    names = [f"{part}{trim}:{code}" for trim in TRIM_CODES for code in range(16) for part in ("output", "input")]
     figures = records.read_figures(Path(folder) / "gain.txt", names)
-    table = {code: 20 * np.log10(figures[f"output{code}"] / figures[f"input{code}"]) for code in range(16)}
-    return steps.gain_steps(table)
+    by_trim = {}
+    for trim in TRIM_CODES:
+        table = {code: 20 * np.log10(figures[f"output{trim}:{code}"] / figures[f"input{trim}:{code}"]) for code in range(16)}
+        by_trim[trim] = steps.gain_steps(table)
+        print(f"trim {trim}: " + " ".join(f"{name} {value:.4f}" for name, value in by_trim[trim].items()))
+    return steps.worst_over_trims(by_trim)
 
 
 def noise_figure(folder):
-    figures = records.read_figures(Path(folder) / "noise.txt", ["onoise", "gain"])
-    return {"nf_db": noise.noise_figure_db(figures["onoise"], figures["gain"])}
+    figures = records.read_figures(Path(folder) / "noise.txt", ["onoise", "gain", "source"])
+    return {"nf_db": noise.noise_figure_db(figures["onoise"], figures["gain"], figures["source"])}
 
 
 def iip3(record, tone_dbm):
@@ -80,7 +87,6 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m ingavar.cli")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("gain").add_argument("folder")
-    commands.add_parser("noise").add_argument("folder")
     one = commands.add_parser("testmode")
     one.add_argument("folder")
     one.add_argument("--first-edge", type=float, required=True)
@@ -105,8 +111,6 @@ def main(arguments=None):
     try:
         if options.command == "gain":
             figures = gain(options.folder)
-        elif options.command == "noise":
-            figures = noise_figure(options.folder)
         elif options.command == "testmode":
             figures = test_sequence(options.folder, options.first_edge, options.period, options.vdd)
         elif options.command == "tone":

@@ -55,21 +55,23 @@ def deck(trim, vdd=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def run(name, text, temperature):
+def simulate(name, text, temperature, cosim=True):
+    """Runs one deck in its own folder and returns the folder, failing on any ngspice error."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "run.sp").write_text(text)
 
     # ngspice lowers the case of a sim_args path, so the logic is reached through a link here
-    link = run_folder / "ingavar_ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build/logic/ingavar_ctrl.vvp")
-    logic = (ROOT / "chain/logic_cosim.spice").read_text()
-    if "$ROOT/build/logic/ingavar_ctrl.vvp" not in logic:
-        raise RuntimeError("chain/logic_cosim.spice no longer names $ROOT/build/logic/ingavar_ctrl.vvp")
-    logic = logic.replace("$ROOT/build/logic/ingavar_ctrl.vvp", "./ingavar_ctrl.vvp")
-    (run_folder / "logic_cosim.spice").write_text(logic)
+    if cosim:
+        link = run_folder / "ingavar_ctrl.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(ROOT / "build/logic/ingavar_ctrl.vvp")
+        logic = (ROOT / "chain/logic_cosim.spice").read_text()
+        if "$ROOT/build/logic/ingavar_ctrl.vvp" not in logic:
+            raise RuntimeError("chain/logic_cosim.spice no longer names $ROOT/build/logic/ingavar_ctrl.vvp")
+        logic = logic.replace("$ROOT/build/logic/ingavar_ctrl.vvp", "./ingavar_ctrl.vvp")
+        (run_folder / "logic_cosim.spice").write_text(logic)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (run_folder / "run.log").write_text(log)
@@ -78,15 +80,17 @@ def run(name, text, temperature):
     used = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if used != {float(temperature)}:
         raise RuntimeError(f"{run_folder} ran at {sorted(used)} C, not {temperature} C")
+    return run_folder
+
+
+def run(name, text, temperature):
+    run_folder = simulate(name, text, temperature)
     time, value = records.read_waveform(run_folder / "record.txt")
     return linearity.iip3_dbm(time, value, TONE_DBM)
 
 
-def main():
-    corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    at_search = abs(corner_vdd - SEARCH_VDD) < 1e-9 and abs(corner_temp - SEARCH_TEMP) < 1e-9
-
-    # coarse to fine at the trim conditions
+def search():
+    """The trim code with the highest IIP3 at 1.8 V and 27 C, coarse to fine, and every code tried."""
     tried = {}
     for code in FIRST_CODES:
         tried[code] = run(f"search{code}", deck(code, SEARCH_VDD, SEARCH_TEMP), SEARCH_TEMP)
@@ -96,10 +100,20 @@ def main():
         if 1 <= code <= 7 and code not in tried:
             tried[code] = run(f"search{code}", deck(code, SEARCH_VDD, SEARCH_TEMP), SEARCH_TEMP)
             print(f"search: trim {code} gives {tried[code]:.2f} dBm")
-    chosen = max(tried, key=tried.get)
+    return max(tried, key=tried.get), tried
+
+
+def at_search_conditions():
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    return abs(vdd - SEARCH_VDD) < 1e-9 and abs(temp - SEARCH_TEMP) < 1e-9
+
+
+def main():
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    chosen, tried = search()
 
     # held code, and the auxiliary pair off, at the corner's own supply and temperature
-    held = tried[chosen] if at_search else run("held", deck(chosen), corner_temp)
+    held = tried[chosen] if at_search_conditions() else run("held", deck(chosen), corner_temp)
     off = run("off", deck(0), corner_temp)
     print(f"trim_code = {chosen}")
     print(f"iip3_dbm = {held:.4f}")

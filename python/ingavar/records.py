@@ -81,3 +81,36 @@ def uniform(time, value, start, length, points):
     # a spline keeps the interpolation error well under the -70 dBc that IM3 needs
     inside = (time >= start - 0.05 * length) & (time <= stop + 0.05 * length)
     return grid, CubicSpline(time[inside], value[inside])(grid)
+
+
+def read_ascii_raw(path):
+    """The vectors of a one-point ASCII raw file, as {name: value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise RecordError(f"{path}: not an ASCII raw file") from None
+    if points != 1:
+        raise RecordError(f"{path}: {points} points, expected one")
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 2]
+    numbers = []
+    for line in lines[values_at:]:
+        words = line.split()
+        if not words:
+            continue
+        text = words[-1]
+        try:
+            numbers.append(float(text))
+        except ValueError:
+            raise RecordError(f"{path}: not a number in {line.strip()!r}") from None
+    if len(names) != count or len(numbers) != count:
+        raise RecordError(f"{path}: {count} vectors announced, {len(names)} named and {len(numbers)} valued")
+    if not all(np.isfinite(numbers)):
+        raise RecordError(f"{path}: the record holds nan or inf")
+    return dict(zip(names, numbers))

@@ -20,3 +20,20 @@ def gain_steps(gains_db):
         "step_max_db": max(steps),
         "hold_dev_db": hold,
     }
+
+
+def worst_over_trims(figures_by_trim):
+    """The worst of each gain figure over the trim codes {trim: figures}.
+
+    The least gain and smallest step, and the largest step and hold deviation, are taken, so
+    the figures bound any code the trim search could hold.
+    """
+    if not figures_by_trim:
+        raise ValueError("no trim codes to take the worst of")
+    tables = list(figures_by_trim.values())
+    return {
+        "gain_max_db": min(table["gain_max_db"] for table in tables),
+        "step_min_db": min(table["step_min_db"] for table in tables),
+        "step_max_db": max(table["step_max_db"] for table in tables),
+        "hold_dev_db": max(table["hold_dev_db"] for table in tables),
+    }
