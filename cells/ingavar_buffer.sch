@@ -6,9 +6,9 @@ S {}
 E {}
 T {enable inverter, minimum size} -400 -460 0 0 0.2 0.2 {}
 T {bias diode, two 4 um fingers at 50 uA} -400 -40 0 0 0.2 0.2 {}
-T {followers, 8 x 5 um, gm about 10 mS at 0.9 mA} 0 -460 0 0 0.2 0.2 {}
+T {followers, 16 x 4 um at 0.9 mA, wide for gm since their noise reaches the output directly} 0 -460 0 0 0.2 0.2 {}
 T {headers open the follower drains with en low} 0 -420 0 0 0.2 0.2 {}
-T {sinks, 36 fingers of the bias diode, 0.9 mA each, 0.13 V saturation} 0 80 0 0 0.2 0.2 {}
+T {sinks, 36 fingers of the bias diode, 0.9 mA each, 0.14 V saturation} 0 80 0 0 0.2 0.2 {}
 T {pull-downs hold the outputs low when off} 400 80 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
@@ -70,7 +70,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -280 -30 0 0 {name=l9 lab=ibias}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l10 lab=ibias}
-C {devices/lab_pin.sym} -280 30 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -280 30 0 0 {name=l11 lab=degen_ref}
 C {devices/lab_pin.sym} -280 0 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -360 0 0 {name=M4
 W=24
@@ -91,9 +91,9 @@ C {devices/lab_pin.sym} 80 -360 0 0 {name=l14 lab=en_b}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l15 lab=drain_p}
 C {devices/lab_pin.sym} 120 -360 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=M5
-W=40
+W=64
 L=0.15
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l21 lab=out_p}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l22 lab=ibias}
-C {devices/lab_pin.sym} 120 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 120 30 0 0 {name=l23 lab=degen_p}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -360 0 0 {name=M7
 W=24
@@ -145,9 +145,9 @@ C {devices/lab_pin.sym} 280 -360 0 0 {name=l26 lab=en_b}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l27 lab=drain_n}
 C {devices/lab_pin.sym} 320 -360 0 0 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M8
-W=40
+W=64
 L=0.15
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -178,7 +178,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l33 lab=out_n}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=ibias}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l35 lab=degen_n}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M10
 W=1
@@ -230,3 +230,32 @@ footprint=1206
 device="wire load estimate"}
 C {devices/lab_pin.sym} 900 -230 0 0 {name=l47 lab=out_n}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -280 200 0 0 {name=Rdegen_ref
+W=1.41
+L=10.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -280 170 0 1 {name=l60 lab=degen_ref}
+C {devices/lab_pin.sym} -280 230 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} -300 200 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 120 200 0 0 {name=Rdegen_p
+W=5.73
+L=4.0
+model=res_high_po
+spiceprefix=X
+mult=2}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l63 lab=degen_p}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 100 200 0 0 {name=l65 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=Rdegen_n
+W=5.73
+L=4.0
+model=res_high_po
+spiceprefix=X
+mult=2}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l66 lab=degen_n}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 300 200 0 0 {name=l68 lab=vss}
+T {bias diode degeneration, 18 x the sink's} -400 260 0 0 0.2 0.2 {}
+T {sink degeneration, about 150 ohm, halves the sink's noise current at 0.13 V more drop} 100 260 0 0 0.2 0.2 {}

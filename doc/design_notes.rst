@@ -148,3 +148,24 @@ part with the differential tones into third-order products. Adding those product
 levels to the ideal sources of the DMGTR block bench (dmgtr_second_order) takes its improvement from
 17.4 dB to 8.3 dB, which shows the mechanism. The input stage's even-order products, or the auxiliary
 pair's response to them, must be cut before the dmgtr rows can be met. They stay on the pending list.
+
+Noise source temperature
+------------------------
+
+The board's 50 ohm source was given temp=16.85 so that noise figure would be taken against 290 K.
+A .noise run of that resistor alone shows that ngspice 45 puts it at 317 K at every circuit
+temperature (instance temp=0 gives 300.15 K, so the instance value is added to 300.15 K). The noise
+bench therefore read NF too high by 0.12 dB at tt. The source is now a plain resistor, and the
+noise bench subtracts its own output noise (onoise_rsource) and adds the 290 K value in its place.
+At tt with trim code 7 the chain read 5.37 dB before and 5.25 dB after this fix.
+
+Buffer noise
+------------
+
+With the noise bench listing contributions by device, the buffer gave F - 1 of 0.57 at tt, more
+than the DMGTR stage (0.47). Each follower sink (36 fingers at L = 0.5 um, 0.9 mA) put its channel
+noise current straight onto the output, 0.16 of F - 1 each. The sinks now have about 150 ohm of
+res_high_po degeneration, with 18 times that under the bias diode, which took the buffer to 0.34
+and NF from 5.25 to 4.94 dB. The followers went from 40 um to 64 um, which lowers their own noise
+and raises the chain's gain by 0.15 dB, and NF reads 4.83 dB at tt (5.52 dB at 85 C on typical
+devices). The degeneration drops 0.13 V, and the sinks keep 0.52 V of margin at tt.
