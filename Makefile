@@ -6,6 +6,9 @@ CELLS := ingavar_input ingavar_dmgtr ingavar_buffer ingavar_bias ingavar_detecto
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LOGIC := logic/ingavar_ctrl.sv logic/ingavar_ctrl_cosim.sv
 
+# every configuration; the included limits and bench lists are not run alone
+CONFIGS = $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
+
 .PHONY: all setup netlists logic tt test blocks crossings clean
 
 all: setup netlists logic
@@ -50,8 +53,8 @@ tt: all
 # measurement tests, then every configuration whole; SIGNOFF FAIL stops here
 test: all
 	$(PYTHON) -m pytest -q tests
-	for config in $$(ls signoff/*.toml | grep -vE '\.(limits|benches)\.toml$$'); do signoff run $$config || exit 1; done
-	$(PYTHON) tools/bench_times.py build/signoff/ingavar
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; done
 	@echo "pending items, each still run and printed above:"
 	@cat signoff/pending
 
