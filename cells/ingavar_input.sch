@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=ibias}
 C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=en}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RLcg
 W=5.73
-L=10
+L=10.9
 model=res_high_po
 spiceprefix=X
 mult=2}
@@ -24,9 +24,9 @@ T {CG load
 2 x 640 ohm
 sets CG gain for balance} 30 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=Mcg
-W=120
+W=50
 L=0.15
-nf=96
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -42,9 +42,10 @@ C {devices/lab_pin.sym} -40 -300 0 0 {name=l5 lab=vg}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l6 lab=rf_in}
 C {devices/lab_pin.sym} 0 -300 0 1 {name=l7 lab=vss}
 T {CG
-1.2 mA
-gm + gmb about 18 mS for the 50 ohm match
-24 x replica} 40 -410 0 0 0.2 0.2 {}
+1.8 mA, 24 x replica
+W = 60 at 1.8 mA rather than 120 at 1.2 mA
+halves g2 over gm, so the second-order
+product on in_p and rf_in falls by 6 to 10 dB} 40 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 0 0 0 {name=Rsink1
 W=5.73
 L=16.35
@@ -55,8 +56,8 @@ C {devices/lab_pin.sym} -100 -30 0 1 {name=l8 lab=rf_in}
 C {devices/lab_pin.sym} -100 30 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l10 lab=vss}
 T {CG sink
-3 x 1 kohm units in parallel
-rf_in at 0.4 V} -70 -90 0 0 0.2 0.2 {}
+5 x 1 kohm units in parallel
+rf_in at 0.36 V} -70 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rsink2
 W=5.73
 L=16.35
@@ -76,9 +77,9 @@ C {devices/lab_pin.sym} 100 -30 0 1 {name=l14 lab=rf_in}
 C {devices/lab_pin.sym} 100 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -600 0 0 {name=Mp2
-W=64
+W=96
 L=1
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -94,12 +95,12 @@ C {devices/lab_pin.sym} 660 -600 0 0 {name=l18 lab=pg}
 C {devices/lab_pin.sym} 700 -570 0 1 {name=l19 lab=vg}
 C {devices/lab_pin.sym} 700 -600 0 1 {name=l20 lab=vdd}
 T {replica feed
-4 x Mp1
-50 uA} 740 -690 0 0 0.2 0.2 {}
+6 x Mp1
+75 uA} 740 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -300 0 0 {name=Mrep
-W=5
+W=2.08
 L=0.15
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,7 +116,7 @@ C {devices/lab_pin.sym} 660 -300 0 0 {name=l22 lab=vg}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l23 lab=rep1}
 C {devices/lab_pin.sym} 700 -300 0 1 {name=l24 lab=vss}
 T {CG replica
-4 of the 96 CG fingers} 740 -370 0 0 0.2 0.2 {}
+2 of the 48 CG fingers} 740 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 -100 0 0 {name=Rrep1
 W=5.73
 L=16.35
@@ -126,7 +127,7 @@ C {devices/lab_pin.sym} 700 -130 0 1 {name=l25 lab=rep1}
 C {devices/lab_pin.sym} 700 -70 0 1 {name=l26 lab=rep2}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l27 lab=vss}
 T {replica source resistor
-8 x 1 kohm units in series (24 x the sink)} 730 -170 0 0 0.2 0.2 {}
+5 x 1 kohm units in series (25 x the sink)} 730 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=Rrep2
 W=5.73
 L=16.35
@@ -161,35 +162,8 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 700 120 0 1 {name=l37 lab=rep5}
-C {devices/lab_pin.sym} 700 180 0 1 {name=l38 lab=rep6}
+C {devices/lab_pin.sym} 700 180 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 150 0 0 {name=Rrep6
-W=5.73
-L=16.35
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 800 120 0 1 {name=l40 lab=rep6}
-C {devices/lab_pin.sym} 800 180 0 1 {name=l41 lab=rep7}
-C {devices/lab_pin.sym} 780 150 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 150 0 0 {name=Rrep7
-W=5.73
-L=16.35
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 900 120 0 1 {name=l43 lab=rep7}
-C {devices/lab_pin.sym} 900 180 0 1 {name=l44 lab=rep8}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 150 0 0 {name=Rrep8
-W=5.73
-L=16.35
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1000 120 0 1 {name=l46 lab=rep8}
-C {devices/lab_pin.sym} 1000 180 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 980 150 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cvg model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -330 0 1 {name=l49 lab=vg}
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=l50 lab=vss}
@@ -197,55 +171,18 @@ T {CG gate decoupling
 11 pF} 1330 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1820 -600 0 0 {name=RLcs
 W=5.73
-L=7.9
+L=20
 model=res_high_po
 spiceprefix=X
 mult=4}
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l52 lab=in_n}
 C {devices/lab_pin.sym} 1800 -600 0 0 {name=l53 lab=vss}
-T {CS load
-4 x 520 ohm} 1850 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=Mcs
-W=720
-L=0.15
-nf=240
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 -330 0 1 {name=l54 lab=in_n}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l55 lab=cs_g}
-C {devices/lab_pin.sym} 1820 -270 0 1 {name=l56 lab=vss}
-C {devices/lab_pin.sym} 1820 -300 0 1 {name=l57 lab=vss}
-T {CS
-2.6 mA
-gm about 46 mS sets the stage noise
+T {CS load to vss
+4 x 1.8 kohm
+in_n at 0.9 V
+drain capacitance limits the gain} 1850 -670 0 0 0.2 0.2 {}
 L = 0.15 keeps flicker low} 1860 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -100 0 0 {name=Cc model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
-C {devices/lab_pin.sym} 1550 -130 0 1 {name=l58 lab=cs_g}
-C {devices/lab_pin.sym} 1550 -70 0 1 {name=l59 lab=rf_in}
-T {CS gate coupling
-16.4 pF
-0.9 dB loss at the gate} 1580 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1750 100 0 0 {name=Rb
-W=0.69
-L=0.8
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1750 70 0 1 {name=l60 lab=cs_g}
-C {devices/lab_pin.sym} 1750 130 0 1 {name=l61 lab=nref}
-C {devices/lab_pin.sym} 1730 100 0 0 {name=l62 lab=vss}
-T {CS gate bias
-900 ohm
-15 ns with Cc} 1780 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=Mp1
 W=16
 L=1
@@ -267,27 +204,6 @@ C {devices/lab_pin.sym} 2720 -600 0 1 {name=l66 lab=vdd}
 T {PMOS mirror input
 12.5 uA
 L = 1 for matching} 2760 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=Mp3
-W=32
-L=1
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 -630 0 1 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 3180 -600 0 0 {name=l68 lab=pg}
-C {devices/lab_pin.sym} 3220 -570 0 1 {name=l69 lab=nref}
-C {devices/lab_pin.sym} 3220 -600 0 1 {name=l70 lab=vdd}
-T {CS reference feed
-2 x Mp1
-25 uA} 3260 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=Mbm
 W=2
 L=1
@@ -328,31 +244,6 @@ C {devices/lab_pin.sym} 3220 -270 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 3220 -300 0 1 {name=l78 lab=vss}
 T {ibias input diode
 50 uA} 3260 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=Min
-W=12
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 -30 0 1 {name=l79 lab=nref}
-C {devices/lab_pin.sym} 3180 0 0 0 {name=l80 lab=nref}
-C {devices/lab_pin.sym} 3220 30 0 1 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 3220 0 0 1 {name=l82 lab=vss}
-T {CS mirror reference
-4 of the CS 3 um fingers} 3260 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 0 0 0 {name=Cref model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 3550 -30 0 1 {name=l83 lab=nref}
-C {devices/lab_pin.sym} 3550 30 0 1 {name=l84 lab=vss}
-T {CS bias decoupling
-3.6 pF} 3580 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=Minvp
 W=1
 L=0.15
@@ -448,25 +339,6 @@ C {devices/lab_pin.sym} 4280 -200 0 0 {name=l102 lab=enb}
 C {devices/lab_pin.sym} 4320 -170 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 4320 -200 0 1 {name=l104 lab=vss}
 T {off: CG gate to vss} 4360 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 50 0 0 {name=Moffr
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3820 20 0 1 {name=l105 lab=nref}
-C {devices/lab_pin.sym} 3780 50 0 0 {name=l106 lab=enb}
-C {devices/lab_pin.sym} 3820 80 0 1 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 3820 50 0 1 {name=l108 lab=vss}
-T {off: CS bias to vss} 3860 0 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4800 -300 0 0 {name=C_wire_rf_in
 m=1
 value=30f
@@ -488,11 +360,136 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 5100 -330 0 1 {name=l113 lab=in_n}
 C {devices/lab_pin.sym} 5100 -270 0 1 {name=l114 lab=vss}
-C {devices/capa.sym} 5250 -300 0 0 {name=C_wire_cs_g
+C {devices/capa.sym} 5250 -300 0 0 {name=C_wire_cs_gp
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 5250 -330 0 1 {name=l115 lab=cs_g}
+C {devices/lab_pin.sym} 5250 -330 0 1 {name=l115 lab=cs_gp}
 C {devices/lab_pin.sym} 5250 -270 0 1 {name=l116 lab=vss}
 T {estimated wire loads} 4800 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=Rsink4
+W=5.73
+L=16.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 -30 0 1 {name=l200 lab=rf_in}
+C {devices/lab_pin.sym} 200 30 0 1 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l202 lab=vss}
+T {} 230 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rsink5
+W=5.73
+L=16.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -30 0 1 {name=l210 lab=rf_in}
+C {devices/lab_pin.sym} 300 30 0 1 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l212 lab=vss}
+T {} 330 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=Mcsp
+W=600
+L=0.15
+nf=120
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -330 0 1 {name=l220 lab=vdd}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l221 lab=cs_gp}
+C {devices/lab_pin.sym} 1820 -270 0 1 {name=l222 lab=in_n}
+C {devices/lab_pin.sym} 1820 -300 0 1 {name=l223 lab=vdd}
+T {CS, PMOS
+2.2 mA, 20 mS
+its second-order product nulls the
+one that the CG device puts on rf_in
+5 um fingers as Mpref} 1860 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -100 0 0 {name=Ccp model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
+C {devices/lab_pin.sym} 1550 -130 0 1 {name=l230 lab=cs_gp}
+C {devices/lab_pin.sym} 1550 -70 0 1 {name=l231 lab=rf_in}
+T {CS gate coupling
+16.4 pF} 1580 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1750 100 0 0 {name=Rbp
+W=0.69
+L=0.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1750 70 0 1 {name=l240 lab=cs_gp}
+C {devices/lab_pin.sym} 1750 130 0 1 {name=l241 lab=pref}
+C {devices/lab_pin.sym} 1730 100 0 0 {name=l242 lab=vss}
+T {CS gate bias
+900 ohm
+15 ns with Ccp} 1780 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=Mpref
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -630 0 1 {name=l250 lab=vdd}
+C {devices/lab_pin.sym} 3180 -600 0 0 {name=l251 lab=pref}
+C {devices/lab_pin.sym} 3220 -570 0 1 {name=l252 lab=pref}
+C {devices/lab_pin.sym} 3220 -600 0 1 {name=l253 lab=vdd}
+T {CS mirror reference
+2 of the 80 CS fingers} 3260 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=Msink
+W=8
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 270 0 1 {name=l260 lab=pref}
+C {devices/lab_pin.sym} 3180 300 0 0 {name=l261 lab=ibias}
+C {devices/lab_pin.sym} 3220 330 0 1 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 3220 300 0 1 {name=l263 lab=vss}
+T {CS reference sink
+copy of Mbl
+50 uA} 3260 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 -600 0 0 {name=Cpref model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 3550 -630 0 1 {name=l270 lab=pref}
+C {devices/lab_pin.sym} 3550 -570 0 1 {name=l271 lab=vdd}
+T {CS bias decoupling
+3.6 pF} 3580 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -450 0 0 {name=Moffq
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 -480 0 1 {name=l280 lab=vdd}
+C {devices/lab_pin.sym} 4280 -450 0 0 {name=l281 lab=en}
+C {devices/lab_pin.sym} 4320 -420 0 1 {name=l282 lab=pref}
+C {devices/lab_pin.sym} 4320 -450 0 1 {name=l283 lab=vdd}
+T {off: CS bias to vdd} 4360 -540 0 0 0.2 0.2 {}

@@ -1,10 +1,9 @@
 ingavar_input block bench, gain, balance and input match
 .include build/cells/ingavar_input.spice
-.param supply=1.8
 
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 ibias vdd ibias 50u
-ven en 0 {supply}
+ven en 0 {vdd}
 
 * 50 ohm port through the off-chip coupling capacitor
 vsrc src 0 dc 0 ac 1
@@ -31,7 +30,7 @@ let gain_p_db = db(v(in_p)/v(rf_in))
 let gain_n_db = db(v(in_n)/v(rf_in))
 let balance_db = db(v(in_p)/v(in_n))
 let balance_deg = 180/pi*cph(-v(in_p)/v(in_n))
-let cs_gate_loss_db = db(v(xdut.cs_g)/v(rf_in))
+let cs_gate_loss_db = db(v(xdut.cs_gp)/v(rf_in))
 
 * reflection at the 50 ohm port, off-chip capacitor included
 let s11 = 2*v(port)/v(src) - 1

@@ -1,11 +1,10 @@
 ingavar_input block bench, enable, off state and start-up
 .include build/cells/ingavar_input.spice
-.param supply=1.8
 
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 
 * en low until 1 us, high until 4 us, low again; 200 ps edges through 100 ohm
-ven en_drive 0 pwl(0 0 1u 0 1.0002u {supply} 4u {supply} 4.0002u 0)
+ven en_drive 0 pwl(0 0 1u 0 1.0002u {vdd} 4u {vdd} 4.0002u 0)
 ren en_drive en 100
 
 * the bias block's current follows en
@@ -26,7 +25,7 @@ cwire_n in_n 0 20f
 
 .control
 set num_threads=1
-save vdd#branch rf_in in_p in_n xdut.vg xdut.cs_g xdut.nref xdut.pg ibias
+save vdd#branch rf_in in_p in_n xdut.vg xdut.cs_gp xdut.pref xdut.pg ibias
 tran 1n 6u 0 2n
 
 * off state before and after the enabled interval
@@ -38,8 +37,8 @@ meas tran off_rf_in find v(rf_in) at=0.9u
 meas tran off_in_p find v(in_p) at=0.9u
 meas tran off_in_n find v(in_n) at=0.9u
 meas tran off_cg_gate find v(xdut.vg) at=0.9u
-meas tran off_cs_gate find v(xdut.cs_g) at=0.9u
-meas tran off_cs_reference find v(xdut.nref) at=0.9u
+meas tran off_cs_gate find v(xdut.cs_gp) at=0.9u
+meas tran off_cs_reference find v(xdut.pref) at=0.9u
 meas tran off_pmos_gate find v(xdut.pg) at=0.9u
 meas tran off_ibias find v(ibias) at=0.9u
 

@@ -1,14 +1,13 @@
 ingavar_input block bench, two-tone IIP3
 .include build/cells/ingavar_input.spice
-.param supply=1.8
 
 * each tone -30 dBm available from 50 ohm, so 20 mV of EMF
 .param tone_dbm=-30
 .param tone_emf={sqrt(8*50*1e-3*10**(tone_dbm/10))}
 
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 ibias vdd ibias 50u
-ven en 0 {supply}
+ven en 0 {vdd}
 
 * 50 ohm port through the off-chip coupling capacitor
 vtone1 src1 0 dc 0 sin(0 {tone_emf} 430meg 0 0 0)

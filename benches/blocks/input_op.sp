@@ -1,10 +1,9 @@
 ingavar_input block bench, operating point and margins
 .include build/cells/ingavar_input.spice
-.param supply=1.8
 
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 ibias vdd ibias 50u
-ven en 0 {supply}
+ven en 0 {vdd}
 
 * 50 ohm port through the off-chip coupling capacitor
 vsrc src 0 0
@@ -28,29 +27,28 @@ let in_p_v = v(in_p)
 let in_n_v = v(in_n)
 let cg_gate_v = v(xdut.vg)
 let ibias_v = v(ibias)
-let cs_gate_v = v(xdut.cs_g)
+let cs_gate_v = v(xdut.cs_gp)
 let supply_ma = -i(vdd)*1e3
 let block_ma = supply_ma - 0.05
 let cg_ma = @m.xdut.xmcg.msky130_fd_pr__nfet_01v8[id]*1e3
-let cs_ma = @m.xdut.xmcs.msky130_fd_pr__nfet_01v8[id]*1e3
+let cs_ma = -@m.xdut.xmcsp.msky130_fd_pr__pfet_01v8[id]*1e3
 let replica_ua = @m.xdut.xmrep.msky130_fd_pr__nfet_01v8[id]*1e6
-let cs_reference_ua = @m.xdut.xmin.msky130_fd_pr__nfet_01v8[id]*1e6
+let cs_reference_ua = -@m.xdut.xmpref.msky130_fd_pr__pfet_01v8[id]*1e6
 print rf_in_v in_p_v in_n_v cg_gate_v cs_gate_v ibias_v
 print supply_ma block_ma cg_ma cs_ma replica_ua cs_reference_ua
 
 * saturation margin, |vds| minus |vdsat|
 let margin_mcg = abs(@m.xdut.xmcg.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcg.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mcs = abs(@m.xdut.xmcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcs.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mcsp = abs(@m.xdut.xmcsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmcsp.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_mrep = abs(@m.xdut.xmrep.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmrep.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_min = abs(@m.xdut.xmin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmin.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_msink = abs(@m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mbl = abs(@m.xdut.xmbl.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmbl.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mbm = abs(@m.xdut.xmbm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmbm.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mp1 = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_mp2 = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_mp3 = abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
-print margin_mcg margin_mcs margin_mrep margin_min margin_mbl margin_mbm margin_mp1 margin_mp2 margin_mp3
+print margin_mcg margin_mcsp margin_mrep margin_msink margin_mbl margin_mbm margin_mp1 margin_mp2
 let margin_min_v = vecmin(margin_mcg)
-foreach m margin_mcs margin_mrep margin_min margin_mbl margin_mbm margin_mp1 margin_mp2 margin_mp3
+foreach m margin_mcsp margin_mrep margin_msink margin_mbl margin_mbm margin_mp1 margin_mp2
   if $m < margin_min_v
     let margin_min_v = $m
   end
