@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=in_p}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
 T {CG load
-2 x 640 ohm
+2 x 700 ohm
 sets CG gain for balance} 30 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=Mcg
 W=50
@@ -43,9 +43,9 @@ C {devices/lab_pin.sym} 0 -270 0 1 {name=l6 lab=rf_in}
 C {devices/lab_pin.sym} 0 -300 0 1 {name=l7 lab=vss}
 T {CG
 1.8 mA, 24 x replica
-W = 60 at 1.8 mA rather than 120 at 1.2 mA
-halves g2 over gm, so the second-order
-product on in_p and rf_in falls by 6 to 10 dB} 40 -410 0 0 0.2 0.2 {}
+50 um sets g2 over gm near 2 per volt
+(5.7 at 120 um and 1.2 mA), which cuts the
+second-order product on in_p and rf_in} 40 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 0 0 0 {name=Rsink1
 W=5.73
 L=16.35
@@ -175,13 +175,12 @@ L=20
 model=res_high_po
 spiceprefix=X
 mult=4}
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=l51 lab=cs_foot}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l52 lab=in_n}
 C {devices/lab_pin.sym} 1800 -600 0 0 {name=l53 lab=vss}
-T {CS load to vss
-4 x 1.8 kohm
-in_n at 0.9 V
-drain capacitance limits the gain} 1850 -670 0 0 0.2 0.2 {}
+T {CS load to vss through Mfoot
+4 x 1.3 kohm
+in_n at 0.93 V} 1850 -670 0 0 0.2 0.2 {}
 L = 0.15 keeps flicker low} 1860 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=Mp1
 W=16
@@ -407,9 +406,10 @@ C {devices/lab_pin.sym} 1780 -300 0 0 {name=l221 lab=cs_gp}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=l222 lab=in_n}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l223 lab=vdd}
 T {CS, PMOS
-2.2 mA, 20 mS
-its second-order product nulls the
-one that the CG device puts on rf_in
+3.1 mA, 31 mS
+its own second-order product cancels
+the one it amplifies from rf_in,
+where an NMOS would add to in_p's
 5 um fingers as Mpref} 1860 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -100 0 0 {name=Ccp model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 -130 0 1 {name=l230 lab=cs_gp}
@@ -447,7 +447,7 @@ C {devices/lab_pin.sym} 3180 -600 0 0 {name=l251 lab=pref}
 C {devices/lab_pin.sym} 3220 -570 0 1 {name=l252 lab=pref}
 C {devices/lab_pin.sym} 3220 -600 0 1 {name=l253 lab=vdd}
 T {CS mirror reference
-2 of the 80 CS fingers} 3260 -690 0 0 0.2 0.2 {}
+2 of the 120 CS fingers} 3260 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=Msink
 W=8
 L=1
@@ -493,3 +493,25 @@ C {devices/lab_pin.sym} 4280 -450 0 0 {name=l281 lab=en}
 C {devices/lab_pin.sym} 4320 -420 0 1 {name=l282 lab=pref}
 C {devices/lab_pin.sym} 4320 -450 0 1 {name=l283 lab=vdd}
 T {off: CS bias to vdd} 4360 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=Mfoot
+W=100
+L=0.15
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -130 0 1 {name=l290 lab=cs_foot}
+C {devices/lab_pin.sym} 2080 -100 0 0 {name=l291 lab=en}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l292 lab=vss}
+C {devices/lab_pin.sym} 2120 -100 0 1 {name=l293 lab=vss}
+T {off: CS load open
+the PMOS device leaks 16 uA
+into its load at ff, 85 C
+about 5 ohm on, 15 mV drop} 2160 -190 0 0 0.2 0.2 {}

@@ -148,3 +148,68 @@ part with the differential tones into third-order products. Adding those product
 levels to the ideal sources of the DMGTR block bench (dmgtr_second_order) takes its improvement from
 17.4 dB to 8.3 dB, which shows the mechanism. The input stage's even-order products, or the auxiliary
 pair's response to them, must be cut before the dmgtr rows can be met. They stay on the pending list.
+
+Input stage even-order products
+-------------------------------
+
+The input_even block bench (benches/blocks/input_even.sp) drives the stage with two -30 dBm tones at
+430 and 440 MHz and prints the second-order products on in_p, on in_n and in their common part at
+10 MHz and 870 MHz, at -40, 27 and 85 C. Each is in dBc against the per-tone fundamental on one
+side, which is half the differential output. The first cut gave a common part of -28.2 dBc at 10 MHz
+and -29.1 dBc at 870 MHz at tt and 27 C, with -23.6 dBc on in_n and -37.5 dBc on in_p at 10 MHz.
+
+The planned fix, a PMOS device in current reuse with the NMOS CS device, did not work. Runs of a
+400 um PMOS beside the 720 um NMOS, with the PMOS gate biased from an ideal source, gave these
+products at 10 MHz and 27 C:
+
+============  ========  =======  =======  ============
+PMOS current  in_n dc   in_n     in_p     common part
+============  ========  =======  =======  ============
+0.27 mA       1.49 V    -25.2    -38.1    -29.7
+0.53 mA       1.52 V    -25.4    -38.2    -29.9
+0.94 mA       1.56 V    -24.7    -38.3    -29.3
+1.47 mA       1.62 V    -19.8    -38.0    -24.9
+============  ========  =======  =======  ============
+
+Two things stop it. With the load resistor to vdd, the PMOS can only take the current that the
+resistor leaves, and above about 1 mA its source-drain voltage falls under 0.2 V and the output swing
+drives it into triode. And the cancellation needs the CS side's second-order coefficient over its gm
+to equal the CG device's, with the opposite sign. The kit's PMOS reaches only 4.5 to 6 per volt in
+g2 over gm at any width that fits, the CG device had 5.7 and the NMOS CS device 6.9 of the wrong
+sign, so an NMOS share of any size spoils the null. With the load to a rail, full current reuse
+needs a resistor at mid-supply that is an AC ground at 10 MHz, which takes nanofarads.
+
+The stage now has no NMOS CS device. A PMOS CS device with its gate AC-coupled from rf_in drives
+in_n into a res_high_po load to vss, so its second-order product has the opposite sign to the CG
+device's, and its drain sits at I R with no loop. The CG device is narrower (50 um at 1.8 mA in place
+of 120 um at 1.2 mA), which lowers its g2 over gm from 5.7 to about 1.9 per volt and cuts the
+second-order product that it leaves on rf_in by about 13 dB. The PMOS device then amplifies that
+product from rf_in about equal and opposite to its own, and in_n carries almost none (-63 dBc at
+10 MHz). What remains is the CG drain's own product, and the common part at tt is -51.1 dBc or lower.
+
+Over the corners and crossings, with the temperature run at -40, 27 and 85 C in each, the common part
+is at most -47.6 dBc (ff_hot, 870 MHz, 85 C):
+
+==============  ======  ====================================
+Corner          Worst   at 10 MHz and 870 MHz, -40/27/85 C
+==============  ======  ====================================
+tt              -51.1   -52.9 -51.1 -53.4 -51.4 -53.8 -51.6
+ss_cold         -55.2   -60.3 -55.6 -62.7 -55.2 -63.3 -55.6
+ff_hot          -47.6   -49.5 -48.3 -49.2 -48.3 -48.5 -47.6
+ss_hot_lowv     -56.2   -58.0 -56.2 -60.0 -56.4 -62.1 -56.9
+ff_cold_highv   -48.5   -51.1 -48.9 -50.8 -48.9 -50.1 -48.5
+ff_hot_lowv     -48.9   -51.3 -48.9 -51.4 -49.1 -51.2 -48.9
+tt_cold_lowv    -51.3   -53.4 -51.3 -54.0 -51.6 -54.4 -51.9
+==============  ======  ====================================
+
+The PMOS device is 600 um in 5 um fingers at L = 0.15 um and 3.1 mA, mirrored from a two-finger
+diode fed by a copy of the ibias diode. A 400 um device at 2.2 mA met the same products but gave a
+stage NF of 4.74 dB. The sink is now five 1 kohm units, so that rf_in stays at 0.31 to 0.41 V with the
+larger CG current, and the replica follows it.
+
+The cost is noise. The PMOS device gives 31 mS for 3.1 mA against the NMOS device's 46 mS for
+2.6 mA, and the lower sink resistance adds its own noise, so the stage NF at tt rose from 3.42 dB to
+about 4.2 dB. Raising both loads by 25 % gained 0.7 dB of gain and no NF, because the PMOS drain
+capacitance already limits in_n at 433.92 MHz. The stage draws 5.0 mA at tt, 1.0 mA more than before.
+
+No feedback amplifier was added, so the stage brings no loop and no stability bench.
