@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=ibias}
 C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=en}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RLcg
 W=5.73
-L=10.9
+L=11.7
 model=res_high_po
 spiceprefix=X
 mult=2}
@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=in_p}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
 T {CG load
-2 x 700 ohm
+2 x 750 ohm
 sets CG gain for balance} 30 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=Mcg
 W=50
@@ -171,7 +171,7 @@ T {CG gate decoupling
 11 pF} 1330 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1820 -600 0 0 {name=RLcs
 W=5.73
-L=20
+L=26
 model=res_high_po
 spiceprefix=X
 mult=4}
@@ -179,8 +179,8 @@ C {devices/lab_pin.sym} 1820 -630 0 1 {name=l51 lab=cs_foot}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l52 lab=in_n}
 C {devices/lab_pin.sym} 1800 -600 0 0 {name=l53 lab=vss}
 T {CS load to vss through Mfoot
-4 x 1.3 kohm
-in_n at 0.93 V} 1850 -670 0 0 0.2 0.2 {}
+4 x 1.7 kohm
+in_n at 1.06 V} 1850 -670 0 0 0.2 0.2 {}
 L = 0.15 keeps flicker low} 1860 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=Mp1
 W=16
@@ -406,7 +406,7 @@ C {devices/lab_pin.sym} 1780 -300 0 0 {name=l221 lab=cs_gp}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=l222 lab=in_n}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l223 lab=vdd}
 T {CS, PMOS
-3.1 mA, 31 mS
+2.7 mA
 its own second-order product cancels
 the one it amplifies from rf_in,
 where an NMOS would add to in_p's
