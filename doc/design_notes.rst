@@ -174,7 +174,7 @@ PMOS current  in_n dc   in_n     in_p     common part
 Two things stop it. With the load resistor to vdd, the PMOS can only take the current that the
 resistor leaves, and above about 1 mA its source-drain voltage falls under 0.2 V and the output swing
 drives it into triode. And the cancellation needs the CS side's second-order coefficient over its gm
-to equal the CG device's, with the opposite sign. The kit's PMOS reaches only 4.5 to 6 per volt in
+to equal the CG device's, with the opposite sign. The kit's PMOS reaches only 4.2 to 6 per volt in
 g2 over gm at any width that fits, the CG device had 5.7 and the NMOS CS device 6.9 of the wrong
 sign, so an NMOS share of any size spoils the null. With the load to a rail, full current reuse
 needs a resistor at mid-supply that is an AC ground at 10 MHz, which takes nanofarads.
@@ -184,32 +184,71 @@ in_n into a res_high_po load to vss, so its second-order product has the opposit
 device's, and its drain sits at I R with no loop. The CG device is narrower (50 um at 1.8 mA in place
 of 120 um at 1.2 mA), which lowers its g2 over gm from 5.7 to about 1.9 per volt and cuts the
 second-order product that it leaves on rf_in by about 13 dB. The PMOS device then amplifies that
-product from rf_in about equal and opposite to its own, and in_n carries almost none (-63 dBc at
-10 MHz). What remains is the CG drain's own product, and the common part at tt is -51.1 dBc or lower.
+product from rf_in about equal and opposite to its own, and in_n carries almost none (-61 dBc at
+10 MHz). What remains is the CG drain's own product, and the common part at tt is -49.6 dBc or lower.
 
 Over the corners and crossings, with the temperature run at -40, 27 and 85 C in each, the common part
-is at most -47.6 dBc (ff_hot, 870 MHz, 85 C):
+is at most -47.1 dBc (ff_hot, 870 MHz, 85 C):
 
 ==============  ======  ====================================
-Corner          Worst   at 10 MHz and 870 MHz, -40/27/85 C
+Corner          Worst   10 and 870 MHz at -40, 27 and 85 C
 ==============  ======  ====================================
-tt              -51.1   -52.9 -51.1 -53.4 -51.4 -53.8 -51.6
-ss_cold         -55.2   -60.3 -55.6 -62.7 -55.2 -63.3 -55.6
-ff_hot          -47.6   -49.5 -48.3 -49.2 -48.3 -48.5 -47.6
-ss_hot_lowv     -56.2   -58.0 -56.2 -60.0 -56.4 -62.1 -56.9
-ff_cold_highv   -48.5   -51.1 -48.9 -50.8 -48.9 -50.1 -48.5
-ff_hot_lowv     -48.9   -51.3 -48.9 -51.4 -49.1 -51.2 -48.9
-tt_cold_lowv    -51.3   -53.4 -51.3 -54.0 -51.6 -54.4 -51.9
+tt              -49.6   -53.6 -50.2 -53.4 -50.0 -52.8 -49.6
+ss_cold         -50.3   -59.2 -52.1 -63.9 -51.1 -68.3 -50.3
+ff_hot          -47.1   -49.7 -48.2 -49.3 -47.9 -48.2 -47.1
+ss_hot_lowv     -52.1   -58.3 -53.1 -59.2 -52.5 -59.5 -52.1
+ff_cold_highv   -47.9   -52.1 -48.9 -51.5 -48.7 -50.3 -47.9
+ff_hot_lowv     -48.4   -52.7 -48.9 -52.7 -49.0 -52.0 -48.4
+tt_cold_lowv    -49.7   -54.2 -50.4 -54.0 -50.1 -53.3 -49.7
 ==============  ======  ====================================
 
-The PMOS device is 600 um in 5 um fingers at L = 0.15 um and 3.1 mA, mirrored from a two-finger
-diode fed by a copy of the ibias diode. A 400 um device at 2.2 mA met the same products but gave a
-stage NF of 4.74 dB. The sink is now five 1 kohm units, so that rf_in stays at 0.31 to 0.41 V with the
-larger CG current, and the replica follows it.
+The PMOS device is 600 um in 5 um fingers at L = 0.15 um and 2.7 mA, mirrored from a two-finger
+diode fed by a copy of the ibias diode. Its current follows its drain voltage, so the mirror ratio
+of 60 gives 2.2 to 3.4 mA over the corners. A 400 um device at 2.2 mA met the same products but gave
+a stage NF of 4.74 dB. The sink is now five 1 kohm units, so that rf_in stays at 0.31 to 0.40 V with
+the larger CG current, and the replica follows it with five units in series.
 
-The cost is noise. The PMOS device gives 31 mS for 3.1 mA against the NMOS device's 46 mS for
-2.6 mA, and the lower sink resistance adds its own noise, so the stage NF at tt rose from 3.42 dB to
-about 4.2 dB. Raising both loads by 25 % gained 0.7 dB of gain and no NF, because the PMOS drain
-capacitance already limits in_n at 433.92 MHz. The stage draws 5.0 mA at tt, 1.0 mA more than before.
+With en low the PMOS device, its gate at vdd, still leaked 16 uA into its load at ff_hot. An NMOS
+switch of 100 um (about 5 ohm) now opens the load, and the stage draws 9.8 nA at ff_hot and 0.14 nA
+at tt with en low.
+
+Runs that traded the CG current against noise, at tt:
+
+==============================  ===========  ===========  ==========
+CG device                       common part  balance      stage NF
+==============================  ===========  ===========  ==========
+50 um, 1.8 mA, 200 ohm sink     -51.0 dBc    -0.19 dB     4.27 dB
+50 um, 1.2 mA, 333 ohm sink     -41.0 dBc    -1.53 dB     3.83 dB
+50 um, 1.5 mA, 267 ohm sink     -45.7 dBc    -0.23 dB     3.94 dB
+40 um, 1.5 mA, 267 ohm sink     -48.9 dBc    -0.54 dB     4.05 dB
+==============================  ===========  ===========  ==========
+
+The 40 um device left only 0.8 dB of margin at ff_hot (-46.8 dBc) and a balance phase of -9 to
+-13 degrees, so the stage keeps 50 um at 1.8 mA.
+
+The cost is noise. The PMOS device gives less gm per mA than the NMOS device did (46 mS for 2.6 mA),
+and the lower sink resistance adds its own noise, so the stage NF at tt rose from 3.42 dB to 4.33 dB
+(3.32 to 5.32 dB over the corners and crossings). Larger loads on both sides gained 0.4 dB of gain
+and no NF, because the PMOS drain capacitance already limits in_n at 433.92 MHz. The stage draws
+4.6 mA at tt, about 0.6 mA more than the first cut.
+
+The balance at tt is -0.31 dB and -2.5 degrees, but it follows the process corner, from -2.19 dB at
+ss_hot_lowv to +2.24 dB at ff_cold_highv, because the CG gain comes from an NMOS device and the CS
+gain from a PMOS device.
 
 No feedback amplifier was added, so the stage brings no loop and no stability bench.
+
+In the chain, with the trim searched at 1.8 V and 27 C and then held, the DMGTR improvement is now:
+
+=========  ==============  ==========  ===========  ===========
+Corner     First cut       Now         IIP3 on      IIP3 off
+=========  ==============  ==========  ===========  ===========
+tt         6.09 dB         12.95 dB    -1.93 dBm    -14.88 dBm
+ss_cold    5.39 dB         14.57 dB    -3.65 dBm    -18.22 dBm
+ff_hot     5.65 dB         8.58 dB     -2.62 dBm    -11.20 dBm
+=========  ==============  ==========  ===========  ===========
+
+Each search ended on trim code 7, the top of the DAC, with IIP3 still rising (-5.07, -3.84, -3.21,
+-2.58 and -1.93 dBm at codes 2, 4, 5, 6 and 7 at tt), so the range does not yet bracket the optimum.
+The chain NF rose with the stage's, to 6.21 dB at tt (5.08 to 7.51 dB over the corners and
+crossings), against the limit of 6 dB, and the chain now draws 16.87 mW at tt.
