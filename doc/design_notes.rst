@@ -240,15 +240,15 @@ No feedback amplifier was added, so the stage brings no loop and no stability be
 
 In the chain, with the trim searched at 1.8 V and 27 C and then held, the DMGTR improvement is now:
 
-=============  =========  ========  =========  ==========
-Corner         First cut  Now       IIP3 on    IIP3 off
-=============  =========  ========  =========  ==========
-tt             6.09 dB    12.95 dB  -1.93 dBm  -14.88 dBm
-ss_cold        5.39 dB    14.57 dB  -3.65 dBm  -18.22 dBm
-ff_hot         5.65 dB    8.58 dB   -2.62 dBm  -11.20 dBm
-ss_hot_lowv               10.75 dB  -0.99 dBm  -11.75 dBm
-ff_cold_highv             6.71 dB   -12.31 dBm -19.03 dBm
-=============  =========  ========  =========  ==========
+=============  =========  ========  ==========  ==========
+Corner         First cut  Now       IIP3 on     IIP3 off
+=============  =========  ========  ==========  ==========
+tt             6.09 dB    12.95 dB  -1.93 dBm   -14.88 dBm
+ss_cold        5.39 dB    14.57 dB  -3.65 dBm   -18.22 dBm
+ff_hot         5.65 dB    8.58 dB   -2.62 dBm   -11.20 dBm
+ss_hot_lowv               10.75 dB  -0.99 dBm   -11.75 dBm
+ff_cold_highv             6.71 dB   -12.31 dBm  -19.03 dBm
+=============  =========  ========  ==========  ==========
 
 The searches at tt, ss_cold, ff_hot and ff_cold_highv ended on trim code 7, the top of the DAC, with
 IIP3 still rising (-5.07, -3.84, -3.21, -2.58 and -1.93 dBm at codes 2, 4, 5, 6 and 7 at tt), so the
