@@ -230,7 +230,8 @@ The cost is noise. The PMOS device gives less gm per mA than the NMOS device did
 and the lower sink resistance adds its own noise, so the stage NF at tt rose from 3.42 dB to 4.33 dB
 (3.32 to 5.32 dB over the corners and crossings). Larger loads on both sides gained 0.4 dB of gain
 and no NF, because the PMOS drain capacitance already limits in_n at 433.92 MHz. The stage draws
-4.6 mA at tt, about 0.6 mA more than the first cut.
+4.6 mA at tt, about 0.6 mA more than the first cut. A 62.5 uA reference, which gives the PMOS device 3.2 mA,
+lowers the stage NF at tt only to 4.20 dB, for 0.54 mA more and a common part of -48.2 dBc.
 
 The balance at tt is -0.31 dB and -2.5 degrees, but it follows the process corner, from -2.19 dB at
 ss_hot_lowv to +2.24 dB at ff_cold_highv, because the CG gain comes from an NMOS device and the CS
