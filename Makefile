@@ -6,7 +6,7 @@ CELLS := ingavar_input ingavar_dmgtr ingavar_buffer ingavar_bias ingavar_detecto
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LOGIC := logic/ingavar_ctrl.sv logic/ingavar_ctrl_cosim.sv
 
-.PHONY: all setup netlists logic tt test blocks clean
+.PHONY: all setup netlists logic tt test blocks layout clean
 
 all: setup netlists logic
 
@@ -41,6 +41,17 @@ build/logic/ingavar_ctrl_gates.json: logic/ingavar_ctrl.sv logic/synth.ys build/
 
 build/logic/ingavar_logic_gates.spice: build/logic/ingavar_ctrl_gates.json logic/gates_to_spice.py
 	$(PYTHON) logic/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# the DMGTR core drawn by the kit's device generators; Magic writes the subcells beside it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ingavar_dmgtr.mag
+
+build/layout/ingavar_dmgtr.mag: layout/ingavar_dmgtr.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ingavar_dmgtr.tcl > magic.log 2>&1
+	test -s $@
 
 # the main job at the typical corner: gain per code and the whole circuit from power-up
 tt: all

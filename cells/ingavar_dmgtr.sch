@@ -723,81 +723,3 @@ C {devices/lab_pin.sym} 5050 1270 0 0 {name=l198 lab=shunt_n_side11}
 C {devices/lab_pin.sym} 5050 1330 0 0 {name=l199 lab=mid_n}
 C {devices/lab_pin.sym} 5030 1300 0 0 {name=l200 lab=vss}
 T {matches the upper half} 5010 1210 0 0 0.25 0.25 {}
-C {devices/capa.sym} -1400 1500 0 0 {name=C_wire_mid_p
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -1400 1470 0 0 {name=l201 lab=mid_p}
-C {devices/lab_pin.sym} -1400 1530 0 0 {name=l202 lab=vss}
-C {devices/capa.sym} -1180 1500 0 0 {name=C_wire_mid_n
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -1180 1470 0 0 {name=l203 lab=mid_n}
-C {devices/lab_pin.sym} -1180 1530 0 0 {name=l204 lab=vss}
-C {devices/capa.sym} -960 1500 0 0 {name=C_wire_in_p
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -960 1470 0 0 {name=l205 lab=in_p}
-C {devices/lab_pin.sym} -960 1530 0 0 {name=l206 lab=vss}
-C {devices/capa.sym} -740 1500 0 0 {name=C_wire_in_n
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -740 1470 0 0 {name=l207 lab=in_n}
-C {devices/lab_pin.sym} -740 1530 0 0 {name=l208 lab=vss}
-C {devices/capa.sym} -520 1500 0 0 {name=C_wire_gate_main_p
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -520 1470 0 0 {name=l209 lab=gate_main_p}
-C {devices/lab_pin.sym} -520 1530 0 0 {name=l210 lab=vss}
-C {devices/capa.sym} -300 1500 0 0 {name=C_wire_gate_main_n
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -300 1470 0 0 {name=l211 lab=gate_main_n}
-C {devices/lab_pin.sym} -300 1530 0 0 {name=l212 lab=vss}
-C {devices/capa.sym} -80 1500 0 0 {name=C_wire_gate_aux_p
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -80 1470 0 0 {name=l213 lab=gate_aux_p}
-C {devices/lab_pin.sym} -80 1530 0 0 {name=l214 lab=vss}
-C {devices/capa.sym} 140 1500 0 0 {name=C_wire_gate_aux_n
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 140 1470 0 0 {name=l215 lab=gate_aux_n}
-C {devices/lab_pin.sym} 140 1530 0 0 {name=l216 lab=vss}
-C {devices/capa.sym} 360 1500 0 0 {name=C_wire_aux_drain_p
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 360 1470 0 0 {name=l217 lab=aux_drain_p}
-C {devices/lab_pin.sym} 360 1530 0 0 {name=l218 lab=vss}
-C {devices/capa.sym} 580 1500 0 0 {name=C_wire_aux_drain_n
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 580 1470 0 0 {name=l219 lab=aux_drain_n}
-C {devices/lab_pin.sym} 580 1530 0 0 {name=l220 lab=vss}
-C {devices/capa.sym} 800 1500 0 0 {name=C_wire_tail
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l221 lab=tail}
-C {devices/lab_pin.sym} 800 1530 0 0 {name=l222 lab=vss}
-T {estimated wire loads, the ladder spreads mid_p and mid_n} -1400 1380 0 0 0.25 0.25 {}
