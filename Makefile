@@ -6,9 +6,9 @@ CELLS := ingavar_input ingavar_dmgtr ingavar_buffer ingavar_bias ingavar_detecto
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LOGIC := logic/ingavar_ctrl.sv logic/ingavar_ctrl_cosim.sv
 
-.PHONY: all setup netlists logic tt test blocks layout extracted_iip3 clean
+.PHONY: all setup netlists logic tt test blocks layout picture extracted_iip3 clean
 
-all: setup netlists logic
+all: setup netlists logic layout
 
 # the Python packages that the measurements import
 setup: build/setup.done
@@ -53,10 +53,13 @@ build/layout/ingavar_dmgtr.mag: layout/ingavar_dmgtr.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ingavar_dmgtr.tcl > magic.log 2>&1
 	test -s $@
 
+picture: layout
+	klayout -zz -r layout/picture.py
+
 # IIP3 and the DMGTR improvement at ss_cold with the core extracted, every other cell as its schematic
-extracted_iip3: all layout
-	echo "signoff sim signoff/ingavar_dmgtr_iip3.benches.toml iip3 --corner ss_cold" > doc/extracted_iip3.txt
-	signoff sim signoff/ingavar_dmgtr_iip3.benches.toml iip3 --corner ss_cold >> doc/extracted_iip3.txt 2>&1
+extracted_iip3: all
+	echo "signoff sim signoff/ingavar_dmgtr.toml iip3 --corner ss_cold" > doc/extracted_iip3.txt
+	signoff sim signoff/ingavar_dmgtr.toml iip3 --corner ss_cold >> doc/extracted_iip3.txt 2>&1
 	cat doc/extracted_iip3.txt
 
 # the main job at the typical corner: gain per code and the whole circuit from power-up

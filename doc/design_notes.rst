@@ -148,3 +148,28 @@ part with the differential tones into third-order products. Adding those product
 levels to the ideal sources of the DMGTR block bench (dmgtr_second_order) takes its improvement from
 17.4 dB to 8.3 dB, which shows the mechanism. The input stage's even-order products, or the auxiliary
 pair's response to them, must be cut before the dmgtr rows can be met. They stay on the pending list.
+
+DMGTR layout rules
+------------------
+
+The first drawing of the core had 12,082 errors in Magic's full rules. Vias drawn at their minimum
+size left no metal for the wider enclosure that the rules ask on one side, the tap rings had their
+contacts as wide as their first metal, the capacitor stubs came within 1.34 um of the other plate's
+top metal, and the middle of the main pair and the tail rows lay more than 15 um from a substrate
+tap. Each via now gets metal pads 0.06 um wider than its cut area, the rings have 0.8 um of tap
+with narrower contacts, the capacitor stubs start 2 um from the plates, and substrate tap bars run
+between the rows of the main group and along both sides of the switch well. Magic's full rules and
+the kit's KLayout deck then report no error.
+
+DMGTR extracted mid-node capacitance
+------------------------------------
+
+The first extraction put 1.86 pF on each mid node, against 0.94 pF for the schematic without its
+wire loads and the 1 pF of the gain budget. The generator's first metal ran the whole height of
+every source and drain strip, and the m2 straps crossed the strips of the other terminal, so an
+off switch coupled its two halves of the ladder, 62 fF for switch 11 alone. That coupling appears
+between mid_p and mid_n and counts twice. First metal now covers 35 % of each strip, under its own
+strap only, which gives 1.51 pF. The devices alone, extracted finger by finger with every wiring
+capacitor removed, give 0.98 pF, so the 1 pF cannot be met by wiring with the present switch sizes.
+Of the remaining 0.53 pF, 0.37 pF comes through the ladder's inner nodes and 0.16 pF from the mid
+nodes' own straps and columns. The maximum gain with the core extracted is 17.8 dB at ss_cold.

@@ -76,10 +76,12 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | Does |
 |---|---|
-| `make tt` | installs the Python packages, builds the netlists and the logic, and runs the gain of every code and the whole circuit from power-up at the typical corner |
+| `make tt` | installs the Python packages, builds the netlists, the logic and the DMGTR layout, and runs the gain of every code and the whole circuit from power-up at the typical corner |
 | `make test` | the same build, then the measurement tests under pytest and `signoff run` on every configuration in `signoff/`, then prints the analysis time of each bench and the pending list |
 
 `make blocks` runs the block benches at the typical corner and writes `doc/block_benches_tt.txt`.
+`make layout` draws the DMGTR core in Magic into `build/layout/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
+`make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
 `.ci/run` installs the Debian packages it needs and calls `make test`, whose set-up installs the Python packages.
 
 ## Contents
@@ -90,6 +92,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `chain/ingavar.spice` | the chain above them, `.subckt ingavar` |
 | `chain/logic_cosim.spice` | the logic co-simulated in Icarus, for transient benches |
 | `logic/` | the gain decoder, test multiplexer and sequencer in SystemVerilog, and the script that turns its synthesised netlist into kit cells |
+| `layout/` | the Magic Tcl script that draws the DMGTR core from the kit's device generators, and the script of its picture |
 | `benches/` | the chain benches, plain ngspice decks, and `benches/blocks/` for the block benches |
 | `python/ingavar/` | the measurements: IIP3, noise figure, gain steps, detector readings, settling time, and the iip3 bench's trim search |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
