@@ -1,25 +1,38 @@
-# device sizes, as in cells/ingavar_dmgtr.sch (finger widths in um)
-set main_finger 5.0
-set main_fingers_per_unit 2
-set tail_finger 16.0
-set tail_length 1.0
-set tail_fingers_per_half 15
-set diode_finger 16.0
-set aux_finger 5.0
-set cascode_finger 2.5
-set aux_fingers_per_unit 6
-set aux_units 9
-set load_length 2.53
-set load_strips 2
-set strip_width 5.73
-set bias_main_width 0.69
-set bias_main_length 12.7
-set bias_aux_width 1.41
-set bias_aux_length 9.6
-set cap_main 31.5
-set cap_aux 35.0
+# device sizes, as in cells/ingavar_dmgtr.sch, in um
+set xm1_w 40.0
+set xm1_l 0.15
+set xm1_nf 8
+set xm3_w 480.0
+set xm3_l 1.0
+set xm3_nf 30
+set xm4_w 16.0
+set xm5_w 270.0
+set xm5_l 0.15
+set xm5_nf 54
+set xm7_w 135.0
+set xm7_nf 54
+set r1_w 5.73
+set r1_l 2.53
+set r1_mult 2
+set r3_w 0.69
+set r3_l 12.7
+set r5_w 1.41
+set r5_l 9.6
+set c1_size 31.5
+set c3_size 35.0
+set c3_mf 2
+set xm10_l 0.15
 
-# ladder segments: half length, strips per half, switch width, fingers
+# main pair in four units per device, auxiliary pair and cascodes in units of six fingers
+set main_finger [expr {$xm1_w / $xm1_nf}]
+set main_unit_fingers [expr {$xm1_nf / 4}]
+set tail_finger [expr {$xm3_w / $xm3_nf}]
+set aux_unit_fingers 6
+set aux_units [expr {$xm5_nf / $aux_unit_fingers}]
+set aux_finger [expr {$xm5_w / $xm5_nf}]
+set cascode_finger [expr {$xm7_w / $xm7_nf}]
+
+# ladder segments R10 to R33 and XM10 to XM21: half length, strips per half, switch width, fingers
 set segments {
     {4.07 1 29.75 6} {3.02 1 37.0 8} {2.16 1 46.24 10} {1.46 1 58.03 12}
     {0.9 1 72.91 15} {2.2 2 91.42 19} {1.48 2 115.23 24} {0.92 2 144.5 29}
@@ -182,7 +195,9 @@ set x_start 24.0
 set y [channel ladder_bottom 0 {vss mid_n}]
 set y_strips [expr {$y + 1.5}]
 set strip_pitch 7.0
-set strip_height [expr {$strip_width * 0 + 4.07 + 4.4}]
+set longest 0
+foreach segment $segments {set longest [expr {max($longest, [lindex $segment 0])}]}
+set strip_height [expr {max($longest, $r1_l) + 4.4}]
 set y_well [expr {$y_strips + $strip_height + 3.0}]
 set y_switch [expr {$y_well + 2.5}]
 set switch_height 5.0
@@ -194,8 +209,8 @@ set bus(well_top) [dict create vdd [expr {$y_well_top - 0.8}] vss [expr {$y_well
 set y_ladder_end $y
 
 proc dummy_strip {name x y_low channel} {
-    global strip_width
-    set s [strip $name $x $y_low $strip_width 2.0]
+    global r1_w
+    set s [strip $name $x $y_low $r1_w 2.0]
     rect metal3 [expr {[lindex $s 0] - 0.2}] [lindex $s 2] [expr {[lindex $s 0] + 0.2}] [lindex $s 1]
     stub vss [lindex $s 0] [lindex $s 1] $channel
 }
@@ -206,11 +221,11 @@ dummy_strip dummy_high_left $x $y_upper ladder_top
 set x [expr {$x + $strip_pitch}]
 
 # loads
-for {set n 0} {$n < $load_strips} {incr n} {
-    set s [strip load_n$n $x $y_strips $strip_width $load_length]
+for {set n 0} {$n < $r1_mult} {incr n} {
+    set s [strip load_n$n $x $y_strips $r1_w $r1_l]
     stub mid_n [lindex $s 0] [lindex $s 2] ladder_bottom
     stub vdd [lindex $s 0] [lindex $s 1] well_bottom
-    set s [strip load_p$n $x $y_upper $strip_width $load_length]
+    set s [strip load_p$n $x $y_upper $r1_w $r1_l]
     stub vdd [lindex $s 0] [lindex $s 2] well_top
     stub mid_p [lindex $s 0] [lindex $s 1] ladder_top
     set x [expr {$x + $strip_pitch}]
@@ -225,7 +240,7 @@ foreach segment $segments {
     set switch_width [expr {$fingers * 0.48 + 3.0}]
     set column [expr {max($strips * $strip_pitch, $switch_width)}]
     set xs [expr {$x + ($column - $fingers * 0.48) / 2.0 - 0.5}]
-    set m [mos pfet switch$k $xs [expr {$y_switch + ($switch_height - $finger) / 2.0}] $finger $fingers 0.15 \
+    set m [mos pfet switch$k $xs [expr {$y_switch + ($switch_height - $finger) / 2.0}] $finger $fingers $xm10_l \
         shunt_p$k shunt_n$k shunt_n_side$k "" ""]
     lassign $m cx cy x0 xn top bottom gt
     rect metal2 [expr {$x + 0.5}] [expr {$top - 0.8}] [expr {$x + $column - 0.5}] $top
@@ -235,11 +250,11 @@ foreach segment $segments {
     port make [expr {[lsearch $ports shunt_n$k] + 1}]
     set xr [expr {$x + ($column - $strips * $strip_pitch) / 2.0 + 0.5}]
     for {set n 0} {$n < $strips} {incr n} {
-        set s [strip shunt_n${k}_$n $xr $y_strips $strip_width $length]
+        set s [strip shunt_n${k}_$n $xr $y_strips $r1_w $length]
         stub mid_n [lindex $s 0] [lindex $s 2] ladder_bottom
         rect metal3 [expr {[lindex $s 0] - 0.2}] [lindex $s 1] [expr {[lindex $s 0] + 0.2}] [expr {$bottom + 0.4}]
         via [lindex $s 0] [expr {$bottom + 0.4}] via2
-        set s [strip shunt_p${k}_$n $xr $y_upper $strip_width $length]
+        set s [strip shunt_p${k}_$n $xr $y_upper $r1_w $length]
         stub mid_p [lindex $s 0] [lindex $s 1] ladder_top
         rect metal3 [expr {[lindex $s 0] - 0.2}] [lindex $s 2] [expr {[lindex $s 0] + 0.2}] [expr {$top - 0.4}]
         via [lindex $s 0] [expr {$top - 0.4}] via2
@@ -299,40 +314,40 @@ set main_center [expr {$x_start + 21.0}]
 set y_main [expr {$y_ladder_end + 3.0}]
 set y [channel main0 [expr {$y_main + 0.4}] vss]
 set y [expr {$y + 1.0}]
-set tail_dummy [dummy tail_dummy_left $tail_finger 1 $tail_length main1a main0]
+set tail_dummy [dummy tail_dummy_left $tail_finger 1 $xm3_l main1a main0]
 set r [row [list $tail_dummy \
-    [list tail_low $tail_finger $tail_fingers_per_half $tail_length tail itail vss main1a main0] \
-    [list tail_diode $diode_finger 1 $tail_length itail itail vss main1a main0] \
+    [list tail_low $tail_finger [expr {$xm3_nf / 2}] $xm3_l tail itail vss main1a main0] \
+    [list tail_diode $xm4_w 1 $xm3_l itail itail vss main1a main0] \
     [lreplace $tail_dummy 0 0 tail_dummy_right]] $main_center $y]
 lappend tap_bars [expr {[lindex $r 2] + 0.5}]
 set y [channel main1a [expr {[lindex $r 2] + 2.2}] {tail itail vss}]
 set y [channel main1b $y {tail vss}]
 
-set a [list $main_finger $main_fingers_per_unit 0.15 mid_n gate_main_p tail]
-set b [list $main_finger $main_fingers_per_unit 0.15 mid_p gate_main_n tail]
-set units [list [dummy pair_dummy_0 $main_finger 2 0.15 main2a main1b]]
+set a [list $main_finger $main_unit_fingers $xm1_l mid_n gate_main_p tail]
+set b [list $main_finger $main_unit_fingers $xm1_l mid_p gate_main_n tail]
+set units [list [dummy pair_dummy_0 $main_finger 2 $xm1_l main2a main1b]]
 foreach {name unit} [list a0 $a b0 $b b1 $b a1 $a] {
     lappend units [concat main_$name $unit main2a main1b]
 }
-lappend units [dummy pair_dummy_1 $main_finger 2 0.15 main2a main1b]
+lappend units [dummy pair_dummy_1 $main_finger 2 $xm1_l main2a main1b]
 set r [row $units $main_center [expr {$y + 0.5}]]
 lappend tap_bars [expr {[lindex $r 2] + 0.5}]
 set y [channel main2a [expr {[lindex $r 2] + 2.2}] {mid_n vss mid_p gate_main_p gate_main_n}]
 set y [channel main2b $y {tail vss}]
 
-set units [list [dummy pair_dummy_2 $main_finger 2 0.15 main3a main2b]]
+set units [list [dummy pair_dummy_2 $main_finger 2 $xm1_l main3a main2b]]
 foreach {name unit} [list b2 $b a2 $a a3 $a b3 $b] {
     lappend units [concat main_$name $unit main3a main2b]
 }
-lappend units [dummy pair_dummy_3 $main_finger 2 0.15 main3a main2b]
+lappend units [dummy pair_dummy_3 $main_finger 2 $xm1_l main3a main2b]
 set r [row $units $main_center [expr {$y + 0.5}]]
 lappend tap_bars [expr {[lindex $r 2] + 0.5}]
 set y [channel main3a [expr {[lindex $r 2] + 2.2}] {mid_n vss mid_p gate_main_p gate_main_n}]
 set y [channel main3b $y vss]
 
-set tail_dummy [dummy tail_dummy_2 $tail_finger 1 $tail_length main4 main3b]
+set tail_dummy [dummy tail_dummy_2 $tail_finger 1 $xm3_l main4 main3b]
 set r [row [list $tail_dummy \
-    [list tail_high $tail_finger $tail_fingers_per_half $tail_length tail itail vss main4 main3b] \
+    [list tail_high $tail_finger [expr {$xm3_nf / 2}] $xm3_l tail itail vss main4 main3b] \
     [lreplace $tail_dummy 0 0 tail_dummy_3]] $main_center [expr {$y + 0.5}]]
 lappend tap_bars [expr {[lindex $r 2] + 0.5}]
 set y [channel main4 [expr {[lindex $r 2] + 2.2}] {tail itail vss}]
@@ -344,16 +359,16 @@ foreach tap $tap_bars {bar psd psc $x_start $tap $main_right [expr {$tap + 0.8}]
 set aux_center [expr {$x_start + 70.0}]
 set y_aux [expr {$y + 3.0}]
 set y [channel aux0 [expr {$y_aux + 0.4}] vss]
-set units [list [dummy aux_dummy_0 $aux_finger 2 0.15 aux1a aux0]]
-set cascodes [list [dummy cascode_dummy_0 $aux_finger 2 0.15 aux2 aux1b]]
+set units [list [dummy aux_dummy_0 $aux_finger 2 $xm5_l aux1a aux0]]
+set cascodes [list [dummy cascode_dummy_0 $aux_finger 2 $xm5_l aux2 aux1b]]
 for {set n 0} {$n < $aux_units} {incr n} {
-    lappend units [list aux_p$n $aux_finger $aux_fingers_per_unit 0.15 aux_drain_p gate_aux_p vss aux1a aux0]
-    lappend units [list aux_n$n $aux_finger $aux_fingers_per_unit 0.15 aux_drain_n gate_aux_n vss aux1a aux0]
-    lappend cascodes [list cascode_p$n $cascode_finger $aux_fingers_per_unit 0.15 mid_n vcas_aux aux_drain_p aux2 aux1b]
-    lappend cascodes [list cascode_n$n $cascode_finger $aux_fingers_per_unit 0.15 mid_p vcas_aux aux_drain_n aux2 aux1b]
+    lappend units [list aux_p$n $aux_finger $aux_unit_fingers $xm5_l aux_drain_p gate_aux_p vss aux1a aux0]
+    lappend units [list aux_n$n $aux_finger $aux_unit_fingers $xm5_l aux_drain_n gate_aux_n vss aux1a aux0]
+    lappend cascodes [list cascode_p$n $cascode_finger $aux_unit_fingers $xm5_l mid_n vcas_aux aux_drain_p aux2 aux1b]
+    lappend cascodes [list cascode_n$n $cascode_finger $aux_unit_fingers $xm5_l mid_p vcas_aux aux_drain_n aux2 aux1b]
 }
-lappend units [dummy aux_dummy_1 $aux_finger 2 0.15 aux1a aux0]
-lappend cascodes [dummy cascode_dummy_1 $aux_finger 2 0.15 aux2 aux1b]
+lappend units [dummy aux_dummy_1 $aux_finger 2 $xm5_l aux1a aux0]
+lappend cascodes [dummy cascode_dummy_1 $aux_finger 2 $xm5_l aux2 aux1b]
 set r [row $units $aux_center [expr {$y + 1.0}]]
 set aux_right [lindex $r 1]
 set y [channel aux1a [expr {[lindex $r 2] + 1.0}] {aux_drain_p aux_drain_n gate_aux_p gate_aux_n vss}]
@@ -365,24 +380,24 @@ pring $x_start $y_aux [expr {$aux_right + 1.0}] [expr {$y + 0.5}] aux0
 # gate bias resistors, then the coupling capacitors above them
 set y [channel passive0 [expr {$y + 3.0}] {vcm_main vaux}]
 set x [expr {$x_start + 2.0}]
-foreach {name width length gate bias} [list bias_main_p $bias_main_width $bias_main_length gate_main_p vcm_main \
-        bias_main_n $bias_main_width $bias_main_length gate_main_n vcm_main \
-        bias_aux_p $bias_aux_width $bias_aux_length gate_aux_p vaux \
-        bias_aux_n $bias_aux_width $bias_aux_length gate_aux_n vaux] {
+foreach {name width length gate bias} [list bias_main_p $r3_w $r3_l gate_main_p vcm_main \
+        bias_main_n $r3_w $r3_l gate_main_n vcm_main bias_aux_p $r5_w $r5_l gate_aux_p vaux \
+        bias_aux_n $r5_w $r5_l gate_aux_n vaux] {
     set s [strip $name $x [expr {$y + 1.0}] $width $length]
     stub $bias [lindex $s 0] [lindex $s 2] passive0
     lappend bias_heads [list $gate [lindex $s 0] [lindex $s 1]]
     set x [expr {$x + 5.0}]
 }
-set y [channel passive1a [expr {$y + 1.0 + $bias_main_length + 6.0}] {gate_main_p gate_main_n gate_aux_p gate_aux_n}]
+set y [channel passive1a [expr {$y + 1.0 + max($r3_l, $r5_l) + 6.0}] {gate_main_p gate_main_n gate_aux_p gate_aux_n}]
 foreach head $bias_heads {stub {*}$head passive1a}
 set y [channel passive1b $y {gate_main_p gate_main_n gate_aux_p gate_aux_n}]
 
 set x [expr {$x_start + 2.0}]
 set y_caps [expr {$y + 2.0}]
-foreach {name size input gate} [list cap_main_p $cap_main in_p gate_main_p cap_main_n $cap_main in_n gate_main_n \
-        cap_aux_p0 $cap_aux in_p gate_aux_p cap_aux_p1 $cap_aux in_p gate_aux_p \
-        cap_aux_n0 $cap_aux in_n gate_aux_n cap_aux_n1 $cap_aux in_n gate_aux_n] {
+set caps [list cap_main_p $c1_size in_p gate_main_p cap_main_n $c1_size in_n gate_main_n]
+for {set n 0} {$n < $c3_mf} {incr n} {lappend caps cap_aux_p$n $c3_size in_p gate_aux_p}
+for {set n 0} {$n < $c3_mf} {incr n} {lappend caps cap_aux_n$n $c3_size in_n gate_aux_n}
+foreach {name size input gate} $caps {
     set b [place sky130_fd_pr__cap_mim_m3_1 $name $x $y_caps [list w $size l $size lmax 40 wmax 40]]
     set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
     set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
@@ -396,7 +411,7 @@ foreach {name size input gate} [list cap_main_p $cap_main in_p gate_main_p cap_m
     via $cx [expr {$cy + $size / 2.0 + 2.0}] via3
     set x [expr {[lindex $b 2] + 3.0}]
 }
-set y [channel passive2 [expr {$y_caps + $cap_aux + 5.0}] {in_p in_n}]
+set y [channel passive2 [expr {$y_caps + max($c1_size, $c3_size) + 5.0}] {in_p in_n}]
 foreach top $tops {stub {*}$top passive2}
 
 foreach s $stubs {draw_stub {*}$s}
