@@ -162,14 +162,14 @@ proc mos {kind name x y h nf l drain gate source up down} {
 }
 
 # res_high_po strip standing upright, with m1 to m3 stacks on both heads
-proc strip {name x y w l} {
+proc strip {name x y w l {top_offset 0} {bottom_offset 0}} {
     set wname [string map {. p} [format %.2f $w]]
     set b [place sky130_fd_pr__res_high_po_$wname $name $x $y [list w $w l $l nx 1 guard 0 full_metal 1]]
     set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
     set yt [expr {[lindex $b 3] - 1.08}]
     set yb [expr {[lindex $b 1] + 1.08}]
-    via $cx $yt {via1 via2}
-    via $cx $yb {via1 via2}
+    via [expr {$cx + $top_offset}] $yt {via1 via2}
+    via [expr {$cx + $bottom_offset}] $yb {via1 via2}
     return [list $cx $yt $yb [lindex $b 2]]
 }
 
@@ -191,54 +191,52 @@ proc bar {diff contact a b c d} {
 
 set x_start 24.0
 
-# ladder: bottom strips, switch row in its n-well ring, top strips
-set y [channel ladder_bottom 0 {vss mid_n}]
-set y_strips [expr {$y + 1.5}]
+# ladder: switch row in its n-well ring, then one row of strips with upper and lower halves interleaved
+set y_well 2.0
+set y_switch [expr {$y_well + 2.5}]
+set switch_height 5.0
+set y_well_top [expr {$y_switch + $switch_height + 3.0}]
+set bus(well_bottom) [dict create vss [expr {$y_well - 1.1}] vdd [expr {$y_well + 0.8}]]
+set bus(well_top) [dict create vdd [expr {$y_well_top - 0.8}] vss [expr {$y_well_top + 1.1}]]
+set y [channel ladder_mid [expr {$y_well_top + 2.5}] mid_n]
+set y_strips [expr {$y + 0.5}]
 set strip_pitch 7.0
 set longest 0
 foreach segment $segments {set longest [expr {max($longest, [lindex $segment 0])}]}
 set strip_height [expr {max($longest, $r1_l) + 4.4}]
-set y_well [expr {$y_strips + $strip_height + 3.0}]
-set y_switch [expr {$y_well + 2.5}]
-set switch_height 5.0
-set y_well_top [expr {$y_switch + $switch_height + 3.0}]
-set y_upper [expr {$y_well_top + 3.0}]
-set y [channel ladder_top [expr {$y_upper + $strip_height + 2.0}] {mid_p vss}]
-set bus(well_bottom) [dict create vdd [expr {$y_well + 0.8}] vss [expr {$y_well - 1.1}]]
-set bus(well_top) [dict create vdd [expr {$y_well_top - 0.8}] vss [expr {$y_well_top + 1.1}]]
+set y [channel ladder_top [expr {$y_strips + $strip_height + 2.0}] {mid_p vdd}]
 set y_ladder_end $y
 
-proc dummy_strip {name x y_low channel} {
-    global r1_w
-    set s [strip $name $x $y_low $r1_w 2.0]
-    rect metal3 [expr {[lindex $s 0] - 0.2}] [lindex $s 2] [expr {[lindex $s 0] + 0.2}] [lindex $s 1]
-    stub vss [lindex $s 0] [lindex $s 1] $channel
+proc dummy_strip {name x} {
+    global r1_w y_strips
+    set s [strip $name $x $y_strips $r1_w 2.0]
+    stub vss [lindex $s 0] [lindex $s 1] well_top
 }
 
 set x [expr {$x_start + 2.0}]
-dummy_strip dummy_low_left $x $y_strips ladder_bottom
-dummy_strip dummy_high_left $x $y_upper ladder_top
+dummy_strip dummy_left $x
 set x [expr {$x + $strip_pitch}]
 
-# loads
+# loads, the lower half's heads offset so that its upper column passes the lower head
 for {set n 0} {$n < $r1_mult} {incr n} {
-    set s [strip load_n$n $x $y_strips $r1_w $r1_l]
-    stub mid_n [lindex $s 0] [lindex $s 2] ladder_bottom
-    stub vdd [lindex $s 0] [lindex $s 1] well_bottom
-    set s [strip load_p$n $x $y_upper $r1_w $r1_l]
-    stub vdd [lindex $s 0] [lindex $s 2] well_top
+    set s [strip load_p$n $x $y_strips $r1_w $r1_l]
     stub mid_p [lindex $s 0] [lindex $s 1] ladder_top
+    stub vdd [lindex $s 0] [lindex $s 2] well_top
+    set x [expr {$x + $strip_pitch}]
+    set s [strip load_n$n $x $y_strips $r1_w $r1_l]
+    stub mid_n [lindex $s 0] [lindex $s 2] ladder_mid
+    stub vdd [lindex $s 0] [lindex $s 1] ladder_top
     set x [expr {$x + $strip_pitch}]
 }
 
-# segments: each switch beside its two halves
+# segments: each switch below its two halves
 set x_well [expr {$x - 1.0}]
 set k 0
 foreach segment $segments {
     lassign $segment length strips width fingers
     set finger [g [expr {$width / $fingers}]]
     set switch_width [expr {$fingers * 0.48 + 3.0}]
-    set column [expr {max($strips * $strip_pitch, $switch_width)}]
+    set column [expr {max(2 * $strips * $strip_pitch, $switch_width)}]
     set xs [expr {$x + ($column - $fingers * 0.48) / 2.0 - 0.5}]
     set m [mos pfet switch$k $xs [expr {$y_switch + ($switch_height - $finger) / 2.0}] $finger $fingers $xm10_l \
         shunt_p$k shunt_n$k shunt_n_side$k "" ""]
@@ -248,16 +246,18 @@ foreach segment $segments {
     box values [g $x0]um [g $gt]um [g $xn]um [g [expr {$gt + 0.275}]]um
     label shunt_n$k c metal1
     port make [expr {[lsearch $ports shunt_n$k] + 1}]
-    set xr [expr {$x + ($column - $strips * $strip_pitch) / 2.0 + 0.5}]
+    set xr [expr {$x + ($column - 2 * $strips * $strip_pitch) / 2.0 + 0.5}]
     for {set n 0} {$n < $strips} {incr n} {
-        set s [strip shunt_n${k}_$n $xr $y_strips $r1_w $length]
-        stub mid_n [lindex $s 0] [lindex $s 2] ladder_bottom
-        rect metal3 [expr {[lindex $s 0] - 0.2}] [lindex $s 1] [expr {[lindex $s 0] + 0.2}] [expr {$bottom + 0.4}]
-        via [lindex $s 0] [expr {$bottom + 0.4}] via2
-        set s [strip shunt_p${k}_$n $xr $y_upper $r1_w $length]
+        set s [strip shunt_p${k}_$n $xr $y_strips $r1_w $length]
         stub mid_p [lindex $s 0] [lindex $s 1] ladder_top
         rect metal3 [expr {[lindex $s 0] - 0.2}] [lindex $s 2] [expr {[lindex $s 0] + 0.2}] [expr {$top - 0.4}]
         via [lindex $s 0] [expr {$top - 0.4}] via2
+        set xr [expr {$xr + $strip_pitch}]
+        set s [strip shunt_n${k}_$n $xr $y_strips $r1_w $length -1.5 1.5]
+        set xn_column [expr {[lindex $s 0] - 1.5}]
+        stub mid_n [expr {[lindex $s 0] + 1.5}] [lindex $s 2] ladder_mid
+        rect metal3 [expr {$xn_column - 0.2}] [lindex $s 1] [expr {$xn_column + 0.2}] [expr {$bottom + 0.4}]
+        via $xn_column [expr {$bottom + 0.4}] via2
         set xr [expr {$xr + $strip_pitch}]
     }
     set x [expr {$x + $column + 1.5}]
@@ -269,6 +269,7 @@ ring n [expr {$x_well + 0.4}] [expr {$y_well + 0.4}] [expr {$x_well_end - 0.4}] 
 via [expr {$x_well + 0.8}] [expr {$y_well + 0.8}] {via1 via2 via3}
 via [expr {$x_well + 0.8}] [expr {$y_well_top - 0.8}] {via1 via2 via3}
 busreach well_bottom vdd $x_well_end
+busreach well_top vdd $x_well_end
 
 # substrate taps along the well
 bar psd psc $x_well [expr {$y_well - 1.5}] $x_well_end [expr {$y_well - 0.7}]
@@ -277,9 +278,7 @@ via [expr {$x_well + 0.4}] [expr {$y_well - 1.1}] {via1 via2 via3}
 via [expr {$x_well + 0.4}] [expr {$y_well_top + 1.1}] {via1 via2 via3}
 busreach well_bottom vss $x_well_end
 busreach well_top vss $x_well_end
-busreach well_top vdd $x_well_end
-dummy_strip dummy_low_right $x $y_strips ladder_bottom
-dummy_strip dummy_high_right $x $y_upper ladder_top
+dummy_strip dummy_right $x
 
 # a row of n-channel units centred on x, bottoms at y
 proc row {units xcenter y} {
