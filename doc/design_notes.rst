@@ -166,13 +166,13 @@ DMGTR extracted mid-node capacitance
 
 The first extraction put 1.86 pF on each mid node, against 0.94 pF for the schematic without its
 wire loads and the 1 pF of the gain budget. The generator's first metal ran the whole height of
-every source and drain strip, and the m2 straps crossed the strips of the other terminal, so an
-off switch coupled its two halves of the ladder, 62 fF for switch 11 alone. That coupling appears
+every source and drain strip, and the m2 straps crossed the strips of the other terminal, so an off
+switch coupled its two halves of the ladder, 62 fF for switch 11 alone. That coupling appears
 between mid_p and mid_n and counts twice. First metal now covers 35 % of each strip, under its own
 strap only, which gives 1.51 pF with the upper and lower ladder halves in two rows. Interleaving the
-halves in one row, as the architecture's Layout section asks, makes the mid_p and mid_n straps 0.45 mm long and
-gives 1.60 pF. The devices alone, extracted finger by finger with every wiring capacitor removed,
-give 0.98 pF, so the 1 pF cannot be met by wiring with the present switch sizes. Of the remaining
-0.62 pF, 0.46 pF comes through the ladder's inner nodes (0.28 pF of it from the switches' drain to
-source coupling) and 0.21 pF from the mid nodes' own straps and columns. The maximum gain with the
-core extracted is 17.7 dB at ss_cold.
+halves in one row, as the architecture's Layout section asks, makes the mid_p and mid_n straps 0.45
+mm long and gives 1.60 pF. The devices alone, extracted finger by finger with every wiring capacitor
+removed, give 0.98 pF, so the 1 pF cannot be met by wiring with the present switch sizes. Of the
+remaining 0.62 pF, 0.46 pF comes through the ladder's inner nodes (0.28 pF of it from the switches'
+drain to source coupling) and 0.21 pF from the mid nodes' own straps and columns. The maximum gain
+with the core extracted is 17.7 dB at ss_cold.
