@@ -9,9 +9,9 @@ LOGIC := logic/ingavar_ctrl.sv logic/ingavar_ctrl_cosim.sv
 # every configuration; the included limits and bench lists are not run alone
 CONFIGS = $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists logic tt test blocks crossings clean
+.PHONY: all setup netlists logic tt test blocks crossings layout picture extracted_iip3 clean
 
-all: setup netlists logic
+all: setup netlists logic layout
 
 # the Python packages that the measurements import
 setup: build/setup.done
@@ -44,6 +44,26 @@ build/logic/ingavar_ctrl_gates.json: logic/ingavar_ctrl.sv logic/synth.ys build/
 
 build/logic/ingavar_logic_gates.spice: build/logic/ingavar_ctrl_gates.json logic/gates_to_spice.py
 	$(PYTHON) logic/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# the DMGTR core drawn by the kit's device generators; Magic writes the subcells beside it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ingavar_dmgtr.mag
+
+build/layout/ingavar_dmgtr.mag: layout/ingavar_dmgtr.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ingavar_dmgtr.tcl > magic.log 2>&1
+	test -s $@
+
+picture: layout
+	klayout -zz -r layout/picture.py
+
+# IIP3 and the DMGTR improvement at ss_cold with the core extracted, every other cell as its schematic
+extracted_iip3: all
+	echo "signoff sim signoff/ingavar_dmgtr.toml iip3 --corner ss_cold" > doc/extracted_iip3.txt
+	signoff sim signoff/ingavar_dmgtr.toml iip3 --corner ss_cold >> doc/extracted_iip3.txt 2>&1
+	cat doc/extracted_iip3.txt
 
 # the main job at the typical corner: gain per code and the whole circuit from power-up
 tt: all

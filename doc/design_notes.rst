@@ -183,7 +183,7 @@ The planned fix, a PMOS device in current reuse with the NMOS CS device, did not
 400 um PMOS beside the 720 um NMOS, with the PMOS gate biased from an ideal source, gave these
 products at 10 MHz and 27 C:
 
-============  ========  =======  =======  ============
+============  ========  =======  =======  =====
 PMOS current  in_n dc   in_n     in_p     common part
 ============  ========  =======  =======  ============
 0.27 mA       1.49 V    -25.2    -38.1    -29.7
@@ -277,3 +277,31 @@ IIP3 still rising (-5.07, -3.84, -3.21, -2.58 and -1.93 dBm at codes 2, 4, 5, 6 
 range does not yet bracket the optimum there. At ss_hot_lowv the search ended on code 1. The chain NF
 rose with the stage's, to 6.21 dB at tt (5.08 to 7.51 dB over the corners and crossings), against
 the limit of 6 dB, and the chain now draws 16.87 mW at tt.
+=======
+DMGTR layout rules
+------------------
+
+The first drawing of the core had 12,082 errors in Magic's full rules. Vias drawn at their minimum
+size left no metal for the wider enclosure that the rules ask on one side, the tap rings had their
+contacts as wide as their first metal, the capacitor stubs came within 1.34 um of the other plate's
+top metal, and the middle of the main pair and the tail rows lay more than 15 um from a substrate
+tap. Each via now gets metal pads 0.06 um wider than its cut area, the rings have 0.8 um of tap
+with narrower contacts, the capacitor stubs start 2 um from the plates, and substrate tap bars run
+between the rows of the main group and along both sides of the switch well. Magic's full rules and
+the kit's KLayout deck then report no error.
+
+DMGTR extracted mid-node capacitance
+------------------------------------
+
+The first extraction put 1.86 pF on each mid node, against 0.94 pF for the schematic without its
+wire loads and the 1 pF of the gain budget. The generator's first metal ran the whole height of
+every source and drain strip, and the m2 straps crossed the strips of the other terminal, so an off
+switch coupled its two halves of the ladder, 62 fF for switch 11 alone. That coupling appears
+between mid_p and mid_n and counts twice. First metal now covers 35 % of each strip, under its own
+strap only, which gives 1.51 pF with the upper and lower ladder halves in two rows. Interleaving the
+halves in one row, as the architecture's Layout section asks, makes the mid_p and mid_n straps 0.45
+mm long and gives 1.60 pF. The devices alone, extracted finger by finger with every wiring capacitor
+removed, give 0.98 pF, so the 1 pF cannot be met by wiring with the present switch sizes. Of the
+remaining 0.62 pF, 0.46 pF comes through the ladder's inner nodes (0.28 pF of it from the switches'
+drain to source coupling) and 0.21 pF from the mid nodes' own straps and columns. The maximum gain
+with the core extracted is 17.7 dB at ss_cold.
