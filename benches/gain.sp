@@ -11,19 +11,33 @@ vsource rf_src 0 dc 0 ac 1
 vstrobe strobe_drive 0 0
 
 * every trim code that the search could hold, so the worst of them bounds the part
+* The pins are moved with alter, since alterparam needs a reset that costs seconds on the extracted core.
 .control
+let supply = @vsupply[dc]
 let trim_index = 1
 while trim_index < 8
-  alterparam trim = $&trim_index
+  let level = supply * (trim_index - 2 * floor(trim_index / 2))
+  alter vtrim0 dc = $&level
+  let level = supply * (floor(trim_index / 2) - 2 * floor(trim_index / 4))
+  alter vtrim1 dc = $&level
+  let level = supply * floor(trim_index / 4)
+  alter vtrim2 dc = $&level
   let index = 0
   while index < 16
-    alterparam code = $&index
-    reset
+    let level = supply * (index - 2 * floor(index / 2))
+    alter vgain0 dc = $&level
+    let level = supply * (floor(index / 2) - 2 * floor(index / 4))
+    alter vgain1 dc = $&level
+    let level = supply * (floor(index / 4) - 2 * floor(index / 8))
+    alter vgain2 dc = $&level
+    let level = supply * floor(index / 8)
+    alter vgain3 dc = $&level
     ac lin 1 433.92e6 433.92e6
     let output = mag(v(out_p) - v(out_n))
     let input = mag(v(rf_in))
     echo "output$&trim_index:$&index $&output" >> gain.txt
     echo "input$&trim_index:$&index $&input" >> gain.txt
+    destroy
     let index = index + 1
   end
   let trim_index = trim_index + 1
