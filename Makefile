@@ -70,10 +70,12 @@ tt: all
 	signoff sim signoff/ingavar.toml gain --corner tt
 	signoff sim signoff/ingavar.toml function --corner tt
 
-# measurement tests, then every configuration whole; SIGNOFF FAIL stops here
+# measurement tests, then every configuration whole, side by side to keep the cores busy; SIGNOFF FAIL stops here
 test: all
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/logs
+	for config in $(CONFIGS); do signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & done; wait
+	status=0; for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; tail -n 1 build/logs/$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; done; exit $$status
 	for config in $(CONFIGS); do $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; done
 	@echo "pending items, each still run and printed above:"
 	@cat signoff/pending
