@@ -743,9 +743,9 @@ C {devices/lab_pin.sym} 4360 600 0 0 {name=l154 lab=trim0}
 C {devices/lab_pin.sym} 4400 600 0 1 {name=l155 lab=vdd}
 T {trim code 0 detect, minimum size} 4540 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4380 800 0 0 {name=MP_BASE
-W=192
+W=148
 L=3
-nf=96
+nf=74
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -760,7 +760,7 @@ C {devices/lab_pin.sym} 4400 770 0 1 {name=l156 lab=vdd}
 C {devices/lab_pin.sym} 4400 830 0 1 {name=l157 lab=base}
 C {devices/lab_pin.sym} 4360 800 0 0 {name=l158 lab=aux_ref}
 C {devices/lab_pin.sym} 4400 800 0 1 {name=l159 lab=vdd}
-T {12 units of eight fingers, code 4 is 16 units, 47.6 uA into eight replica fingers} 4540 790 0 0 0.2 0.2 {}
+T {9.25 units, code 4 is 17.25 units, 50.6 uA into eight replica fingers, the block optimum with products at -46 dBc} 4540 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4380 1000 0 0 {name=MP_BASE_SWITCH
 W=4
 L=0.15
@@ -819,9 +819,9 @@ C {devices/lab_pin.sym} 4360 1400 0 0 {name=l170 lab=trim0}
 C {devices/lab_pin.sym} 4400 1400 0 1 {name=l171 lab=vss}
 T {bit inverter, minimum size} 4540 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4380 1600 0 0 {name=MP_DAC_0
-W=16
+W=32
 L=3
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -836,7 +836,7 @@ C {devices/lab_pin.sym} 4400 1570 0 1 {name=l172 lab=vdd}
 C {devices/lab_pin.sym} 4400 1630 0 1 {name=l173 lab=dac0}
 C {devices/lab_pin.sym} 4360 1600 0 0 {name=l174 lab=aux_ref}
 C {devices/lab_pin.sym} 4400 1600 0 1 {name=l175 lab=vdd}
-T {1 unit, 0.37 uA, 6.25 % step} 4540 1590 0 0 0.2 0.2 {}
+T {2 units, 0.73 uA per replica finger, 11.6 % step at code 4} 4540 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4380 1800 0 0 {name=MP_DAC_SWITCH_0
 W=4
 L=0.15
@@ -895,9 +895,9 @@ C {devices/lab_pin.sym} 5080 -200 0 0 {name=l186 lab=trim1}
 C {devices/lab_pin.sym} 5120 -200 0 1 {name=l187 lab=vss}
 T {bit inverter, minimum size} 5260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 0 0 0 {name=MP_DAC_1
-W=32
+W=64
 L=3
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -912,7 +912,7 @@ C {devices/lab_pin.sym} 5120 -30 0 1 {name=l188 lab=vdd}
 C {devices/lab_pin.sym} 5120 30 0 1 {name=l189 lab=dac1}
 C {devices/lab_pin.sym} 5080 0 0 0 {name=l190 lab=aux_ref}
 C {devices/lab_pin.sym} 5120 0 0 1 {name=l191 lab=vdd}
-T {2 units} 5260 -10 0 0 0.2 0.2 {}
+T {4 units} 5260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 200 0 0 {name=MP_DAC_SWITCH_1
 W=4
 L=0.15
@@ -971,9 +971,9 @@ C {devices/lab_pin.sym} 5080 600 0 0 {name=l202 lab=trim2}
 C {devices/lab_pin.sym} 5120 600 0 1 {name=l203 lab=vss}
 T {bit inverter, minimum size} 5260 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 800 0 0 {name=MP_DAC_2
-W=64
+W=128
 L=3
-nf=32
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -988,7 +988,7 @@ C {devices/lab_pin.sym} 5120 770 0 1 {name=l204 lab=vdd}
 C {devices/lab_pin.sym} 5120 830 0 1 {name=l205 lab=dac2}
 C {devices/lab_pin.sym} 5080 800 0 0 {name=l206 lab=aux_ref}
 C {devices/lab_pin.sym} 5120 800 0 1 {name=l207 lab=vdd}
-T {4 units} 5260 790 0 0 0.2 0.2 {}
+T {8 units} 5260 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 1000 0 0 {name=MP_DAC_SWITCH_2
 W=4
 L=0.15
@@ -1066,14 +1066,14 @@ C {devices/lab_pin.sym} 5840 -370 0 1 {name=l221 lab=vss}
 C {devices/lab_pin.sym} 5800 -400 0 0 {name=l222 lab=vaux}
 C {devices/lab_pin.sym} 5840 -400 0 1 {name=l223 lab=vss}
 T {eight auxiliary fingers of W 5 L 0.15 at 5.95 uA each, so vaux charges the 10 pF of auxiliary coupling in about 0.2 us} 5980 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5820 -200 0 0 {name=C_VAUX model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5820 -200 0 0 {name=C_VAUX model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}
 C {devices/lab_pin.sym} 5820 -230 0 1 {name=l224 lab=vaux}
 C {devices/lab_pin.sym} 5820 -170 0 1 {name=l225 lab=vss}
-T {0.8 pF RF decoupling} 5980 -210 0 0 0.2 0.2 {}
+T {37 pF, holds vaux under the auxiliary gate resistors at 10 MHz, placed over the DAC} 5980 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5820 0 0 0 {name=MP_CAS
-W=32
+W=128
 L=3
-nf=16
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1088,11 +1088,11 @@ C {devices/lab_pin.sym} 5840 -30 0 1 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 5840 30 0 1 {name=l227 lab=vcas_aux}
 C {devices/lab_pin.sym} 5800 0 0 0 {name=l228 lab=aux_ref}
 C {devices/lab_pin.sym} 5840 0 0 1 {name=l229 lab=vdd}
-T {16 LVT units at the code-4 current, off the DAC node so the DAC keeps its headroom} 5980 -10 0 0 0.2 0.2 {}
+T {64 LVT units, 23 uA, four times the first cut to lower the vcas_aux impedance, off the DAC node for headroom} 5980 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5820 200 0 0 {name=MN_REP_CAS
-W=2.5
+W=10
 L=0.15
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1107,11 +1107,11 @@ C {devices/lab_pin.sym} 5840 170 0 1 {name=l230 lab=vcas_aux}
 C {devices/lab_pin.sym} 5840 230 0 1 {name=l231 lab=cas_foot}
 C {devices/lab_pin.sym} 5800 200 0 0 {name=l232 lab=vcas_aux}
 C {devices/lab_pin.sym} 5840 200 0 1 {name=l233 lab=vss}
-T {one cascode finger, W 2.5 L 0.15, sets vcas_aux} 5980 190 0 0 0.2 0.2 {}
+T {four cascode fingers, W 2.5 L 0.15, set vcas_aux} 5980 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5820 400 0 0 {name=MN_CAS_AUX
-W=5
+W=20
 L=0.15
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1126,7 +1126,7 @@ C {devices/lab_pin.sym} 5840 370 0 1 {name=l234 lab=cas_foot}
 C {devices/lab_pin.sym} 5840 430 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 5800 400 0 0 {name=l236 lab=cas_foot}
 C {devices/lab_pin.sym} 5840 400 0 1 {name=l237 lab=vss}
-T {auxiliary finger copy, W 5 L 0.15, its drain at vaux of code 4} 5980 390 0 0 0.2 0.2 {}
+T {four auxiliary finger copies, W 5 L 0.15, drain near vaux of code 4} 5980 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5820 600 0 0 {name=MN_OFF_VCAS
 W=0.42
 L=0.15
@@ -1146,7 +1146,7 @@ C {devices/lab_pin.sym} 5840 630 0 1 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 5800 600 0 0 {name=l240 lab=en_b}
 C {devices/lab_pin.sym} 5840 600 0 1 {name=l241 lab=vss}
 T {vcas_aux low with en low} 5980 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5820 800 0 0 {name=C_VCAS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5820 800 0 0 {name=C_VCAS model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 5820 770 0 1 {name=l242 lab=vcas_aux}
 C {devices/lab_pin.sym} 5820 830 0 1 {name=l243 lab=vss}
-T {0.8 pF RF decoupling} 5980 790 0 0 0.2 0.2 {}
+T {7.4 pF decoupling at 10 MHz} 5980 790 0 0 0.2 0.2 {}

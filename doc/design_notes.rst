@@ -148,3 +148,39 @@ part with the differential tones into third-order products. Adding those product
 levels to the ideal sources of the DMGTR block bench (dmgtr_second_order) takes its improvement from
 17.4 dB to 8.3 dB, which shows the mechanism. The input stage's even-order products, or the auxiliary
 pair's response to them, must be cut before the dmgtr rows can be met. They stay on the pending list.
+
+The DMGTR injection bench (dmgtr_injection) separates the products. With the 10 MHz common mode alone
+the block improvement is 8.4 dB, with the 10 MHz differential part alone 17.4 dB and with the 870 MHz
+common mode alone 17.5 dB, so the whole loss comes from the common mode at f2 - f1. Scaled so that the
+common mode at the auxiliary gates lies 36, 41, 46 and 51 dB below each tone, the improvement is 11.1,
+13.2, 15.1 and 16.5 dB at tt.
+
+Bias-node impedance
+-------------------
+
+With the bias block driving the DMGTR block, the block improvement with the first cut's products was
+7.16 dB at tt, against 8.31 dB with 1 nF of ideal decoupling on vaux, vcas_aux and vcm_main. The
+decoupling on vaux alone gave 8.18 dB, on vcas_aux alone 7.26 dB and on vcm_main alone 7.18 dB. The
+replica diode on vaux, about 1 kohm with 0.8 pF, sits in series with the auxiliary gate resistors for
+the common mode, so the gate network's high-pass corner fell and more of the 10 MHz product reached
+the gates (-27.7 dBc against -30.1 dBc with the ideal capacitors). Ideal capacitors of 20, 50, 100 and
+200 pF on vaux alone gave 8.06, 8.33, 8.31 and 8.25 dB.
+
+vaux now carries 37 pF of MIM (twenty 30 um squares, which can lie over the DAC), and the cascode
+replica runs at four times its first current (23 uA) with 7.4 pF on vcas_aux. The ideal decoupling
+then changes the improvement by -0.14, -0.67 and +0.24 dB at tt, ss_cold and ff_hot with the first
+cut's products, and by -0.62, -0.17 and +0.19 dB with the products at their budget level
+(dmgtr_bias_decoupling). The chain start-up takes 1.06 us at tt and 1.54 us at ss_cold, against 0.59
+and 0.99 us before.
+
+Trim DAC range
+--------------
+
+The first DAC (a base of 12 units and 1 unit per code, a 6.25 % step) moved vaux only from 0.633 to
+0.651 V at tt, and the search ended on code 7 everywhere. The DMGTR block with its common-mode
+products held 46 dB below each tone gives 8.4, 10.7, 14.0, 15.2, 14.4, 13.0, 11.8 and 10.4 dB of
+improvement at vaux of 0.620, 0.630, 0.640, 0.645, 0.650, 0.655, 0.660 and 0.670 V. With the first
+cut's products the optimum moves to 0.665 to 0.670 V (9.0 dB), which is why the chain asked for the
+top code. The DAC now has a base of 9.25 units and 2 units per code, an 11.6 % step at code 4. Codes 1
+to 7 give 33.4 to 69.0 uA into the replica and vaux of 0.626 to 0.661 V at tt, and code 4 gives
+51.2 uA and 0.646 V, the block optimum at the budget level.
