@@ -184,3 +184,21 @@ cut's products the optimum moves to 0.665 to 0.670 V (9.0 dB), which is why the 
 top code. The DAC now has a base of 9.25 units and 2 units per code, an 11.6 % step at code 4. Codes 1
 to 7 give 33.4 to 69.0 uA into the replica and vaux of 0.626 to 0.661 V at tt, and code 4 gives
 51.2 uA and 0.646 V, the block optimum at the budget level.
+
+The DMGTR block driven by the bias block, with the products at their budget level and at 1.8 V and
+27 C as in the trim search, then gives these improvements per code:
+
+======== ===== ===== ===== ===== ===== ===== =====
+Process  1     2     3     4     5     6     7
+======== ===== ===== ===== ===== ===== ===== =====
+tt       9.61  11.74 14.30 15.76 14.40 12.94 11.94
+ss       10.06 12.90 14.84 12.99 11.30 10.21 9.47
+ff       6.45  7.07  7.60  8.05  8.42  8.73  8.97
+======== ===== ===== ===== ===== ===== ===== =====
+
+The tt and ss rows peak on an inner code at least 3 dB above both ends. The ff row (resistors low,
+tail current 1.84 mA against 1.48 mA at tt) still rises at code 7 and reaches only 9.31, 9.48 and 9.52 dB
+with 15, 30 and 45 uA added to code 7's 85 uA, so its optimum lies beyond any range that also keeps
+the ss peak inside, and it is flat. That case is left open. In the first cut's chain, whose input stage
+still puts its products at -27 dBc, the chain IIP3 at tt rises over every code (-9.42 dBm at code 1 to
+-7.93 dBm at code 7, with -15.05 dBm at code 0, trim_curve), as the block predicts for those products.
