@@ -609,7 +609,7 @@ C {devices/lab_pin.sym} 3640 800 0 0 {name=l126 lab=aux_ref}
 C {devices/lab_pin.sym} 3680 800 0 1 {name=l127 lab=vdd}
 T {32 LVT units carry the 11.7 uA sum, LVT for headroom at ss cold} 3820 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 1000 0 0 {name=MP_OFF_AUX
-W=0.42
+W=2
 L=0.15
 nf=1
 mult=1
@@ -626,7 +626,7 @@ C {devices/lab_pin.sym} 3680 970 0 1 {name=l128 lab=vdd}
 C {devices/lab_pin.sym} 3680 1030 0 1 {name=l129 lab=aux_ref}
 C {devices/lab_pin.sym} 3640 1000 0 0 {name=l130 lab=en}
 C {devices/lab_pin.sym} 3680 1000 0 1 {name=l131 lab=vdd}
-T {LVT gates to vdd with en low} 3820 990 0 0 0.2 0.2 {}
+T {LVT gates to vdd with en low, 2 um for the wider DAC and cascode mirrors} 3820 990 0 0 0.2 0.2 {}
 T {trim DAC} 4280 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 -400 0 0 {name=MN_NOR_0
 W=0.42
@@ -1009,7 +1009,7 @@ C {devices/lab_pin.sym} 5080 1000 0 0 {name=l210 lab=trim_bar2}
 C {devices/lab_pin.sym} 5120 1000 0 1 {name=l211 lab=vdd}
 T {drain side, standard VT} 5260 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 1200 0 0 {name=MN_OFF_VAUX_EN
-W=0.42
+W=4
 L=0.15
 nf=1
 mult=1
@@ -1026,7 +1026,7 @@ C {devices/lab_pin.sym} 5120 1170 0 1 {name=l212 lab=vaux}
 C {devices/lab_pin.sym} 5120 1230 0 1 {name=l213 lab=vss}
 C {devices/lab_pin.sym} 5080 1200 0 0 {name=l214 lab=en_b}
 C {devices/lab_pin.sym} 5120 1200 0 1 {name=l215 lab=vss}
-T {vaux low with en low} 5260 1190 0 0 0.2 0.2 {}
+T {vaux low with en low, 4 um to empty the 37 pF within 0.1 us} 5260 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 1400 0 0 {name=MN_OFF_VAUX_TRIM
 W=0.42
 L=0.15

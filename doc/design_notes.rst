@@ -170,8 +170,15 @@ vaux now carries 37 pF of MIM (twenty 30 um squares, which can lie over the DAC)
 replica runs at four times its first current (23 uA) with 7.4 pF on vcas_aux. The ideal decoupling
 then changes the improvement by -0.14, -0.67 and +0.24 dB at tt, ss_cold and ff_hot with the first
 cut's products, and by -0.62, -0.17 and +0.19 dB with the products at their budget level
-(dmgtr_bias_decoupling). The chain start-up takes 1.06 us at tt and 1.54 us at ss_cold, against 0.59
-and 0.99 us before.
+(dmgtr_bias_decoupling). With 20 pF the ff_hot figures were +0.52 and +0.30 dB, so the larger
+capacitor stays. The chain start-up takes 1.06, 1.54 and 0.72 us at tt, ss_cold and ff_hot, against
+0.59, 0.99 and 0.39 us before. The function bench reads its gain 1.2 us after en, while vaux is still
+settling at ss_cold, and gives 18.43 dB there against 19.38 dB with 20 pF.
+
+With en low the 0.42 um pull-down emptied the 37 pF on vaux with a time constant of about 0.14 us,
+and the supply current 0.5 us after en fell was 1.51 uA, over the 1 uA that function_long allows. The
+pull-down on vaux is now 4 um wide, and vaux falls under 2 mV within 0.1 us. The pull-up on the LVT
+mirror gates went from 0.42 to 2 um on the way, which alone left 1.51 uA.
 
 Trim DAC range
 --------------
