@@ -185,7 +185,7 @@ products at 10 MHz and 27 C:
 
 ============  ========  =======  =======  =====
 PMOS current  in_n dc   in_n     in_p     common part
-============  ========  =======  =======  ============
+============  ========  =======  =======  =====
 0.27 mA       1.49 V    -25.2    -38.1    -29.7
 0.53 mA       1.52 V    -25.4    -38.2    -29.9
 0.94 mA       1.56 V    -24.7    -38.3    -29.3
@@ -305,3 +305,64 @@ removed, give 0.98 pF, so the 1 pF cannot be met by wiring with the present swit
 remaining 0.62 pF, 0.46 pF comes through the ladder's inner nodes (0.28 pF of it from the switches'
 drain to source coupling) and 0.21 pF from the mid nodes' own straps and columns. The maximum gain
 with the core extracted is 17.7 dB at ss_cold.
+=======
+The DMGTR injection bench (dmgtr_injection) separates the products. With the 10 MHz common mode alone
+the block improvement is 8.4 dB, with the 10 MHz differential part alone 17.4 dB and with the 870 MHz
+common mode alone 17.5 dB, so the whole loss comes from the common mode at f2 - f1. Scaled so that the
+common mode at the auxiliary gates lies 36, 41, 46 and 51 dB below each tone, the improvement is 11.1,
+13.2, 15.1 and 16.5 dB at tt.
+
+Bias-node impedance
+-------------------
+
+With the bias block driving the DMGTR block, the block improvement with the first cut's products was
+7.16 dB at tt, against 8.31 dB with 1 nF of ideal decoupling on vaux, vcas_aux and vcm_main. The
+decoupling on vaux alone gave 8.18 dB, on vcas_aux alone 7.26 dB and on vcm_main alone 7.18 dB. The
+replica diode on vaux, about 1 kohm with 0.8 pF, sits in series with the auxiliary gate resistors for
+the common mode, so the gate network's high-pass corner fell and more of the 10 MHz product reached
+the gates (-27.7 dBc against -30.1 dBc with the ideal capacitors). Ideal capacitors of 20, 50, 100 and
+200 pF on vaux alone gave 8.06, 8.33, 8.31 and 8.25 dB.
+
+vaux now carries 37 pF of MIM (twenty 30 um squares, which can lie over the DAC), and the cascode
+replica runs at four times its first current (23 uA) with 7.4 pF on vcas_aux. The ideal decoupling
+then changes the improvement by -0.14, -0.67 and +0.24 dB at tt, ss_cold and ff_hot with the first
+cut's products, and by -0.62, -0.17 and +0.19 dB with the products at their budget level
+(dmgtr_bias_decoupling). With 20 pF the ff_hot figures were +0.52 and +0.30 dB, so the larger
+capacitor stays. The chain start-up takes 1.06, 1.54 and 0.72 us at tt, ss_cold and ff_hot, against
+0.59, 0.99 and 0.39 us before. The function bench reads its gain 1.2 us after en, while vaux is still
+settling at ss_cold, and gives 18.43 dB there against 19.38 dB with 20 pF.
+
+With en low the 0.42 um pull-down emptied the 37 pF on vaux with a time constant of about 0.14 us,
+and the supply current 0.5 us after en fell was 1.51 uA, over the 1 uA that function_long allows. The
+pull-down on vaux is now 4 um wide, and vaux falls under 2 mV within 0.1 us. The pull-up on the LVT
+mirror gates went from 0.42 to 2 um on the way, which alone left 1.51 uA.
+
+Trim DAC range
+--------------
+
+The first DAC (a base of 12 units and 1 unit per code, a 6.25 % step) moved vaux only from 0.633 to
+0.651 V at tt, and the search ended on code 7 everywhere. The DMGTR block with its common-mode
+products held 46 dB below each tone gives 8.4, 10.7, 14.0, 15.2, 14.4, 13.0, 11.8 and 10.4 dB of
+improvement at vaux of 0.620, 0.630, 0.640, 0.645, 0.650, 0.655, 0.660 and 0.670 V. With the first
+cut's products the optimum moves to 0.665 to 0.670 V (9.0 dB), which is why the chain asked for the
+top code. The DAC now has a base of 9.25 units and 2 units per code, an 11.6 % step at code 4. Codes 1
+to 7 give 33.4 to 69.0 uA into the replica and vaux of 0.626 to 0.661 V at tt, and code 4 gives
+51.2 uA and 0.646 V, the block optimum at the budget level.
+
+The DMGTR block driven by the bias block, with the products at their budget level and at 1.8 V and
+27 C as in the trim search, then gives these improvements per code:
+
+======== ===== ===== ===== ===== ===== ===== =====
+Process  1     2     3     4     5     6     7
+======== ===== ===== ===== ===== ===== ===== =====
+tt       9.61  11.74 14.30 15.76 14.40 12.94 11.94
+ss       10.06 12.90 14.84 12.99 11.30 10.21 9.47
+ff       6.45  7.07  7.60  8.05  8.42  8.73  8.97
+======== ===== ===== ===== ===== ===== ===== =====
+
+The tt and ss rows peak on an inner code at least 3 dB above both ends. The ff row (resistors low,
+tail current 1.84 mA against 1.48 mA at tt) still rises at code 7 and reaches only 9.31, 9.48 and 9.52 dB
+with 15, 30 and 45 uA added to code 7's 85 uA, so its optimum lies beyond any range that also keeps
+the ss peak inside, and it is flat. That case is left open. In the first cut's chain, whose input stage
+still puts its products at -27 dBc, the chain IIP3 at tt rises over every code (-9.42 dBm at code 1 to
+-7.93 dBm at code 7, with -15.05 dBm at code 0, trim_curve), as the block predicts for those products.
