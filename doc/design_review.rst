@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work began, and again after a second reading of the plan and
 the specification. Each finding below is a failing case that could be shown from the plan's own
 numbers. The table gives its severity, the fix taken into the design, the bench or run that covers
-it, and what that run gave. Runs marked tt are at 1.8 V and 27 C on typical devices, on the
-schematic (no layout is extracted yet). Runs at the locked slow and fast corners are in the
-sign-off report, and the crossings between them are not run yet.
+it, and what that run gave. Runs marked tt are at 1.8 V and 27 C on typical devices. Rows DR1 to
+DR9 and R2 were run on the schematic before the DMGTR core was drawn. Rows DR10 to DR17 come from
+block benches and from chain runs with the drawn core extracted. Runs at the locked corners and at
+the crossings are in the sign-off report, and each block's shortest bench at the crossings is
+recorded in doc/crossings.txt.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +99,73 @@ sign-off report, and the crossings between them are not run yet.
        with it on -0.0052 A/V^3 (dmgtr_poly), and the two-tone IIP3 of the stage rises by 17.4 dB
        (dmgtr_iip3). The project's row aux_cancellation holds the block to 6 dB at tt, and the locked
        dmgtr row holds the chain to 6 dB at every corner.
+   * - DR10
+     - The input stage puts second-order products of -23 dBc (CS drain) and -35 dBc (CG drain) in
+       phase on its outputs. Their common part, -27 dBc, mixes in the tailless auxiliary pair, and the
+       chain keeps 5.0 to 8.1 dB of DMGTR improvement.
+     - high
+     - The NMOS CS device became a PMOS CS device with its load to vss, so its product opposes the CG
+       drain's, and the CG device was narrowed from 120 um to 50 um, which lowers its g2 over gm from
+       5.7 to 1.9 per volt. The planned NMOS and PMOS pair in current reuse was tried first and gave
+       no null (see the design notes).
+     - input_even, at -40, 27 and 85 C in each run: the common part is at most -47.1 dBc (ff_hot) over
+       the three corners and four crossings, -49.6 dBc at tt, against the -46 dBc budget. dmgtr_injection
+       shows that the 10 MHz common mode alone took the block from 17.4 to 8.4 dB, and that at -46 dBc
+       it keeps 15.1 dB. The chain's improvement is in the iip3 rows of the sign-off report.
+   * - DR11
+     - Gain at code 0 spans 18.6 to 22.1 dB over corners and crossings, which spends the IIP3 margin
+       at ff, -40 C, 1.9 V with resistors high and the NF margin at ss, 85 C, 1.7 V.
+     - high
+     - Not fixed. The input stage's currents come from the beta multiplier's res_high_po, but the CG
+       gain follows the NMOS and the CS gain the PMOS, so they part with process.
+     - gain bench at every corner and crossing, the worst over trim codes 1 to 7. The spread stays
+       over the 2 dB target and is listed in signoff/pending.
+   * - DR12
+     - IIP3 over the trim codes has no peak, and the search ends on code 7 everywhere.
+     - high
+     - The DAC was re-centred on the DMGTR block's optimum with products at the -46 dBc budget, with a
+       step of two units per code (11.6 % at code 4).
+     - trim_curve and the iip3 bench. The block driven by the bias block peaks at code 4 on tt devices
+       (3.8 dB over both ends) and at code 3 on ss devices, and still rises at code 7 on ff devices.
+       In the chain the search still ends on code 7 at tt, because the chain's optimum moved up once
+       the even-order products were cut. The miss is listed in signoff/pending.
+   * - DR13
+     - gain, noise and power ran at trim code 4 while the search chose code 7.
+     - medium
+     - The noise bench repeats the iip3 bench's search and measures with the chosen code. The gain
+       bench sweeps codes 1 to 7 and prints the worst. The power bench runs at code 7.
+     - noise, gain and power at every corner, and noise and gain at every crossing.
+   * - DR14
+     - NF at 85 C is 1.19 times the tt F - 1 even with no loss of gain, so a tt F - 1 of 2.55 gives
+       over 6 dB hot.
+     - high
+     - The buffer sinks were degenerated and the followers widened, which took F - 1 of the buffer from
+       0.57 to 0.26 at tt. The PMOS CS device that DR10 needed gives 28 mS for 2.7 mA against the NMOS
+       device's 46 mS, and raised the input stage's share again. The noise bench also measured 0.12 dB
+       high, because ngspice 45 put the 50 ohm source at 317 K, and now replaces the source's own noise
+       with its 290 K value.
+     - noise bench, printing F - 1 by block and device at 27 and 85 C. The nf row is missed at 85 C
+       and listed in signoff/pending.
+   * - DR15
+     - Strong inversion for the CS device or a common-mode shunt at the auxiliary gates would break the
+       power limit or cost 6 dB of gain.
+     - high
+     - Neither was used.
+     - The ways that were tried, with their figures, are in the design notes under the input stage's
+       even-order products.
+   * - DR16
+     - Source imbalance, main-to-auxiliary phase and bias-node decoupling cost 1.9, 1.5 and 1.7 dB of
+       improvement with no budget.
+     - medium
+     - vaux got 37 pF and vcas_aux 7.4 pF with a cascode replica at four times the current. The
+       input stage's loads were rebalanced at tt.
+     - dmgtr_bias_decoupling: ideal 1 nF changes the improvement by -0.62 to +0.24 dB at tt, ss_cold
+       and ff_hot, within 0.3 dB where it helps. The main-to-auxiliary phase is 0.04 degrees or less.
+       input_ac gives -0.31 dB and -2.5 degrees at tt, but -2.2 dB at ss_hot_lowv and +2.2 dB at
+       ff_cold_highv, which is listed in signoff/pending.
+   * - DR17
+     - About four cores were busy in CI, so the plan's CPU minutes took twice the wall time planned.
+     - medium
+     - The configurations run side by side, and the gain bench sets its pins with alter rather than
+       alterparam, which needs a reset that costs seconds with the extracted core.
+     - CI prints each bench's analysis time and its wall time, given in the README.
