@@ -185,7 +185,7 @@ products at 10 MHz and 27 C:
 
 ============  ========  =======  =======  =====
 PMOS current  in_n dc   in_n     in_p     common part
-============  ========  =======  =======  ============
+============  ========  =======  =======  =====
 0.27 mA       1.49 V    -25.2    -38.1    -29.7
 0.53 mA       1.52 V    -25.4    -38.2    -29.9
 0.94 mA       1.56 V    -24.7    -38.3    -29.3
@@ -270,3 +270,28 @@ cut's products the optimum moves to 0.665 to 0.670 V (9.0 dB), which is why the 
 top code. The DAC now has a base of 9.25 units and 2 units per code, an 11.6 % step at code 4. Codes 1
 to 7 give 33.4 to 69.0 uA into the replica and vaux of 0.626 to 0.661 V at tt, and code 4 gives
 51.2 uA and 0.646 V, the block optimum at the budget level.
+=======
+DMGTR layout rules
+------------------
+
+The first drawing of the core had 12,082 errors in Magic's full rules. Vias drawn at their minimum
+size left no metal for the wider enclosure that the rules ask on one side, the tap rings had their
+contacts as wide as their first metal, the capacitor stubs came within 1.34 um of the other plate's
+top metal, and the middle of the main pair and the tail rows lay more than 15 um from a substrate
+tap. Each via now gets metal pads 0.06 um wider than its cut area, the rings have 0.8 um of tap
+with narrower contacts, the capacitor stubs start 2 um from the plates, and substrate tap bars run
+between the rows of the main group and along both sides of the switch well. Magic's full rules and
+the kit's KLayout deck then report no error.
+
+DMGTR extracted mid-node capacitance
+------------------------------------
+
+The first extraction put 1.86 pF on each mid node, against 0.94 pF for the schematic without its
+wire loads and the 1 pF of the gain budget. The generator's first metal ran the whole height of
+every source and drain strip, and the m2 straps crossed the strips of the other terminal, so an
+off switch coupled its two halves of the ladder, 62 fF for switch 11 alone. That coupling appears
+between mid_p and mid_n and counts twice. First metal now covers 35 % of each strip, under its own
+strap only, which gives 1.51 pF. The devices alone, extracted finger by finger with every wiring
+capacitor removed, give 0.98 pF, so the 1 pF cannot be met by wiring with the present switch sizes.
+Of the remaining 0.53 pF, 0.37 pF comes through the ladder's inner nodes and 0.16 pF from the mid
+nodes' own straps and columns. The maximum gain with the core extracted is 17.8 dB at ss_cold.
