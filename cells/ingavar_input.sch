@@ -169,19 +169,6 @@ C {devices/lab_pin.sym} 1300 -330 0 1 {name=l49 lab=vg}
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=l50 lab=vss}
 T {CG gate decoupling
 11 pF} 1330 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1820 -600 0 0 {name=RLcs
-W=5.73
-L=26
-model=res_high_po
-spiceprefix=X
-mult=4}
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l51 lab=cs_foot}
-C {devices/lab_pin.sym} 1820 -570 0 1 {name=l52 lab=in_n}
-C {devices/lab_pin.sym} 1800 -600 0 0 {name=l53 lab=vss}
-T {CS load to vss through Mfoot
-4 x 1.7 kohm
-in_n at 1.06 V} 1850 -670 0 0 0.2 0.2 {}
-L = 0.15 keeps flicker low} 1860 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=Mp1
 W=16
 L=1
@@ -405,13 +392,13 @@ C {devices/lab_pin.sym} 1820 -330 0 1 {name=l220 lab=vdd}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l221 lab=cs_gp}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=l222 lab=in_n}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l223 lab=vdd}
-T {CS, PMOS
-2.7 mA
+T {CS, PMOS half
+3 mA in both halves
 its own second-order product cancels
 the one it amplifies from rf_in,
 where an NMOS would add to in_p's
 5 um fingers as Mpref} 1860 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -100 0 0 {name=Ccp model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -100 0 0 {name=Ccp model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 -130 0 1 {name=l230 lab=cs_gp}
 C {devices/lab_pin.sym} 1550 -70 0 1 {name=l231 lab=rf_in}
 T {CS gate coupling
@@ -429,9 +416,9 @@ T {CS gate bias
 900 ohm
 15 ns with Ccp} 1780 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=Mpref
-W=10
+W=40
 L=0.15
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -447,7 +434,7 @@ C {devices/lab_pin.sym} 3180 -600 0 0 {name=l251 lab=pref}
 C {devices/lab_pin.sym} 3220 -570 0 1 {name=l252 lab=pref}
 C {devices/lab_pin.sym} 3220 -600 0 1 {name=l253 lab=vdd}
 T {CS mirror reference
-2 of the 120 CS fingers} 3260 -690 0 0 0.2 0.2 {}
+8 of the 480 PMOS CS fingers} 3260 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=Msink
 W=8
 L=1
@@ -493,10 +480,67 @@ C {devices/lab_pin.sym} 4280 -450 0 0 {name=l281 lab=en}
 C {devices/lab_pin.sym} 4320 -420 0 1 {name=l282 lab=pref}
 C {devices/lab_pin.sym} 4320 -450 0 1 {name=l283 lab=vdd}
 T {off: CS bias to vdd} 4360 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=Mfoot
-W=100
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=Mcsp2
+W=600
 L=0.15
-nf=20
+nf=120
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -330 0 1 {name=lMcsp2d lab=vdd}
+C {devices/lab_pin.sym} 2180 -300 0 0 {name=lMcsp2g lab=cs_gp}
+C {devices/lab_pin.sym} 2220 -270 0 1 {name=lMcsp2s lab=in_n}
+C {devices/lab_pin.sym} 2220 -300 0 1 {name=lMcsp2b lab=vdd}
+T {CS, PMOS half\nrepeated, 120 fingers\nare the largest the models bin} 2260 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=Mcsp3
+W=600
+L=0.15
+nf=120
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -330 0 1 {name=lMcsp3d lab=vdd}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=lMcsp3g lab=cs_gp}
+C {devices/lab_pin.sym} 2620 -270 0 1 {name=lMcsp3s lab=in_n}
+C {devices/lab_pin.sym} 2620 -300 0 1 {name=lMcsp3b lab=vdd}
+T {CS, PMOS half\nrepeated, 120 fingers\nare the largest the models bin} 2660 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=Mcsp4
+W=600
+L=0.15
+nf=120
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -330 0 1 {name=lMcsp4d lab=vdd}
+C {devices/lab_pin.sym} 2980 -300 0 0 {name=lMcsp4g lab=cs_gp}
+C {devices/lab_pin.sym} 3020 -270 0 1 {name=lMcsp4s lab=in_n}
+C {devices/lab_pin.sym} 3020 -300 0 1 {name=lMcsp4b lab=vdd}
+T {CS, PMOS half\nrepeated, 120 fingers\nare the largest the models bin} 3060 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mcsn
+W=60
+L=0.15
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -507,11 +551,79 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -130 0 1 {name=l290 lab=cs_foot}
-C {devices/lab_pin.sym} 2080 -100 0 0 {name=l291 lab=en}
-C {devices/lab_pin.sym} 2120 -70 0 1 {name=l292 lab=vss}
-C {devices/lab_pin.sym} 2120 -100 0 1 {name=l293 lab=vss}
-T {off: CS load open
-the PMOS device leaks 16 uA
-into its load at ff, 85 C
-about 5 ohm on, 15 mV drop} 2160 -190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=lMcsnd lab=in_n}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=lMcsng lab=cs_gn}
+C {devices/lab_pin.sym} 1820 330 0 1 {name=lMcsns lab=vss}
+C {devices/lab_pin.sym} 1820 300 0 1 {name=lMcsnb lab=vss}
+T {CS, NMOS in current reuse\n25 um in strong inversion adds\n11 mS with little second-order term,\nso the PMOS pair keeps the null} 1860 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 300 0 0 {name=Ccn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1550 270 0 1 {name=lCcnt lab=cs_gn}
+C {devices/lab_pin.sym} 1550 330 0 1 {name=lCcnb lab=rf_in}
+T {NMOS gate coupling\n1.8 pF} 1580 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=Rbn
+W=0.35
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 270 0 1 {name=lRbnp lab=cs_gn}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=lRbnm lab=cs_sense}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=lRbnb lab=vss}
+T {NMOS gate bias\nabout 140 kohm\nloop pole with Ccn} 1330 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 600 0 0 {name=Rsense
+W=0.35
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 570 0 1 {name=lRsensep lab=in_n}
+C {devices/lab_pin.sym} 1300 630 0 1 {name=lRsensem lab=cs_sense}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=lRsenseb lab=vss}
+T {drain sense\nabout 140 kohm} 1330 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 600 0 0 {name=Csense model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1550 570 0 1 {name=lCsenset lab=cs_sense}
+C {devices/lab_pin.sym} 1550 630 0 1 {name=lCsenseb lab=vss}
+T {sense filter\n7.3 pF, dominant loop pole\nin_n held at the NMOS gate-source voltage} 1580 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 -600 0 0 {name=RLcs
+W=5.73
+L=3.3
+model=res_high_po
+spiceprefix=X
+mult=2}
+C {devices/lab_pin.sym} 2100 -630 0 1 {name=lRLcsp lab=in_n}
+C {devices/lab_pin.sym} 2100 -570 0 1 {name=lRLcsm lab=cs_load}
+C {devices/lab_pin.sym} 2080 -600 0 0 {name=lRLcsb lab=vss}
+T {CS load
+2 x 440 ohm to a decoupled node
+no DC current, so no rail sets in_n} 2130 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -600 0 0 {name=Cload model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -630 0 1 {name=lCloadt lab=cs_load}
+C {devices/lab_pin.sym} 2400 -570 0 1 {name=lCloadb lab=vss}
+T {CS load decoupling
+20 pF, 18 ohm at 433.92 MHz} 2430 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 0 0 0 {name=Moffn
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 -30 0 1 {name=lMoffnd lab=cs_gn}
+C {devices/lab_pin.sym} 4280 0 0 0 {name=lMoffng lab=enb}
+C {devices/lab_pin.sym} 4320 30 0 1 {name=lMoffns lab=vss}
+C {devices/lab_pin.sym} 4320 0 0 1 {name=lMoffnb lab=vss}
+T {off: NMOS CS gate to vss} 4360 -50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5400 -300 0 0 {name=C_wire_cs_gn
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5400 -330 0 1 {name=lcsgnw lab=cs_gn}
+C {devices/lab_pin.sym} 5400 -270 0 1 {name=lcsgnw2 lab=vss}

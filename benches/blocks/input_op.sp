@@ -31,24 +31,29 @@ let cs_gate_v = v(xdut.cs_gp)
 let supply_ma = -i(vdd)*1e3
 let block_ma = supply_ma - 0.05
 let cg_ma = @m.xdut.xmcg.msky130_fd_pr__nfet_01v8[id]*1e3
-let cs_ma = -@m.xdut.xmcsp.msky130_fd_pr__pfet_01v8[id]*1e3
+let cs_ma = abs(@m.xdut.xmcsp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmcsp2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmcsp3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmcsp4.msky130_fd_pr__pfet_01v8[id])*1e3
+let cs_nmos_ma = @m.xdut.xmcsn.msky130_fd_pr__nfet_01v8[id]*1e3
+let cs_nmos_gate_v = v(xdut.cs_gn)
+let out_offset_mv = (v(in_n) - v(in_p))*1e3
 let replica_ua = @m.xdut.xmrep.msky130_fd_pr__nfet_01v8[id]*1e6
 let cs_reference_ua = -@m.xdut.xmpref.msky130_fd_pr__pfet_01v8[id]*1e6
-print rf_in_v in_p_v in_n_v cg_gate_v cs_gate_v ibias_v
-print supply_ma block_ma cg_ma cs_ma replica_ua cs_reference_ua
+print rf_in_v in_p_v in_n_v out_offset_mv cg_gate_v cs_gate_v cs_nmos_gate_v ibias_v
+print supply_ma block_ma cg_ma cs_ma cs_nmos_ma replica_ua cs_reference_ua
 
 * saturation margin, |vds| minus |vdsat|
 let margin_mcg = abs(@m.xdut.xmcg.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcg.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mcsp = abs(@m.xdut.xmcsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmcsp.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mcsp2 = abs(@m.xdut.xmcsp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmcsp2.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mcsn = abs(@m.xdut.xmcsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcsn.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mrep = abs(@m.xdut.xmrep.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmrep.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_msink = abs(@m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mbl = abs(@m.xdut.xmbl.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmbl.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mbm = abs(@m.xdut.xmbm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmbm.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mp1 = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_mp2 = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-print margin_mcg margin_mcsp margin_mrep margin_msink margin_mbl margin_mbm margin_mp1 margin_mp2
+print margin_mcg margin_mcsp margin_mcsp2 margin_mcsn margin_mrep margin_msink margin_mbl margin_mbm margin_mp1 margin_mp2
 let margin_min_v = vecmin(margin_mcg)
-foreach m margin_mcsp margin_mrep margin_msink margin_mbl margin_mbm margin_mp1 margin_mp2
+foreach m margin_mcsp margin_mcsp2 margin_mcsn margin_mrep margin_msink margin_mbl margin_mbm margin_mp1 margin_mp2
   if $m < margin_min_v
     let margin_min_v = $m
   end
