@@ -416,9 +416,9 @@ T {CS gate bias
 900 ohm
 15 ns with Ccp} 1780 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=Mpref
-W=40
+W=50
 L=0.15
-nf=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -434,7 +434,9 @@ C {devices/lab_pin.sym} 3180 -600 0 0 {name=l251 lab=pref}
 C {devices/lab_pin.sym} 3220 -570 0 1 {name=l252 lab=pref}
 C {devices/lab_pin.sym} 3220 -600 0 1 {name=l253 lab=vdd}
 T {CS mirror reference
-8 of the 480 PMOS CS fingers} 3260 -690 0 0 0.2 0.2 {}
+10 of the 480 PMOS CS fingers
+in_n sits lower than its drain,
+so the ratio gives 2.9 mA, not 2.4} 3260 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=Msink
 W=8
 L=1
@@ -586,7 +588,7 @@ C {devices/lab_pin.sym} 1550 630 0 1 {name=lCsenseb lab=vss}
 T {sense filter\n7.3 pF, dominant loop pole\nin_n held at the NMOS gate-source voltage} 1580 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 -600 0 0 {name=RLcs
 W=5.73
-L=3.3
+L=3.6
 model=res_high_po
 spiceprefix=X
 mult=2}
