@@ -405,7 +405,7 @@ T {CS gate coupling
 16.4 pF} 1580 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1750 100 0 0 {name=Rbp
 W=0.69
-L=0.8
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -540,9 +540,9 @@ C {devices/lab_pin.sym} 3020 -270 0 1 {name=lMcsp4s lab=in_n}
 C {devices/lab_pin.sym} 3020 -300 0 1 {name=lMcsp4b lab=vdd}
 T {CS, PMOS half\nrepeated, 120 fingers\nare the largest the models bin} 3060 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mcsn
-W=60
+W=80
 L=0.15
-nf=12
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -588,7 +588,7 @@ C {devices/lab_pin.sym} 1550 630 0 1 {name=lCsenseb lab=vss}
 T {sense filter\n7.3 pF, dominant loop pole\nin_n held at the NMOS gate-source voltage} 1580 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 -600 0 0 {name=RLcs
 W=5.73
-L=3.6
+L=3.2
 model=res_high_po
 spiceprefix=X
 mult=2}
