@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=ibias}
 C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=en}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RLcg
 W=5.73
-L=14.5
+L=13
 model=res_high_po
 spiceprefix=X
 mult=2}
@@ -588,7 +588,7 @@ C {devices/lab_pin.sym} 1550 630 0 1 {name=lCsenseb lab=vss}
 T {sense filter\n7.3 pF, dominant loop pole\nin_n held at the NMOS gate-source voltage} 1580 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 -600 0 0 {name=RLcs
 W=5.73
-L=4.3
+L=3.7
 model=res_high_po
 spiceprefix=X
 mult=2}
