@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=in_p}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
 T {CG load
-2 x 750 ohm
+2 x 810 ohm
 sets CG gain for balance} 30 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=Mcg
 W=50
@@ -392,8 +392,8 @@ C {devices/lab_pin.sym} 1820 -330 0 1 {name=l220 lab=vdd}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l221 lab=cs_gp}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=l222 lab=in_n}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l223 lab=vdd}
-T {CS, PMOS half
-3 mA in both halves
+T {CS, PMOS quarter
+3.1 mA in all four
 its own second-order product cancels
 the one it amplifies from rf_in,
 where an NMOS would add to in_p's
@@ -401,8 +401,8 @@ where an NMOS would add to in_p's
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -100 0 0 {name=Ccp model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 -130 0 1 {name=l230 lab=cs_gp}
 C {devices/lab_pin.sym} 1550 -70 0 1 {name=l231 lab=rf_in}
-T {CS gate coupling
-16.4 pF} 1580 -170 0 0 0.2 0.2 {}
+T {PMOS gate coupling
+29 pF against the 2400 um gates} 1580 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1750 100 0 0 {name=Rbp
 W=0.69
 L=6
@@ -412,9 +412,9 @@ mult=1}
 C {devices/lab_pin.sym} 1750 70 0 1 {name=l240 lab=cs_gp}
 C {devices/lab_pin.sym} 1750 130 0 1 {name=l241 lab=pref}
 C {devices/lab_pin.sym} 1730 100 0 0 {name=l242 lab=vss}
-T {CS gate bias
-900 ohm
-15 ns with Ccp} 1780 10 0 0 0.2 0.2 {}
+T {PMOS gate bias
+3.4 kohm, small noise at the gate
+100 ns with Ccp} 1780 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=Mpref
 W=55
 L=0.15
@@ -500,7 +500,9 @@ C {devices/lab_pin.sym} 2220 -330 0 1 {name=lMcsp2d lab=vdd}
 C {devices/lab_pin.sym} 2180 -300 0 0 {name=lMcsp2g lab=cs_gp}
 C {devices/lab_pin.sym} 2220 -270 0 1 {name=lMcsp2s lab=in_n}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=lMcsp2b lab=vdd}
-T {CS, PMOS half\nrepeated, 120 fingers\nare the largest the models bin} 2260 -390 0 0 0.2 0.2 {}
+T {CS, PMOS quarter
+repeated, as 120 fingers
+are the most the models bin} 2260 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=Mcsp3
 W=600
 L=0.15
@@ -519,7 +521,9 @@ C {devices/lab_pin.sym} 2620 -330 0 1 {name=lMcsp3d lab=vdd}
 C {devices/lab_pin.sym} 2580 -300 0 0 {name=lMcsp3g lab=cs_gp}
 C {devices/lab_pin.sym} 2620 -270 0 1 {name=lMcsp3s lab=in_n}
 C {devices/lab_pin.sym} 2620 -300 0 1 {name=lMcsp3b lab=vdd}
-T {CS, PMOS half\nrepeated, 120 fingers\nare the largest the models bin} 2660 -390 0 0 0.2 0.2 {}
+T {CS, PMOS quarter
+repeated, as 120 fingers
+are the most the models bin} 2660 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=Mcsp4
 W=600
 L=0.15
@@ -538,7 +542,9 @@ C {devices/lab_pin.sym} 3020 -330 0 1 {name=lMcsp4d lab=vdd}
 C {devices/lab_pin.sym} 2980 -300 0 0 {name=lMcsp4g lab=cs_gp}
 C {devices/lab_pin.sym} 3020 -270 0 1 {name=lMcsp4s lab=in_n}
 C {devices/lab_pin.sym} 3020 -300 0 1 {name=lMcsp4b lab=vdd}
-T {CS, PMOS half\nrepeated, 120 fingers\nare the largest the models bin} 3060 -390 0 0 0.2 0.2 {}
+T {CS, PMOS quarter
+repeated, as 120 fingers
+are the most the models bin} 3060 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mcsn
 W=80
 L=0.15
@@ -557,11 +563,15 @@ C {devices/lab_pin.sym} 1820 270 0 1 {name=lMcsnd lab=in_n}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=lMcsng lab=cs_gn}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=lMcsns lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=lMcsnb lab=vss}
-T {CS, NMOS in current reuse\n25 um in strong inversion adds\n11 mS with little second-order term,\nso the PMOS pair keeps the null} 1860 210 0 0 0.2 0.2 {}
+T {CS, NMOS in current reuse
+80 um near strong inversion adds
+24 mS with a small second-order term,
+so the wide PMOS still sets the null} 1860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 300 0 0 {name=Ccn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 270 0 1 {name=lCcnt lab=cs_gn}
 C {devices/lab_pin.sym} 1550 330 0 1 {name=lCcnb lab=rf_in}
-T {NMOS gate coupling\n1.8 pF} 1580 230 0 0 0.2 0.2 {}
+T {NMOS gate coupling
+1.8 pF} 1580 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=Rbn
 W=0.35
 L=3
@@ -571,7 +581,9 @@ mult=1}
 C {devices/lab_pin.sym} 1300 270 0 1 {name=lRbnp lab=cs_gn}
 C {devices/lab_pin.sym} 1300 330 0 1 {name=lRbnm lab=cs_sense}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=lRbnb lab=vss}
-T {NMOS gate bias\nabout 140 kohm\nloop pole with Ccn} 1330 230 0 0 0.2 0.2 {}
+T {NMOS gate bias
+3.9 kohm, second loop pole
+at 22 MHz with Ccn} 1330 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 600 0 0 {name=Rsense
 W=0.35
 L=3
@@ -581,11 +593,16 @@ mult=1}
 C {devices/lab_pin.sym} 1300 570 0 1 {name=lRsensep lab=in_n}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=lRsensem lab=cs_sense}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=lRsenseb lab=vss}
-T {drain sense\nabout 140 kohm} 1330 530 0 0 0.2 0.2 {}
+T {drain sense
+3.9 kohm} 1330 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 600 0 0 {name=Csense model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 570 0 1 {name=lCsenset lab=cs_sense}
 C {devices/lab_pin.sym} 1550 630 0 1 {name=lCsenseb lab=vss}
-T {sense filter\n7.3 pF, dominant loop pole\nin_n held at the NMOS gate-source voltage} 1580 530 0 0 0.2 0.2 {}
+T {sense filter
+1.8 pF, 22 MHz
+the loop holds in_n at the NMOS
+gate-source voltage and its gain
+at 10 MHz keeps the load low there} 1580 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 -600 0 0 {name=RLcs
 W=5.73
 L=3.7
@@ -596,7 +613,7 @@ C {devices/lab_pin.sym} 2100 -630 0 1 {name=lRLcsp lab=in_n}
 C {devices/lab_pin.sym} 2100 -570 0 1 {name=lRLcsm lab=cs_load}
 C {devices/lab_pin.sym} 2080 -600 0 0 {name=lRLcsb lab=vss}
 T {CS load
-2 x 440 ohm to a decoupled node
+2 x 280 ohm to a decoupled node
 no DC current, so no rail sets in_n} 2130 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -600 0 0 {name=Cload model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -630 0 1 {name=lCloadt lab=cs_load}
