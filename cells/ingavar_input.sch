@@ -416,9 +416,9 @@ T {PMOS gate bias
 3.4 kohm, small noise at the gate
 100 ns with Ccp} 1780 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=Mpref
-W=55
+W=60
 L=0.15
-nf=11
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -434,9 +434,9 @@ C {devices/lab_pin.sym} 3180 -600 0 0 {name=l251 lab=pref}
 C {devices/lab_pin.sym} 3220 -570 0 1 {name=l252 lab=pref}
 C {devices/lab_pin.sym} 3220 -600 0 1 {name=l253 lab=vdd}
 T {CS mirror reference
-11 of the 480 PMOS CS fingers
+12 of the 480 PMOS CS fingers
 in_n sits below the reference drain,
-so the ratio gives 3 mA, not 2.2} 3260 -690 0 0 0.2 0.2 {}
+so the ratio gives 2.8 mA, not 2} 3260 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=Msink
 W=8
 L=1
