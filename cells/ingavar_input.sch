@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 3220 -600 0 1 {name=l253 lab=vdd}
 T {CS mirror reference
 12 of the 480 PMOS CS fingers
 in_n sits below the reference drain,
-so the ratio gives 2.8 mA, not 2} 3260 -690 0 0 0.2 0.2 {}
+so the ratio gives 2.9 mA, not 2} 3260 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=Msink
 W=8
 L=1

@@ -295,3 +295,133 @@ strap only, which gives 1.51 pF. The devices alone, extracted finger by finger w
 capacitor removed, give 0.98 pF, so the 1 pF cannot be met by wiring with the present switch sizes.
 Of the remaining 0.53 pF, 0.37 pF comes through the ladder's inner nodes and 0.16 pF from the mid
 nodes' own straps and columns. The maximum gain with the core extracted is 17.8 dB at ss_cold.
+
+Input stage in current reuse
+----------------------------
+
+The CS side is now an NMOS and a PMOS device in current reuse. Both gates are AC-coupled from rf_in,
+the NMOS source goes to vss and the PMOS sources to vdd, and both drains drive in_n, so one current
+gives gm_n + gm_p. The net second-order coefficient is g2_p - g2_n, and the sizes set it so that
+in_n's product still cancels the common part of both outputs' products.
+
+=============  ==========================  =====================================================
+Device         Size                        Reason
+=============  ==========================  =====================================================
+Mcsp to Mcsp4  4 x 600 um, L = 0.15 um     a wide PMOS runs near weak inversion, where g2 over gm
+                                           is 4 to 5 per volt, against 3.4 at 600 um
+Mcsn           80 um, L = 0.15 um          near strong inversion, g2 over gm about 1 per volt, so
+                                           it adds gm without spoiling the null
+Mpref          12 of the 480 PMOS fingers  2.9 mA through the pair at tt
+RLcs           2 x 280 ohm to cs_load      the load, with 20 pF on cs_load, so no DC current
+Rsense, Rbn    3.9 kohm each               the drain loop, with 1.8 pF on cs_sense and on Ccn
+Rbp            3.4 kohm                    PMOS gate bias, its noise at the gate is a quarter of
+                                           the 900 ohm one's
+=============  ==========================  =====================================================
+
+The 120-finger device is the widest the models bin, so the PMOS is four repeated devices. At
+2.7 mA a single 900 um PMOS measured gm of 31.7 mS and g2 over gm of 4.2 per volt, a 25 um NMOS
+10.8 mS and 0.4 per volt, a 100 um NMOS 25.3 mS and 2.6 per volt.
+
+Drain loop
+~~~~~~~~~~
+
+No resistor goes from in_n to a rail. in_n is sensed through Rsense onto cs_sense (1.8 pF to vss),
+which drives the NMOS gate through Rbn, so the NMOS runs as a diode at low frequency and in_n sits
+at its gate-source voltage, 0.87 V at tt, with the PMOS current set by its mirror. The RF load is
+RLcs to cs_load, a node held by 20 pF and with no DC path but RLcs, so it carries no DC current.
+
+The loop corners lie at about 22 MHz, well above the 10 MHz product, on purpose. With the sense
+filter near 150 kHz (138 kohm and 7.3 pF) the common part at 10 MHz was -40 dBc at ss_cold and
+-37.7 dBc at ss_hot_lowv, because the load to cs_load rises at 10 MHz (20 pF is 800 ohm there) and
+in_n's product current no longer nulls at those corners. 550 pF on cs_load gave -52.6 dBc at
+ss_cold, 80 pF -46.1 dBc and 40 pF -42.4 dBc, all too large. With the loop at 22 MHz its gain at
+10 MHz holds in_n low there and the common part at ss_cold is -53.4 dBc. A 5.5 pF Ccn with a
+2.1 kohm Rbn moved the loop's unity gain to 12 MHz and gave -44.8 dBc at ss_cold.
+
+The input_loop bench (benches/blocks/input_loop.sp) opens the cell's Rsense body with an alter and
+closes the loop through a copy of it and Tian's probe at in_n, so the loop stays closed at DC:
+
+==============  ============  ============  ===============  ================
+Corner          DC gain (dB)  Unity (MHz)   Phase margin     Gain at 10 MHz
+==============  ============  ============  ===============  ================
+tt              12.2          22.1          69.5             7.1
+ss_cold         15.7          21.3          54.7             8.4
+ff_hot          6.6           16.9          99.5             3.3
+ss_hot_lowv     16.3          32.1          51.8             11.8
+ff_cold_highv   6.9           11.3          99.7             0.9
+ff_hot_lowv     7.6           11.4          94.8             1.0
+tt_cold_lowv    12.4          22.5          67.7             7.4
+==============  ============  ============  ===============  ================
+
+Results
+~~~~~~~
+
+The block benches at tt give a stage gain of 18.8 dB, balance of +0.28 dB and -3.1 degrees, s11 of
+-11.5 dB (zin 44.9 - j25.7 ohm, against -j13.5 with the PMOS device alone, from the wider PMOS
+gates), stage NF of 3.79 dB and stage IIP3 of +7.7 dBm. The stage draws 4.77 mA (CG 1.75 mA, CS
+pair 2.89 mA), rf_in sits at 0.35 V, in_p at 1.09 V and in_n at 0.87 V, and the smallest saturation
+margin is 0.33 V (Mp2). With en low the stage draws 0.20 and 0.29 uA, and after en rises rf_in
+settles in 0.55 us and in_n in 1.07 us. Stage F - 1 by device at tt:
+
+==================  ======
+Device              F - 1
+==================  ======
+Mcg                 0.361
+Mcsn                0.270
+RLcg                0.250
+Rsink               0.238
+Mcsp to Mcsp4       0.181
+Rbn                 0.044
+RLcs                0.032
+Rbp                 0.013
+==================  ======
+
+The common part of the second-order products, worst over 10 and 870 MHz and -40, 27 and 85 C, in
+dBc (input_even):
+
+==============  ======
+Corner          Worst
+==============  ======
+tt              -51.6
+ss_cold         -53.4
+ff_hot          -51.9
+ss_hot_lowv     -58.3
+ff_cold_highv   -50.5
+ff_hot_lowv     -49.0
+tt_cold_lowv    -51.2
+==============  ======
+
+The chain benches, noise and iip3, each at the trim code its search ends on:
+
+==============  =====  ============  ============  ============  ===========  =============
+Corner          Trim   NF 27 C (dB)  NF 85 C (dB)  IIP3 (dBm)    IIP3 off     Improvement
+==============  =====  ============  ============  ============  ===========  =============
+tt              7      4.94          5.41          +0.34         -15.2        15.5
+ss_cold         7      5.22          5.65          -4.39         -17.3        12.9
+ff_hot          7      4.85          5.55          -2.71         -12.0        9.3
+ss_hot_lowv     1      5.76          6.22          -0.32         -11.7        11.4
+ff_cold_highv   7      4.58          5.22          -12.72        -19.7        7.0
+ff_hot_lowv     7      4.94          5.60          -8.44         -15.0        6.6
+tt_cold_lowv    7      5.18          5.62          -4.53         -16.6        12.0
+==============  =====  ============  ============  ============  ===========  =============
+
+Supply power at tt, trim code 7, is 16.85 mW in normal mode and 17.76 mW in test mode.
+
+Three targets are missed. NF at 85 C is 6.22 dB at ss_hot_lowv, over the 6 dB limit. The DMGTR
+improvement is under 10 dB at ff_hot, ff_cold_highv and ff_hot_lowv, where the stage's balance is
++1.3 dB and -5.7 degrees, +1.5 dB and -12.2 degrees and +1.2 dB and -10.2 degrees, and IIP3 at
+ff_cold_highv is -12.7 dBm. The power is 0.16 mW over the 17.6 mW target.
+
+The current sets NF against power. With 11 reference fingers (3.07 mA in the pair) the chain NF at
+tt was 4.87 dB and the power 18.10 mW, with 12 fingers (2.89 mA) 4.94 dB and 17.76 mW. A ratio of
+40 gives 2.9 mA rather than 2.0 mA, because in_n sits about 0.2 V below the reference diode's drain
+and the PMOS output conductance is high at L = 0.15 um.
+
+Other steps, all at tt. A 25 um NMOS beside 1200 um of PMOS gave a stage NF of 3.99 dB and a chain NF
+of 5.19 dB, the NMOS's F - 1 being 0.26 for its 11 mS. NMOS widths of 40, 60 and 80 um with the
+same PMOS and load gave stage NF of 3.80, 3.66 and 3.58 dB but a common part of -49.9, -47.9 and -46.6 dBc,
+since the NMOS's own g2 lowers the pair's g2 over gm. Widening the PMOS to 2400 um restored the
+null. A resistor between in_p and in_n as the load pulled the CG gain down (in_p 7.2 dB, in_n
+16.2 dB), since the CS side drives about twice the CG current and needs the lower load. Both loads
+20 % above their first values gave a chain NF of 4.67 dB but a common part of -46.2 dBc at
+ff_hot_lowv, so RLcg stays 8 % above its first value.

@@ -25,7 +25,7 @@ cwire_n in_n 0 20f
 
 .control
 set num_threads=1
-save vdd#branch rf_in in_p in_n xdut.vg xdut.cs_gp xdut.pref xdut.pg ibias
+save vdd#branch rf_in in_p in_n xdut.vg xdut.cs_gp xdut.cs_gn xdut.pref xdut.pg ibias
 tran 1n 6u 0 2n
 
 * off state before and after the enabled interval
@@ -38,6 +38,7 @@ meas tran off_in_p find v(in_p) at=0.9u
 meas tran off_in_n find v(in_n) at=0.9u
 meas tran off_cg_gate find v(xdut.vg) at=0.9u
 meas tran off_cs_gate find v(xdut.cs_gp) at=0.9u
+meas tran off_cs_nmos_gate find v(xdut.cs_gn) at=0.9u
 meas tran off_cs_reference find v(xdut.pref) at=0.9u
 meas tran off_pmos_gate find v(xdut.pg) at=0.9u
 meas tran off_ibias find v(ibias) at=0.9u
@@ -51,6 +52,11 @@ let on_supply_ma = -on_supply_avg*1e3
 let rf_in_near = 0.99*on_rf_in
 meas tran rf_in_99_time when v(rf_in)=rf_in_near rise=1 td=1u
 let startup_rf_in_us = (rf_in_99_time - 1u)*1e6
-print off_supply_na off_again_supply_na on_supply_ma startup_rf_in_us
+
+* in_n settles from below, held by the drain loop
+let in_n_near = 0.99*on_in_n
+meas tran in_n_99_time when v(in_n)=in_n_near rise=last
+let startup_in_n_us = (in_n_99_time - 1u)*1e6
+print off_supply_na off_again_supply_na on_supply_ma startup_rf_in_us startup_in_n_us
 .endc
 .end
