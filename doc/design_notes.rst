@@ -405,12 +405,17 @@ ff_hot_lowv     7      4.94          5.60          -8.44         -15.0        6.
 tt_cold_lowv    7      5.18          5.62          -4.53         -16.6        12.0
 ==============  =====  ============  ============  ============  ===========  =============
 
-Supply power at tt, trim code 7, is 16.85 mW in normal mode and 17.76 mW in test mode.
+Supply power at tt, trim code 7, is 16.85 mW in normal mode and 17.76 mW in test mode. The gain at
+code 0 (gain bench) is 18.74 dB at tt, 18.46 at ss_cold, 17.82 at ff_hot, 17.72 at ss_hot_lowv,
+20.82 at ff_cold_highv, 17.46 at ff_hot_lowv and 18.48 at tt_cold_lowv, a spread of 3.36 dB.
 
-Three targets are missed. NF at 85 C is 6.22 dB at ss_hot_lowv, over the 6 dB limit. The DMGTR
-improvement is under 10 dB at ff_hot, ff_cold_highv and ff_hot_lowv, where the stage's balance is
-+1.3 dB and -5.7 degrees, +1.5 dB and -12.2 degrees and +1.2 dB and -10.2 degrees, and IIP3 at
-ff_cold_highv is -12.7 dBm. The power is 0.16 mW over the 17.6 mW target.
+Several targets are still missed. NF at 85 C is 6.22 dB at ss_hot_lowv, over the 6 dB limit. The
+DMGTR improvement is under 10 dB at ff_hot, ff_cold_highv and ff_hot_lowv, where the stage's balance
+(input_ac) is +1.3 dB and -5.7 degrees, +1.5 dB and -12.2 degrees and +1.2 dB and -10.2 degrees, and
+IIP3 at ff_cold_highv is -12.7 dBm. The gain spread is 3.36 dB against 2 dB, and the power is
+0.16 mW over the 17.6 mW target. The stage gives s11 of -10.3 dB at ff_hot_lowv, the worst of the
+corners. The first round's stage, run in the same chain at ff_cold_highv,
+gave IIP3 of -12.3 dBm and an improvement of 6.8 dB, so that corner was short before this change.
 
 The current sets NF against power. With 11 reference fingers (3.07 mA in the pair) the chain NF at
 tt was 4.87 dB and the power 18.10 mW, with 12 fingers (2.89 mA) 4.94 dB and 17.76 mW. A ratio of
