@@ -393,7 +393,7 @@ C {devices/lab_pin.sym} 1780 -300 0 0 {name=l221 lab=cs_gp}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=l222 lab=in_n}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l223 lab=vdd}
 T {CS, PMOS quarter
-3.1 mA in all four
+2.9 mA in all four
 its own second-order product cancels
 the one it amplifies from rf_in,
 where an NMOS would add to in_p's
@@ -565,7 +565,7 @@ C {devices/lab_pin.sym} 1820 330 0 1 {name=lMcsns lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=lMcsnb lab=vss}
 T {CS, NMOS in current reuse
 80 um near strong inversion adds
-24 mS with a small second-order term,
+about 22 mS with a small second-order term,
 so the wide PMOS still sets the null} 1860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 300 0 0 {name=Ccn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 270 0 1 {name=lCcnt lab=cs_gn}
