@@ -501,8 +501,8 @@ C {devices/lab_pin.sym} 2180 -300 0 0 {name=lMcsp2g lab=cs_gp}
 C {devices/lab_pin.sym} 2220 -270 0 1 {name=lMcsp2s lab=in_n}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=lMcsp2b lab=vdd}
 T {CS, PMOS quarter
-repeated, as 120 fingers
-are the most the models bin} 2260 -390 0 0 0.2 0.2 {}
+repeated, as one 240-finger
+device finds no model bin} 2260 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=Mcsp3
 W=600
 L=0.15
@@ -522,8 +522,8 @@ C {devices/lab_pin.sym} 2580 -300 0 0 {name=lMcsp3g lab=cs_gp}
 C {devices/lab_pin.sym} 2620 -270 0 1 {name=lMcsp3s lab=in_n}
 C {devices/lab_pin.sym} 2620 -300 0 1 {name=lMcsp3b lab=vdd}
 T {CS, PMOS quarter
-repeated, as 120 fingers
-are the most the models bin} 2660 -390 0 0 0.2 0.2 {}
+repeated, as one 240-finger
+device finds no model bin} 2660 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=Mcsp4
 W=600
 L=0.15
@@ -543,8 +543,8 @@ C {devices/lab_pin.sym} 2980 -300 0 0 {name=lMcsp4g lab=cs_gp}
 C {devices/lab_pin.sym} 3020 -270 0 1 {name=lMcsp4s lab=in_n}
 C {devices/lab_pin.sym} 3020 -300 0 1 {name=lMcsp4b lab=vdd}
 T {CS, PMOS quarter
-repeated, as 120 fingers
-are the most the models bin} 3060 -390 0 0 0.2 0.2 {}
+repeated, as one 240-finger
+device finds no model bin} 3060 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mcsn
 W=80
 L=0.15

@@ -309,7 +309,7 @@ Device         Size                        Reason
 =============  ==========================  =====================================================
 Mcsp to Mcsp4  4 x 600 um, L = 0.15 um     a wide PMOS runs near weak inversion, where g2 over gm
                                            is 4 to 5 per volt, against 3.4 at 600 um
-Mcsn           80 um, L = 0.15 um          near strong inversion, g2 over gm about 1 per volt, so
+Mcsn           80 um, L = 0.15 um          near strong inversion, g2 over gm about 2 per volt, so
                                            it adds gm without spoiling the null
 Mpref          12 of the 480 PMOS fingers  2.9 mA through the pair at tt
 RLcs           2 x 280 ohm to cs_load      the load, with 20 pF on cs_load, so no DC current
@@ -318,7 +318,8 @@ Rbp            3.4 kohm                    PMOS gate bias, its noise at the gate
                                            the 900 ohm one's
 =============  ==========================  =====================================================
 
-The 120-finger device is the widest the models bin, so the PMOS is four repeated devices. At
+A 1200 um PMOS drawn as one 240-finger device found no model bin, so the PMOS is four repeated
+120-finger devices. At
 2.7 mA a single 900 um PMOS measured gm of 31.7 mS and g2 over gm of 4.2 per volt, a 25 um NMOS
 10.8 mS and 0.4 per volt, a 100 um NMOS 25.3 mS and 2.6 per volt.
 
