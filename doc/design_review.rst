@@ -104,20 +104,23 @@ recorded in doc/crossings.txt.
        phase on its outputs. Their common part, -27 dBc, mixes in the tailless auxiliary pair, and the
        chain keeps 5.0 to 8.1 dB of DMGTR improvement.
      - high
-     - The NMOS CS device became a PMOS CS device with its load to vss, so its product opposes the CG
-       drain's, and the CG device was narrowed from 120 um to 50 um, which lowers its g2 over gm from
-       5.7 to 1.9 per volt. The planned NMOS and PMOS pair in current reuse was tried first and gave
-       no null (see the design notes).
-     - input_even, at -40, 27 and 85 C in each run: the common part is at most -47.1 dBc (ff_hot) over
-       the three corners and four crossings, -49.6 dBc at tt, against the -46 dBc budget. dmgtr_injection
-       shows that the 10 MHz common mode alone took the block from 17.4 to 8.4 dB, and that at -46 dBc
-       it keeps 15.1 dB. The chain's improvement is in the iip3 rows of the sign-off report.
+     - The CS side is an NMOS device (80 um) and four PMOS devices (2400 um) in current reuse, both
+       gates AC-coupled from rf_in and both drains on in_n, sized so that in_n's product cancels the
+       common part of both outputs. The CG device was narrowed from 120 um to 50 um, which lowers its
+       g2 over gm from 5.7 to 1.9 per volt. A drain loop through the NMOS gate holds in_n at 0.87 V,
+       and its corner lies near 22 MHz so that it also holds in_n's product down at 10 MHz.
+     - input_even, at -40, 27 and 85 C in each run: the common part is at most -49.0 dBc (ff_hot_lowv)
+       over the three corners and four crossings, -51.6 dBc at tt, against the -46 dBc budget.
+       dmgtr_injection shows that the 10 MHz common mode alone took the block from 17.4 to 8.4 dB, and
+       that at -46 dBc it keeps 15.1 dB. input_loop gives a phase margin of 69.5 degrees at tt and at
+       least 51.8 degrees over the corners and crossings, held by the row input_loop_phase_margin.
+       The chain's improvement is in the dmgtr rows of the sign-off report.
    * - DR11
      - Gain at code 0 spans 18.6 to 22.1 dB over corners and crossings, which spends the IIP3 margin
        at ff, -40 C, 1.9 V with resistors high and the NF margin at ss, 85 C, 1.7 V.
      - high
      - Not fixed. The input stage's currents come from the beta multiplier's res_high_po, but the CG
-       gain follows the NMOS and the CS gain the PMOS, so they part with process.
+       gain follows the NMOS and the CS gain mostly the PMOS, so they part with process.
      - gain bench at every corner and crossing, the worst over trim codes 1 to 7. The spread stays
        over the 2 dB target and is listed in signoff/pending.
    * - DR12
@@ -140,19 +143,19 @@ recorded in doc/crossings.txt.
        over 6 dB hot.
      - high
      - The buffer sinks were degenerated and the followers widened, which took F - 1 of the buffer from
-       0.57 to 0.26 at tt. The PMOS CS device that DR10 needed gives 28 mS for 2.7 mA against the NMOS
-       device's 46 mS, and raised the input stage's share again. The noise bench also measured 0.12 dB
-       high, because ngspice 45 put the 50 ohm source at 317 K, and now replaces the source's own noise
-       with its 290 K value.
-     - noise bench, printing F - 1 by block and device at 27 and 85 C. The nf row is missed at 85 C
-       and listed in signoff/pending.
+       0.57 to 0.26 at tt. The current-reuse pair of DR10 gives gm_n + gm_p from one current, and took
+       the chain from 5.50 dB (a PMOS CS device alone) to 4.94 dB at tt on the schematic. The noise
+       bench also measured 0.12 dB high, because ngspice 45 put the 50 ohm source at 317 K, and now
+       replaces the source's own noise with its 290 K value.
+     - noise bench at every corner and crossing, printing F - 1 by block and device at 27 and 85 C.
+       The nf row is missed at ss_hot_lowv, which is listed in signoff/pending.
    * - DR15
      - Strong inversion for the CS device or a common-mode shunt at the auxiliary gates would break the
        power limit or cost 6 dB of gain.
      - high
      - Neither was used.
      - The ways that were tried, with their figures, are in the design notes under the input stage's
-       even-order products.
+       even-order products and the input stage in current reuse.
    * - DR16
      - Source imbalance, main-to-auxiliary phase and bias-node decoupling cost 1.9, 1.5 and 1.7 dB of
        improvement with no budget.
@@ -161,8 +164,8 @@ recorded in doc/crossings.txt.
        input stage's loads were rebalanced at tt.
      - dmgtr_bias_decoupling: ideal 1 nF changes the improvement by -0.62 to +0.24 dB at tt, ss_cold
        and ff_hot, within 0.3 dB where it helps. The main-to-auxiliary phase is 0.04 degrees or less.
-       input_ac gives -0.31 dB and -2.5 degrees at tt, but -2.2 dB at ss_hot_lowv and +2.2 dB at
-       ff_cold_highv, which is listed in signoff/pending.
+       input_ac gives +0.28 dB and -3.1 degrees at tt, but +1.5 dB and -12.2 degrees at ff_cold_highv,
+       which is listed in signoff/pending.
    * - DR17
      - About four cores were busy in CI, so the plan's CPU minutes took twice the wall time planned.
      - medium

@@ -1,0 +1,84 @@
+"""Print the README's results table from the values that signoff run wrote for each configuration."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CROSSINGS = ["ss_hot_lowv", "ff_cold_highv", "ff_hot_lowv", "tt_cold_lowv"]
+CONFIGS = {"ingavar": "signoff/ingavar.toml", "ingavar_crossings": "signoff/ingavar_crossings.toml",
+           "ingavar_dmgtr": "signoff/ingavar_dmgtr.toml"}
+
+
+def rows_of(config):
+    table = tomllib.loads(Path(config).read_text())
+    includes = table.get("include", [])
+    rows = []
+    for path in [includes] if isinstance(includes, str) else includes:
+        rows += rows_of(path)
+    return rows + table.get("spec", [])
+
+
+def values_of(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no values; run signoff run first")
+    values = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    return values
+
+
+def figure(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def worst(row, found):
+    if not found:
+        return None
+    return min(found) if "min" in row else max(found)
+
+
+def meets(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def main(root):
+    values = {name: values_of(Path(root) / name) for name in CONFIGS}
+    crossing_rows = {row["name"]: row for row in rows_of(CONFIGS["ingavar_crossings"])}
+    print("| Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | "
+          + " | ".join(CROSSINGS) + " | Status |")
+    print("|" + "---|" * (6 + len(CROSSINGS)))
+    rows = [(name, row) for name, row in ((row["name"], row) for row in rows_of(CONFIGS["ingavar"]))
+            if "samples" not in row and row["name"] in values["ingavar"]]
+    rows += [(row["name"], row) for row in rows_of(CONFIGS["ingavar_dmgtr"]) if row["name"] in values["ingavar_dmgtr"]]
+    for name, row in rows:
+        config = "ingavar_dmgtr" if name in values["ingavar_dmgtr"] and name not in values["ingavar"] else "ingavar"
+        own = values[config].get(name, {})
+        samples = [value for mismatch in rows_of(CONFIGS["ingavar"]) if mismatch.get("samples")
+                   and mismatch["figure"] == row["figure"] for where, value in values["ingavar"].get(mismatch["name"], {}).items()
+                   if "sample" in where]
+        crossed = values["ingavar_crossings"].get(name, {}) if name in crossing_rows and config == "ingavar" else {}
+        limit = " and ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
+                                               f"at most {row['max']:g}" if "max" in row else "") if part)
+        measured = {**own, **crossed}
+        misses = [where for where, value in measured.items() if not meets(row, value)]
+        misses += ["mismatch"] if samples and not meets(row, worst(row, samples)) else []
+        status = "stretch, " if row.get("stretch") else ""
+        status += "met" if not misses else "missed at " + ", ".join(sorted(misses))
+        unit = f" ({row['unit']})" if row.get("unit") else ""
+        cells = [figure(own.get(corner)) for corner in CORNERS]
+        cells.append(f"{figure(worst(row, samples))} of {len(samples)}" if samples else "")
+        cells += [figure(crossed.get(corner)) for corner in CROSSINGS]
+        print(f"| {row.get('about', name)}{unit} | {limit or 'reported'} | " + " | ".join(cells) + f" | {status} |")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff"))
+    except (FileNotFoundError, KeyError, ValueError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,8 +8,10 @@ microcontroller, built on SKY130 1.8 V devices. At 433.92 MHz it takes a single-
 transconductance of the main pair. A production tester can step every code in a test mode and read
 a detector voltage.
 
-The first cut of every block is built and runs as transistors at the three locked corners. No block
-is drawn yet, so every figure below comes from the schematic.
+Every block is built as transistors and holds its rows at the three locked corners and the four
+crossings between them, except those listed in `signoff/pending`. The DMGTR core is drawn in Magic
+and every chain bench simulates it extracted, capacitance only. The other blocks are still
+schematics.
 
 ## Block diagram
 
