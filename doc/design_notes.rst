@@ -505,3 +505,23 @@ null. A resistor between in_p and in_n as the load pulled the CG gain down (in_p
 16.2 dB), since the CS side drives about twice the CG current and needs the lower load. Both loads
 20 % above their first values gave a chain NF of 4.67 dB but a common part of -46.2 dBc at
 ff_hot_lowv, so RLcg stays 8 % above its first value.
+
+IIP3 at ff_cold_highv
+---------------------
+
+The crossing of fast devices at -40 C and 1.9 V with resistors high gives the chain its most gain
+before the DMGTR stage, and so its lowest IIP3 referred to the port. Three designs were run there
+with the trim searched at 1.8 V and 27 C and held:
+
+==========================================  ===========  ===========  =========================
+Design                                      IIP3 (dBm)   Improvement  Run
+==========================================  ===========  ===========  =========================
+first cut, NMOS CS device                   -15.08       5.03 dB      schematic, before the layout
+PMOS CS device with its load to vss         -11.79       6.81 dB      core extracted, commit 986cd6a
+NMOS and PMOS CS devices in current reuse   -12.18       7.07 dB      core extracted, commit b6542a4
+==========================================  ===========  ===========  =========================
+
+The PMOS device alone meets the row but misses NF at ff_hot and at both hot crossings (6.44 dB at
+85 C on typical devices). Current reuse meets NF everywhere but at ss_hot_lowv, and misses IIP3 here
+by 0.18 dB. The current-reuse stage is kept, and the row stays pending. The cause that remains is the
+gain spread (DR11): cutting the input stage's gain at this crossing would restore the margin.
