@@ -525,3 +525,21 @@ The PMOS device alone meets the row but misses NF at ff_hot and at both hot cros
 85 C on typical devices). Current reuse meets NF everywhere but at ss_hot_lowv, and misses IIP3 here
 by 0.18 dB. The current-reuse stage is kept, and the row stays pending. The cause that remains is the
 gain spread (DR11): cutting the input stage's gain at this crossing would restore the margin.
+
+NF at ss_hot_lowv
+-----------------
+
+Slow devices at 85 C and 1.7 V with resistors low give the chain its least gain and its most noise.
+The trim search there, at 1.8 V and 27 C on the same devices, holds code 1, so the auxiliary pair
+adds the least gain too. Three designs were run there:
+
+==========================================  ========  =========================
+Design                                      NF (dB)   Run
+==========================================  ========  =========================
+first cut, NMOS CS device                   6.54      schematic, before the layout
+PMOS CS device with its load to vss         7.08      schematic, before the layout
+NMOS and PMOS CS devices in current reuse   6.48      core extracted, commit b6542a4
+==========================================  ========  =========================
+
+The first cut's figure was taken with the source at 317 K (see Noise source temperature), so it
+reads about 0.1 dB high against the others. The row stays pending.

@@ -65,10 +65,23 @@ layout are not built yet, and their rows stand in `signoff/pending` with the cro
 run yet. The design review table is `doc/design_review.rst`, and the failures met on the way are in
 `doc/design_notes.rst`.
 
+## DMGTR core layout
+
+![DMGTR core](doc/ingavar_dmgtr_layout.png)
+
+`layout/ingavar_dmgtr.tcl` draws the DMGTR stage in Magic from the kit's device generators, with the
+schematic's device names as its size variables. The main pair sits in two rows of ABBA over BAAB with
+dummies at both ends, the tail in two halves above and below it, the auxiliary pair and its cascodes
+interdigitated with dummies, and the loads and ladder halves in one row of 5.73 um res_high_po
+strips with dummy strips at both ends, above the twelve switches in their n-well ring. It has no
+error in Magic's full rules or in the kit's KLayout deck, and it matches the schematic in LVS. The
+extracted mid nodes carry 1.60 pF each against the 1 pF of the plan's gain budget, because the off
+switches couple the two ladder halves, and this stands in `signoff/pending`.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, and ngspice, xschem,
-Yosys and Icarus Verilog. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of
+Yosys, Icarus Verilog, Magic, Netgen and KLayout. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each missed row
 with its figure and each part of the specification that is not built yet.
 
@@ -82,6 +95,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make test` | the same build, then the measurement tests under pytest and `signoff run` on every configuration in `signoff/`, then prints the analysis time of each bench and the pending list |
 
 `make blocks` runs the block benches at the typical corner and writes `doc/block_benches_tt.txt`.
+`make crossings` runs each block's shortest bench once at the four crossings and writes `doc/crossings.txt`.
 `make layout` draws the DMGTR core in Magic into `build/layout/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
 `make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
 `.ci/run` installs the Debian packages it needs and calls `make test`, whose set-up installs the Python packages.
@@ -98,8 +112,9 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `benches/` | the chain benches, plain ngspice decks, and `benches/blocks/` for the block benches |
 | `python/ingavar/` | the measurements: IIP3, noise figure, gain steps, detector readings, settling time, and the iip3 bench's trim search |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the configurations (corners, crossings and the drawn core), the bench list they share, the locked limits and the pending list |
+| `doc/` | the design review table, the design notes, the block, crossing and extracted-core records, and the layout picture |
+| `tools/` | the bench time report that CI prints, and the script that prints the results table below from a sign-off run |
 
 ## Logic in the benches
 
