@@ -541,5 +541,6 @@ PMOS CS device with its load to vss         7.08      schematic, before the layo
 NMOS and PMOS CS devices in current reuse   6.48      core extracted, commit b6542a4
 ==========================================  ========  =========================
 
-The first cut's figure was taken with the source at 317 K (see Noise source temperature), so it
-reads about 0.1 dB high against the others. The row stays pending.
+The first two figures were taken with the source at 317 K (see Noise source temperature) and before
+the buffer's noise was cut, so they read high against the third by about 0.1 dB and 0.4 dB. The row
+stays pending.
