@@ -1,6 +1,13 @@
 Ingavar gain at 433.92 MHz for every code, at every trim code from 1 to 7
 
+* signoff drops the copy of any cell that it supplies, so the configuration of the drawn core alone
+* takes the other cells' schematics from here
 .include chain/ingavar.spice
+.include build/cells/ingavar_input.spice
+.include build/cells/ingavar_dmgtr.spice
+.include build/cells/ingavar_buffer.spice
+.include build/cells/ingavar_bias.spice
+.include build/cells/ingavar_detector.spice
 .include build/logic/ingavar_logic_gates.spice
 .include benches/board.spice
 .include benches/static_pins.spice
