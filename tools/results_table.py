@@ -50,7 +50,7 @@ def main(root):
     crossing_rows = {row["name"]: row for row in rows_of(CONFIGS["ingavar_crossings"])}
     print("| Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | "
           + " | ".join(CROSSINGS) + " | Status |")
-    print("|" + "---|" * (6 + len(CROSSINGS)))
+    print("|" + "---|" * (7 + len(CROSSINGS)))
     rows = [(name, row) for name, row in ((row["name"], row) for row in rows_of(CONFIGS["ingavar"]))
             if "samples" not in row and row["name"] in values["ingavar"]]
     rows += [(row["name"], row) for row in rows_of(CONFIGS["ingavar_dmgtr"]) if row["name"] in values["ingavar_dmgtr"]]
