@@ -322,24 +322,25 @@ lappend tap_bars [expr {[lindex $r 2] + 0.5}]
 set y [channel main1a [expr {[lindex $r 2] + 2.2}] {tail itail vss}]
 set y [channel main1b $y {tail vss}]
 
-set a [list $main_finger $main_unit_fingers $xm1_l mid_n gate_main_p tail]
-set b [list $main_finger $main_unit_fingers $xm1_l mid_p gate_main_n tail]
-set units [list [dummy pair_dummy_0 $main_finger 2 $xm1_l main2a main1b]]
-foreach {name unit} [list a0 $a b0 $b b1 $b a1 $a] {
-    lappend units [concat main_$name $unit main2a main1b]
+# one row of the main pair, a dummy at each end
+proc pair_row {order dummies up down y} {
+    global main_finger main_unit_fingers xm1_l main_center
+    set side(a) [list $main_finger $main_unit_fingers $xm1_l mid_n gate_main_p tail]
+    set side(b) [list $main_finger $main_unit_fingers $xm1_l mid_p gate_main_n tail]
+    set units [list [dummy [lindex $dummies 0] $main_finger 2 $xm1_l $up $down]]
+    foreach name $order {
+        lappend units [concat main_$name $side([string index $name 0]) $up $down]
+    }
+    lappend units [dummy [lindex $dummies 1] $main_finger 2 $xm1_l $up $down]
+    return [row $units $main_center [expr {$y + 0.5}]]
 }
-lappend units [dummy pair_dummy_1 $main_finger 2 $xm1_l main2a main1b]
-set r [row $units $main_center [expr {$y + 0.5}]]
+
+set r [pair_row {a0 b0 b1 a1} {pair_dummy_0 pair_dummy_1} main2a main1b $y]
 lappend tap_bars [expr {[lindex $r 2] + 0.5}]
 set y [channel main2a [expr {[lindex $r 2] + 2.2}] {mid_n vss mid_p gate_main_p gate_main_n}]
 set y [channel main2b $y {tail vss}]
 
-set units [list [dummy pair_dummy_2 $main_finger 2 $xm1_l main3a main2b]]
-foreach {name unit} [list b2 $b a2 $a a3 $a b3 $b] {
-    lappend units [concat main_$name $unit main3a main2b]
-}
-lappend units [dummy pair_dummy_3 $main_finger 2 $xm1_l main3a main2b]
-set r [row $units $main_center [expr {$y + 0.5}]]
+set r [pair_row {b2 a2 a3 b3} {pair_dummy_2 pair_dummy_3} main3a main2b $y]
 lappend tap_bars [expr {[lindex $r 2] + 0.5}]
 set y [channel main3a [expr {[lindex $r 2] + 2.2}] {mid_n vss mid_p gate_main_p gate_main_n}]
 set y [channel main3b $y vss]
