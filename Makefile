@@ -51,13 +51,20 @@ build/logic/ingavar_logic_gates.spice: build/logic/ingavar_ctrl_gates.json logic
 # the DMGTR core drawn by the kit's device generators; Magic writes the subcells beside it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ingavar_dmgtr.mag
+layout: build/layout/ingavar_dmgtr.mag build/extract/ingavar_dmgtr.spice
 
 build/layout/ingavar_dmgtr.mag: layout/ingavar_dmgtr.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ingavar_dmgtr.tcl > magic.log 2>&1
 	test -s $@
+
+# the chain benches' view of the core; its .ext files stay out of the layout folder that signoff reads
+build/extract/ingavar_dmgtr.spice: build/layout/ingavar_dmgtr.mag layout/extract.tcl layout/merge_fingers.py
+	rm -rf build/extract
+	mkdir -p build/extract
+	cd build/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > magic.log 2>&1
+	$(PYTHON) layout/merge_fingers.py build/extract/fingers.spice $@
 
 picture: layout
 	klayout -zz -r layout/picture.py

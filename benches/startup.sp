@@ -19,29 +19,30 @@ vtrim0 trim0_drive 0 pwl(0 0 {ramp} {vdd*(trim-2*floor(trim/2))})
 vtrim1 trim1_drive 0 pwl(0 0 {ramp} {vdd*(floor(trim/2)-2*floor(trim/4))})
 vtrim2 trim2_drive 0 pwl(0 0 {ramp} {vdd*floor(trim/4)})
 
-* bias currents as the receiving diodes see them, the DMGTR tail and one auxiliary device; reset forgets the saves
+* bias currents as the receiving diodes see them, the DMGTR's at its source in the bias block, and the drop on
+* each DMGTR load, which carries the tail and auxiliary currents; the core is extracted, so its devices have no names here
 .control
 set wr_singlescale
-set currents = ( @m.xdut.xinput.xmbl.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdmgtr.xm4.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xbuffer.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdmgtr.xm3.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xdmgtr.xm5.msky130_fd_pr__nfet_01v8[id] )
+set currents = ( @m.xdut.xinput.xmbl.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmp_out_dmgtr.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbuffer.xm3.msky130_fd_pr__nfet_01v8[id] )
+set records = ( $currents v(vdd)-v(xdut.mid_p) v(vdd)-v(xdut.mid_n) )
 
-save $currents
+save $currents vdd xdut.mid_p xdut.mid_n
 tran 2n 8u
-wrdata startup1.txt $currents
+wrdata startup1.txt $records
 
 alterparam ramp=100u
 reset
-save $currents
+save $currents vdd xdut.mid_p xdut.mid_n
 tran 20n 108u
-wrdata startup2.txt $currents
+wrdata startup2.txt $records
 
 alterparam ramp=200p
 alterparam enable_at=1u
 reset
-save $currents
+save $currents vdd xdut.mid_p xdut.mid_n
 tran 2n 8u
-wrdata startup3.txt $currents
+wrdata startup3.txt $records
 rusage time
 .endc
 .end

@@ -306,6 +306,26 @@ remaining 0.62 pF, 0.46 pF comes through the ladder's inner nodes (0.28 pF of it
 drain to source coupling) and 0.21 pF from the mid nodes' own straps and columns. The maximum gain
 with the core extracted is 17.7 dB at ss_cold.
 
+Extracted core in the chain benches
+-----------------------------------
+
+The first clean-clone run with the core extracted failed. Magic's netlist keeps every finger as its
+own transistor, 688 of them where the schematic has 22, and in that run, with every core busy, each
+two-tone run of the chain took 6 to 16 minutes, so the iip3 and noise benches, which run the trim search, passed signoff's
+30-minute limit for a run at every crossing. The gain bench, 112 operating points for trims 1 to 7,
+took 7 to 16 minutes a corner. Magic's own merge was tried first, and the gain at code 0
+fell from 17.6 to 14.9 dB, because it writes each merged device's summed drain and source areas
+and ngspice multiplies them by m again, which put 50 times the junction capacitance on mid_p. The
+project now extracts the core itself (layout/extract.tcl, capacitance only, every finger kept) and
+merges fingers on the same four nets with the same size into one device with m and the fingers'
+mean areas and perimeters (layout/merge_fingers.py), which is exact with no wiring resistance.
+A 20 ns two-tone run took 15.6 s finger by finger and 2.8 s merged, run side by side. At tt the gain
+at codes 0 and 1 agrees with the finger-by-finger netlist to 0.01 dB, and the gain bench gives 17.63
+dB against 17.64 dB. Benches
+that read the core's devices by name (margins, dmgtr_gain, dmgtr_poly, chain_noise) run on the
+schematic in the block and crossing records, and the start-up bench reads the DMGTR's current at its
+source in the bias block and as the drop on each load.
+
 Second-order products by kind
 -----------------------------
 

@@ -432,8 +432,9 @@ foreach net [list mid_p vdd vss mid_n vaux vcas_aux vcm_main itail tail in_p in_
         set ys [lsort -real $ys]
         rect metal3 [expr {$spine - 0.3}] [expr {[lindex $ys 0] - 0.5}] [expr {$spine + 0.3}] [expr {[lindex $ys end] + 0.5}]
         box values [g [expr {$spine - 0.1}]]um [g [expr {[lindex $ys end] - 0.1}]]um [g [expr {$spine + 0.1}]]um [g [expr {[lindex $ys end] + 0.1}]]um
+        # inner nets get labels too, so that benches and the merged extraction keep their names
+        label $net c metal3
         if {[lsearch $ports $net] >= 0} {
-            label $net c metal3
             port make [expr {[lsearch $ports $net] + 1}]
         }
     }

@@ -78,6 +78,11 @@ error in Magic's full rules or in the kit's KLayout deck, and it matches the sch
 extracted mid nodes carry 1.60 pF each against the 1 pF of the plan's gain budget, because the off
 switches couple the two ladder halves, and this stands in `signoff/pending`.
 
+The chain benches simulate the project's own extraction of the core, capacitance only, from
+`layout/extract.tcl`. `layout/merge_fingers.py` then merges the fingers of each transistor into one
+device with m, which is exact with no wiring resistance and makes a two-tone run about five times
+shorter. signoff takes it through its `extracted` key in place of its own extraction.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, and ngspice, xschem,
@@ -96,7 +101,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 `make blocks` runs the block benches at the typical corner and writes `doc/block_benches_tt.txt`.
 `make crossings` runs each block's shortest bench once at the four crossings and writes `doc/crossings.txt`.
-`make layout` draws the DMGTR core in Magic into `build/layout/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
+`make layout` draws the DMGTR core in Magic into `build/layout/` and extracts it into `build/extract/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
 `make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
 `.ci/run` installs the Debian packages it needs and calls `make test`, whose set-up installs the Python packages.
 
@@ -108,7 +113,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `chain/ingavar.spice` | the chain above them, `.subckt ingavar` |
 | `chain/logic_cosim.spice` | the logic co-simulated in Icarus, for transient benches |
 | `logic/` | the gain decoder, test multiplexer and sequencer in SystemVerilog, and the script that turns its synthesised netlist into kit cells |
-| `layout/` | the Magic Tcl script that draws the DMGTR core from the kit's device generators, and the script of its picture |
+| `layout/` | the Magic Tcl script that draws the DMGTR core from the kit's device generators, its extraction and finger merge for the chain benches, and the script of its picture |
 | `benches/` | the chain benches, plain ngspice decks, and `benches/blocks/` for the block benches |
 | `python/ingavar/` | the measurements: IIP3, noise figure, gain steps, detector readings, settling time, and the iip3 bench's trim search |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
