@@ -482,6 +482,27 @@ C {devices/lab_pin.sym} 4280 -450 0 0 {name=l281 lab=en}
 C {devices/lab_pin.sym} 4320 -420 0 1 {name=l282 lab=pref}
 C {devices/lab_pin.sym} 4320 -450 0 1 {name=l283 lab=vdd}
 T {off: CS bias to vdd} 4360 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -750 0 0 {name=Moffgp
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 -780 0 1 {name=l284 lab=vdd}
+C {devices/lab_pin.sym} 4280 -750 0 0 {name=l285 lab=en}
+C {devices/lab_pin.sym} 4320 -720 0 1 {name=l286 lab=cs_gp}
+C {devices/lab_pin.sym} 4320 -750 0 1 {name=l287 lab=vdd}
+T {off: CS gate to vdd at once
+Rbp and Ccp alone take 0.5 us
+4 um adds a few fF to 29 pF} 4360 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=Mcsp2
 W=600
 L=0.15

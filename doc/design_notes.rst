@@ -326,6 +326,18 @@ that read the core's devices by name (margins, dmgtr_gain, dmgtr_poly, chain_noi
 schematic in the block and crossing records, and the start-up bench reads the DMGTR's current at its
 source in the bias block and as the drop on each load.
 
+Off-state supply current
+------------------------
+
+The clean-clone run of the current-reuse input stage with the extracted core found one fault in
+function_long at tt, an off-state supply current of 18.19 uA, against 1 uA. A transient from en high
+to en low with a supply source for each block put 30.3 uA in the input stage 0.4 to 0.5 us after en
+fell, and 0.8 uA a microsecond later. The off switch pulled the PMOS bias node pref to vdd, but the
+CS gate cs_gp follows it through Rbp (about 17 kohm) with the 29 pF of Ccp, a time constant near
+0.5 us, and the four 600 um PMOS devices conduct until it has risen. A 4 um PMOS switch now pulls
+cs_gp to vdd directly, which adds a few fF to that node, and the same transient gives 0.66 uA in the
+input stage 0.4 to 0.5 us after en falls.
+
 Second-order products by kind
 -----------------------------
 
