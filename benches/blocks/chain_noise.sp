@@ -27,8 +27,10 @@ echo "nf_db = $&nf_db"
 echo "source_part = $&source_part"
 
 * contributions as F - 1 against the source at 290 K
-let f1_cs = (onoise.m.xdut.xinput.xmcs.msky130_fd_pr__nfet_01v8^2)/source_part
-echo "f1_cs = $&f1_cs"
+let f1_cs_nmos = (onoise.m.xdut.xinput.xmcsn.msky130_fd_pr__nfet_01v8^2)/source_part
+echo "f1_cs_nmos = $&f1_cs_nmos"
+let f1_cs_pmos = (onoise.m.xdut.xinput.xmcsp.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xinput.xmcsp2.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xinput.xmcsp3.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xinput.xmcsp4.msky130_fd_pr__pfet_01v8^2)/source_part
+echo "f1_cs_pmos = $&f1_cs_pmos"
 let f1_cg = (onoise.m.xdut.xinput.xmcg.msky130_fd_pr__nfet_01v8^2)/source_part
 echo "f1_cg = $&f1_cg"
 let f1_main_pair = (onoise.m.xdut.xdmgtr.xm1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xdmgtr.xm2.msky130_fd_pr__nfet_01v8^2)/source_part
