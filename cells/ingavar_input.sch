@@ -501,7 +501,8 @@ C {devices/lab_pin.sym} 4280 -750 0 0 {name=l285 lab=en}
 C {devices/lab_pin.sym} 4320 -720 0 1 {name=l286 lab=cs_gp}
 C {devices/lab_pin.sym} 4320 -750 0 1 {name=l287 lab=vdd}
 T {off: CS gate to vdd at once
-Rbp and Ccp alone take 0.5 us
+through Rbp alone the PMOS
+devices conduct for microseconds
 4 um adds a few fF to 29 pF} 4360 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=Mcsp2
 W=600

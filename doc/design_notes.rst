@@ -303,8 +303,9 @@ halves in one row, as the architecture's Layout section asks, makes the mid_p an
 mm long and gives 1.60 pF. The devices alone, extracted finger by finger with every wiring capacitor
 removed, give 0.98 pF, so the 1 pF cannot be met by wiring with the present switch sizes. Of the
 remaining 0.62 pF, 0.46 pF comes through the ladder's inner nodes (0.28 pF of it from the switches'
-drain to source coupling) and 0.21 pF from the mid nodes' own straps and columns. The maximum gain
-with the core extracted is 17.7 dB at ss_cold.
+drain to source coupling) and 0.21 pF from the mid nodes' own straps and columns. At that design the maximum gain with the core extracted was 17.7 dB at ss_cold. In the clean-clone
+CI run of commit 0c712e7 it is 16.84 dB at ss_cold, the worst over trim codes 1 to 7, with 1.62 pF
+on each mid node from the project's extraction.
 
 Extracted core in the chain benches
 -----------------------------------
@@ -332,11 +333,13 @@ Off-state supply current
 The clean-clone run of the current-reuse input stage with the extracted core found one fault in
 function_long at tt, an off-state supply current of 18.19 uA, against 1 uA. A transient from en high
 to en low with a supply source for each block put 30.3 uA in the input stage 0.4 to 0.5 us after en
-fell, and 0.8 uA a microsecond later. The off switch pulled the PMOS bias node pref to vdd, but the
-CS gate cs_gp follows it through Rbp (about 17 kohm) with the 29 pF of Ccp, a time constant near
-0.5 us, and the four 600 um PMOS devices conduct until it has risen. A 4 um PMOS switch now pulls
+fell, and 0.8 uA a microsecond later. The only pull-up was a 1 um switch on the PMOS bias node
+pref, which had to charge pref's 3.6 pF and, through Rbp (3.35 kohm), the 29 pF of Ccp on the CS
+gate cs_gp. As that switch's drain-source voltage fell its current fell with it, and the four 600 um
+PMOS devices went on conducting in weak inversion while cs_gp crept up. A 4 um PMOS switch now pulls
 cs_gp to vdd directly, which adds a few fF to that node, and the same transient gives 0.66 uA in the
-input stage 0.4 to 0.5 us after en falls.
+input stage 0.4 to 0.5 us after en falls. The record of function_long in the clean-clone CI run of
+commit 0c712e7 gives 0.54 uA for the whole circuit, and the bench finds no fault.
 
 Second-order products by kind
 -----------------------------

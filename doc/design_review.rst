@@ -33,10 +33,11 @@ recorded in doc/crossings.txt.
      - high
      - The CG source returns through res_high_po, rf_in sits at 0.40 V, the CG gate comes from a
        replica. The noise bench holds its 50 ohm source at 290 K.
-     - noise bench at every corner. The input block bench (input_noise) gives 3.42 dB for the stage
-       alone, with F - 1 of 0.59 from the CS device, 0.24 from the CG load and 0.14 from the source
-       resistor. The chain NF is 5.50 dB at tt and 6.21 dB at ff_hot, which is on the pending list. The run at 85 C with
-       resistors high comes with the crossings.
+     - noise bench at every corner. The input block bench (input_noise, make blocks on commit
+       4a10ef4) gives 3.79 dB for the stage alone, with F - 1 of 0.36 from the CG device, 0.27 from
+       the NMOS CS device, 0.18 from the four PMOS CS devices, 0.25 from the CG load and 0.24 from
+       the rf_in sinks. In the clean-clone CI run of commit 0c712e7 the chain NF with the core extracted is 5.08 dB at tt,
+       5.68 dB at ff_hot and 6.48 dB at ss_hot_lowv, which is on the pending list.
    * - DR3
      - With the trim held, the auxiliary pair's cancellation drifts over temperature and DIBL, and the
        improvement falls to about 5 dB at the outer corners.
@@ -45,7 +46,8 @@ recorded in doc/crossings.txt.
        multiplier's current and a VGS/R current, in the ratio that the DMGTR block needs (see the design notes).
      - iip3 bench at every corner with the trim searched at 1.8 V and 27 C and then held. The replica
        current at trim code 4 is 0.924, 1.000 and 1.049 times its 27 C value at -40, 27 and 85 C
-       (bias_temp). The held-trim crossings come with the corners.
+       (bias_temp). In the clean-clone CI run of commit 0c712e7 the held-trim IIP3 at the crossings spans -12.16 dBm (ff_cold_highv, on the
+       pending list) to +0.40 dBm (ss_hot_lowv).
    * - DR4
      - A tail-fed detector gives about 2 per volt, under the 10.8 per volt that the smallest step needs.
      - high
@@ -68,21 +70,23 @@ recorded in doc/crossings.txt.
        18.6 % of its segment at tt, with width in proportion to conductance.
      - gain bench at every corner. The steps lie between 1.97 and 2.01 dB at the three corners. The DMGTR block
        bench puts the switch share at 26.8 % of the resistor halves at ss, 1.7 V, -40 C, so the rule
-       holds at tt only. The resistor crossings come with the corners.
+       holds at tt only. In the clean-clone CI run of commit 0c712e7 the steps at the crossings lie between 1.77 and 2.02 dB.
    * - DR7
      - At ss, 85 C, 1.7 V with resistors low, a sink sized for 0.2 V at tt loses its margin.
      - medium
      - Every sink and tail at most 0.15 V of saturation voltage at tt.
      - margins bench. At tt the DMGTR tail has 0.147 V of saturation voltage and 0.31 V of margin, and
        the buffer sinks 0.141 V and 0.63 V. Block benches at that crossing give 0.32 V on the tail and
-       0.36 V as the smallest margin in the input stage. The chain run at the crossing comes with the
-       corners.
+       0.36 V as the smallest margin in the input stage. The margins bench at the crossings (make
+       crossings on commit 7b104ab) gives at least 0.257 V on the DMGTR tail and 0.258 V on the buffer
+       sinks.
    * - DR8
      - With en low the follower outputs float up to about 1.1 V.
      - medium
      - PMOS headers on the follower drains and NMOS pull-downs on the outputs.
      - function_long at tt counts an off-state supply current over 1 uA or an output over 0.1 V as a
-       fault, and finds none.
+       fault. The current-reuse input stage first gave 18.19 uA there, and with its CS gate given its
+       own off switch its record in the clean-clone CI run of commit 0c712e7 gives 0.54 uA and no fault.
    * - DR9
      - The first CI budget was about 140 CPU minutes.
      - medium
@@ -114,15 +118,17 @@ recorded in doc/crossings.txt.
        dmgtr_injection shows that the 10 MHz common mode alone took the block from 17.4 to 8.4 dB, and
        that at -46 dBc it keeps 15.1 dB. input_loop gives a phase margin of 69.5 degrees at tt and at
        least 51.8 degrees over the corners and crossings, held by the row input_loop_phase_margin.
-       The chain's improvement is in the dmgtr rows of the sign-off report.
+       In the clean-clone CI run of commit 0c712e7 the chain's improvement with the core extracted is 15.02 dB at tt, at least 11.36 dB over
+       five mismatch samples and at least 6.64 dB (ff_hot_lowv) over the corners and crossings.
    * - DR11
      - Gain at code 0 spans 18.6 to 22.1 dB over corners and crossings, which spends the IIP3 margin
        at ff, -40 C, 1.9 V with resistors high and the NF margin at ss, 85 C, 1.7 V.
      - high
      - Not fixed. The input stage's currents come from the beta multiplier's res_high_po, but the CG
        gain follows the NMOS and the CS gain mostly the PMOS, so they part with process.
-     - gain bench at every corner and crossing, the worst over trim codes 1 to 7. The spread stays
-       over the 2 dB target and is listed in signoff/pending.
+     - gain bench at every corner and crossing, the worst over trim codes 1 to 7. In the clean-clone CI run of commit 0c712e7 the gain at
+       code 0 spans 16.26 dB (ff_hot_lowv) to 19.82 dB (ff_cold_highv), 3.56 dB against the 2 dB target,
+       which is listed in signoff/pending.
    * - DR12
      - IIP3 over the trim codes has no peak, and the search ends on code 7 everywhere.
      - high
@@ -130,8 +136,9 @@ recorded in doc/crossings.txt.
        step of two units per code (11.6 % at code 4).
      - trim_curve and the iip3 bench. The block driven by the bias block peaks at code 4 on tt devices
        (3.8 dB over both ends) and at code 3 on ss devices, and still rises at code 7 on ff devices.
-       In the chain the search still ends on code 7 at tt, because the chain's optimum moved up once
-       the even-order products were cut. The miss is listed in signoff/pending.
+       In the clean-clone CI run of commit 0c712e7 the chain's search still ends on code 7 at every corner, sample and crossing but
+       ss_hot_lowv, where it ends on code 1, because the chain's optimum moved up once the even-order
+       products were cut. The miss is listed in signoff/pending.
    * - DR13
      - gain, noise and power ran at trim code 4 while the search chose code 7.
      - medium
@@ -171,4 +178,7 @@ recorded in doc/crossings.txt.
      - medium
      - The configurations run side by side, and the gain bench sets its pins with alter rather than
        alterparam, which needs a reset that costs seconds with the extracted core.
-     - CI prints each bench's analysis time and its wall time, given in the README.
+     - CI prints each bench's analysis time and its wall time, given in the README. With the core
+       extracted finger by finger the iip3 and noise benches passed signoff's 30-minute limit for a
+       run, so the chain benches simulate the project's extraction with fingers merged (design
+       notes, Extracted core in the chain benches).

@@ -57,7 +57,7 @@ def main(root):
     for name, row in rows:
         config = "ingavar_dmgtr" if name in values["ingavar_dmgtr"] and name not in values["ingavar"] else "ingavar"
         own = values[config].get(name, {})
-        samples = [value for mismatch in rows_of(CONFIGS["ingavar"]) if config == "ingavar" and mismatch.get("samples")
+        samples = [value for mismatch in rows_of(CONFIGS["ingavar"]) if config == "ingavar" and not row.get("stretch") and mismatch.get("samples")
                    and mismatch["figure"] == row["figure"] for where, value in values["ingavar"].get(mismatch["name"], {}).items()
                    if "sample" in where]
         crossed = values["ingavar_crossings"].get(name, {}) if name in crossing_rows and config == "ingavar" else {}

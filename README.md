@@ -33,37 +33,55 @@ schematics.
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), in the run of `.ci/run` on a clean
-clone of commit 97f4b7b, started on 23 December 2026. The commit after it changes only this file and
-a printed heading in `tools/bench_times.py`. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C,
-resistors and capacitors low). Mismatch rows draw fixed-seed samples at tt.
+The figures below come from the run of `.ci/run` on a clean clone of commit 0c712e7, started on
+23 December 2026. The DMGTR core is simulated from the project's extraction of its layout,
+capacitance only, and every other block from its schematic. The commits after it change the
+documents, one annotation in the input stage's schematic that does not reach its netlist, the chain
+noise block bench and the results table script, none of which CI runs. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C,
+resistors and capacitors low). The crossings are ss_hot_lowv (ss, 1.7 V, 85 C, passives low),
+ff_cold_highv (ff, 1.9 V, -40 C, passives high), ff_hot_lowv (ff, 1.7 V, 85 C, passives high) and
+tt_cold_lowv (tt, 1.7 V, -40 C). Mismatch rows draw fixed-seed samples at tt. The gain rows give
+the worst over trim codes 1 to 7, and the IIP3 and noise rows use the code that the trim search
+chose at 1.8 V and 27 C on the corner's devices.
 
-| Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | Status |
-|---|---|---|---|---|---|---|
-| Gain at code 0 (dB) | at least 15 | 19.54 | 19.15 | 19.27 | 18.39 of 20 | met |
-| Smallest step, codes 0 to 12 (dB) | at least 1.5 | 2.00 | 1.97 | 1.99 | 1.97 of 20 | met |
-| Largest step, codes 0 to 12 (dB) | at most 2.5 | 2.00 | 2.00 | 2.00 | 2.04 of 20 | met |
-| Codes 13 to 15 against code 12 (dB) | at most 0.05 | 0 | 0.00003 | 0 | | met |
-| IIP3 at code 0 (dBm) | at least -12 | -8.97 | -11.86 | -6.92 | -9.62 of 5 | met |
-| DMGTR improvement (dB) | at least 6 | 6.09 | 5.39 | 5.65 | 5.28 of 5 | missed, pending |
-| DMGTR block alone, improvement (dB), the project's own row | at least 6 | 17.44 | | | | met (tt only) |
-| Noise figure at code 0 (dB) | at most 6 | 5.50 | 4.89 | 6.21 | | missed at ff_hot, pending |
-| Smallest detector step, codes 0 to 6 (mV) | at least 1 | 5.95 | 5.74 | 5.10 | 4.53 of 5 | met |
-| Detector readings that do not fall | 0 | 0 | 0 | 0 | | met |
-| Test-mode sequence faults | 0 | 0 | 0 | 0 | | met |
-| Whole circuit from power-up, gain at code 0 (dB) | at least 15 | 19.53 | 19.16 | 19.28 | | met |
-| Whole circuit over every code and mode, faults | 0 | 0 | | | | met (tt only) |
-| Bias start-up (us) | at most 5 | 0.59 | 0.99 | 0.39 | | met |
-| Supply power, worse mode (mW) | at most 18 | 15.61 | | | | met (tt only) |
-| S11 at 433.92 MHz (dB), stretch | at most -10 | -15.11 | | | | met |
-| DMGTR improvement (dB), stretch | at least 12 | 6.09 | | | | missed |
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | ss_hot_lowv | ff_cold_highv | ff_hot_lowv | tt_cold_lowv | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| maximum voltage gain, code 0, 433.92 MHz (dB) | at least 15 | 17.63 | 16.84 | 17.07 | 16.4 of 20 | 16.6 | 19.82 | 16.26 | 17.37 | met |
+| smallest adjacent gain step, codes 0 to 12 (dB) | at least 1.5 | 1.847 | 1.767 | 1.888 | 1.82 of 20 | 1.789 | 1.893 | 1.774 | 1.842 | met |
+| largest adjacent gain step, codes 0 to 12 (dB) | at most 2.5 | 2.006 | 2.004 | 2.004 | 2.023 of 20 | 1.997 | 2.019 | 2.013 | 2.001 | met |
+| codes 13 to 15 against code 12, largest difference (dB) | at most 0.05 | 0 | 0 | 0 |  |  |  |  |  | met |
+| IIP3 at code 0, auxiliary pair on, referred to 50 ohm (dBm) | at least -12 | 0.3419 | -3.287 | -2.201 | -3.572 of 5 | 0.4006 | -12.16 | -7.799 | -4.509 | missed at ff_cold_highv |
+| IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 15.02 | 13.36 | 9.384 | 11.36 of 5 | 11.64 | 7.079 | 6.638 | 11.53 | met |
+| DMGTR improvement, stretch goal (dB) | at least 12 | 15.02 |  |  |  |  |  |  |  | stretch, met |
+| noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 5.08 | 4.911 | 5.682 |  | 6.48 | 4.025 | 5.786 | 4.822 | missed at ss_hot_lowv |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.458 | 4.651 | 4.402 | 4.576 of 5 |  |  |  |  | met |
+| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
+| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
+| whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 18.76 | 16.29 | 18.09 |  |  |  |  |  | met |
+| whole circuit, every code and mode change, faults | at most 0 | 0 |  |  |  |  |  |  |  | met |
+| bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9416 | 1.395 | 0.6471 |  |  |  |  |  | met |
+| supply power, worse of normal and test mode (mW) | at most 18 | 17.76 |  |  |  |  |  |  |  | met |
+| input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -11.7 |  |  |  |  |  |  |  | stretch, met |
+| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 15.23 |  |  |  |  |  |  |  | met |
+| input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 69.49 | 54.74 | 99.45 |  | 51.79 | 99.69 | 94.76 | 67.7 | met |
+| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 17.63 | 16.84 | 17.07 |  |  |  |  |  | met |
 
-The trim search chose code 7, the top code, at every corner and sample, so the trim range does not yet
-bracket the chain's optimum. The model, the logic's own bench, reset test and flow, and the DMGTR
-layout are not built yet, and their rows stand in `signoff/pending` with the crossings that are not
-run yet. The design review table is `doc/design_review.rst`, and the failures met on the way are in
-`doc/design_notes.rst`.
+The last row is the locked row of the drawn core, run by `signoff/ingavar_dmgtr.toml`, which
+signs off (SIGNOFF PASS) with no error in Magic's rules or the kit's KLayout deck, an LVS match and
+both its planted faults caught. The core measures 1.0766e5 um2. `make extracted_iip3` on commit 4a10ef4,
+whose circuit is that of the run above, gives an IIP3 of -3.10 dBm and a DMGTR improvement of 13.54 dB at ss_cold with trim code 7 (`doc/extracted_iip3.txt`).
+
+The IIP3 at ff_cold_highv and the NF at ss_hot_lowv miss their limits and stand in
+`signoff/pending` with three recorded designs each in `doc/design_notes.rst`. The trim search chose code 7 at every corner, sample and crossing but
+ss_hot_lowv, where it chose code 1, so the trim range does not yet centre the chain's optimum. The
+project's own margins (IIP3 of -9 dBm, 10 dB of improvement, NF of 5.5 dB at 85 C, 17 dB of gain,
+2 dB of gain spread) are missed where `signoff/pending` says. Each block's shortest bench at the
+four crossings is in `doc/crossings.txt` (commit 7b104ab, the circuit above without the input
+stage's off switch on its CS gate), and the block benches at tt are in
+`doc/block_benches_tt.txt` (commit 4a10ef4). The model, the logic's own bench, reset test and flow,
+and the datasheet are not built yet, and their rows stand in `signoff/pending`. The design review
+table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
 ## DMGTR core layout
 
@@ -75,7 +93,7 @@ dummies at both ends, the tail in two halves above and below it, the auxiliary p
 interdigitated with dummies, and the loads and ladder halves in one row of 5.73 um res_high_po
 strips with dummy strips at both ends, above the twelve switches in their n-well ring. It has no
 error in Magic's full rules or in the kit's KLayout deck, and it matches the schematic in LVS. The
-extracted mid nodes carry 1.60 pF each against the 1 pF of the plan's gain budget, because the off
+extracted mid nodes carry 1.62 pF each (dmgtr_mid_cap at tt on commit 4a10ef4) against the 1 pF of the plan's gain budget, because the off
 switches couple the two ladder halves, and this stands in `signoff/pending`.
 
 The chain benches simulate the project's own extraction of the core, capacitance only, from
@@ -132,18 +150,26 @@ its outputs. Both views drive the shunt switches through the kit's buf_2.
 
 ## CI time
 
-CI runs on 8 cores, one ngspice thread per run. The same run took 1216 s in all. Its spec check took
-864 s and the two planted faults 341 s. ngspice's own count of analysis time, summed over the runs of
-each bench, was:
+CI runs on 8 cores, one ngspice thread per run, with the three configurations side by side. The run
+of commit 0c712e7 above took 3604 s in all. The spec checks took 2985 s (`signoff/ingavar.toml`),
+1056 s (`signoff/ingavar_crossings.toml`) and 296 s (`signoff/ingavar_dmgtr.toml`), and the sequencer
+fault's three testmode runs took 600 s after the first of these. ngspice's own count of analysis time,
+summed over the runs of each bench, was as below. It counts elapsed time, so it grows when more runs
+than cores share the machine, as they did here.
 
 | Bench | Runs | Analysis time (min) |
 |---|---|---|
-| testmode | 8 | 43.8 |
-| iip3 | 8, with 50 ngspice runs in all | 22.4 |
-| function_long | 1 | 5.0 |
-| function | 3 | 4.3 |
-| startup | 3 | 1.0 |
-| dmgtr_iip3, power, gain, noise, s11 | 29 | 0.4 |
-| total | | 76.9 |
+| testmode | 8 | 146.1 |
+| iip3, corners and samples | 50 ngspice runs for 8 cases | 85.2 |
+| iip3, crossings | 28 ngspice runs for 4 cases | 66.7 |
+| gain, corners and samples | 23 | 68.3 |
+| gain, crossings and the drawn core's configuration | 7 | 20.2 |
+| noise, corners and crossings | 52 ngspice runs for 7 cases | 66.2 |
+| function | 3 | 14.9 |
+| function_long | 1 | 10.1 |
+| startup, power, s11, dmgtr_iip3 | 6 | 2.2 |
+| total | | 479.9 |
 
-`.ci/run` prints this table and its own wall time on every run.
+The input_loop runs print no analysis time and are not in the total. The wall time is over the
+plan's budget, which stands in `signoff/pending`. `.ci/run` prints each configuration's bench times
+and its own wall time on every run.
