@@ -8,7 +8,6 @@ devices are named XF, never as in the schematic, so that a bench that probes a s
 fails here rather than reading another one.
 """
 
-import re
 import sys
 
 

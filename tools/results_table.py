@@ -57,7 +57,9 @@ def main(root):
     for name, row in rows:
         config = "ingavar_dmgtr" if name in values["ingavar_dmgtr"] and name not in values["ingavar"] else "ingavar"
         own = values[config].get(name, {})
-        samples = [value for mismatch in rows_of(CONFIGS["ingavar"]) if config == "ingavar" and not row.get("stretch") and mismatch.get("samples")
+        # mismatch rows sample the chain at tt, so they belong to its rows and not to a stretch goal
+        sampled = config == "ingavar" and not row.get("stretch")
+        samples = [value for mismatch in rows_of(CONFIGS["ingavar"]) if sampled and mismatch.get("samples")
                    and mismatch["figure"] == row["figure"] for where, value in values["ingavar"].get(mismatch["name"], {}).items()
                    if "sample" in where]
         crossed = values["ingavar_crossings"].get(name, {}) if name in crossing_rows and config == "ingavar" else {}
@@ -65,7 +67,7 @@ def main(root):
                                                f"at most {row['max']:g}" if "max" in row else "") if part)
         measured = {**own, **crossed}
         # a row with no limit, such as the core's area, is given in the text
-        if not measured and not samples or "min" not in row and "max" not in row:
+        if (not measured and not samples) or ("min" not in row and "max" not in row):
             continue
         misses = [where for where, value in measured.items() if not meets(row, value)]
         misses += ["mismatch"] if samples and not meets(row, worst(row, samples)) else []

@@ -1,4 +1,5 @@
 Chain noise at code 0 and 433.92 MHz, every device's output noise, source at 290 K
+* reads the DMGTR core's devices by name, so the records run it on the schematic
 
 .include chain/ingavar.spice
 .include build/logic/ingavar_logic_gates.spice

@@ -1,4 +1,5 @@
 DMGTR block, operating point and gain per code at 433.92 MHz
+* reads the DMGTR core's devices by name, so the records run it on the schematic
 .include build/cells/ingavar_dmgtr.spice
 .param vdd=1.8 vcm=1.30 vaux=0.643 vcas=1.408
 

@@ -1,4 +1,5 @@
 DMGTR block, differential transconductance polynomial from a DC sweep
+* reads the DMGTR core's devices by name, so the records run it on the schematic
 .include build/cells/ingavar_dmgtr.spice
 .param supply=1.8 vcm=1.30 vaux=0.643 vcas=1.408 hold=1.69
 

@@ -1,4 +1,5 @@
 Saturation margin of every chain sink and tail, normal mode at code 0
+* reads the DMGTR core's devices by name, so the records run it on the schematic
 
 .include chain/ingavar.spice
 .include build/logic/ingavar_logic_gates.spice
