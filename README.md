@@ -37,7 +37,9 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 0c71
 23 December 2026. The DMGTR core is simulated from the project's extraction of its layout,
 capacitance only, and every other block from its schematic. The commits after it change the
 documents, one annotation in the input stage's schematic that does not reach its netlist, the chain
-noise block bench and the results table script, none of which CI runs. The corners are tt (1.8 V,
+noise block bench, the results table script, the record scripts' choice of view, and comment lines
+in four block benches and the start-up bench. Of these CI runs only the start-up bench, whose
+comment does not change what it simulates. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C,
 resistors and capacitors low). The crossings are ss_hot_lowv (ss, 1.7 V, 85 C, passives low),
 ff_cold_highv (ff, 1.9 V, -40 C, passives high), ff_hot_lowv (ff, 1.7 V, 85 C, passives high) and
