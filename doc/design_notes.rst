@@ -579,3 +579,23 @@ NMOS and PMOS CS devices in current reuse   6.48      core extracted, commit b65
 The first two figures were taken with the source at 317 K (see Noise source temperature) and before
 the buffer's noise was cut, so they read high against the third by about 0.1 dB and 0.4 dB. The row
 stays pending.
+
+Chain detector run in the model bench
+-------------------------------------
+
+The model bench first read the transistors' detector gain from a 1.6 us test-mode run of the chain
+with a 15 ps largest step, as the two-tone benches use. It ran for nine minutes at tt, three times
+the rest of the bench. ngspice limits the step to the print step when no largest step is given, so
+50 ps steps still took four minutes. With 200 ps steps the run takes 76 s, reads the tone's
+amplitude 1 % low at both levels, and gives a detector gain within 0.1 % of the 50 ps run
+(18.59 against 18.58 per volt at tt).
+
+Reset test at time zero
+-----------------------
+
+The first reset test gave every input its level in its declaration. Icarus then missed the reset in
+every case: done stayed unknown, and so did the shunt lines whenever test was high, because the rise
+of clear at time zero came before the register's process first waited on it. The language leaves
+that order open, and the kit's flip-flop resets on the level, so this is a race of the testbench and
+not of the logic. The test now leaves the pins unknown for 1 ns and then drives them, so the reset
+is an event that every register sees.

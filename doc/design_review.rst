@@ -182,3 +182,12 @@ recorded in doc/crossings.txt.
        extracted finger by finger the iip3 and noise benches passed signoff's 30-minute limit for a
        run, so the chain benches simulate the project's extraction with fingers merged (design
        notes, Extracted core in the chain benches).
+   * - DR18
+     - The DMGTR stage's gates, bias resistors and coupling capacitors load the input stage by about
+       1 dB more than the coupling capacitors alone, and the gain budget leaves this out.
+     - low
+     - No change to the circuit, since the chain keeps 1.26 dB over the 15 dB limit at its worst case.
+       The model takes the input stage's gain with the DMGTR cell itself as its load.
+     - model bench at tt, commit of this row: the input stage gives 17.79 dB with the DMGTR cell as its
+       load, against 18.79 dB in input_ac with the coupling capacitors alone, and the model meets the
+       chain within 0.009 dB at every code.

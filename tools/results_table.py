@@ -1,4 +1,4 @@
-"""Print the README's results table from the values that signoff run wrote for each configuration."""
+"""Print the README's results table, or with --datasheet the datasheet's, from the values that signoff run wrote."""
 
 import csv
 import sys
@@ -81,8 +81,50 @@ def main(root):
     return 0
 
 
+# what each bench simulates, for the datasheet
+SOURCES = {
+    "model": "model against the chain, core extracted",
+    "logic_bench": "model with the RTL in Icarus",
+    "logic_reset": "RTL in Icarus",
+    "flow": "routed standard cells",
+    "input_loop": "input stage schematic",
+    "dmgtr_iip3": "DMGTR block, core extracted",
+}
+
+
+def datasheet(root, run):
+    values = {name: values_of(Path(root) / name) for name in CONFIGS}
+    print("| Row | Limit | Worst | Where | Source | Run | Status |")
+    print("|---|---|---|---|---|---|---|")
+    for config in CONFIGS:
+        for row in rows_of(CONFIGS[config]):
+            name = row["name"]
+            if "samples" in row or name not in values[config] or ("min" not in row and "max" not in row):
+                continue
+            if config == "ingavar_crossings" and name in values["ingavar"]:
+                continue
+            measured = dict(values[config][name])
+            if config == "ingavar":
+                measured.update(values["ingavar_crossings"].get(name, {}))
+                for mismatch in rows_of(CONFIGS["ingavar"]):
+                    if mismatch.get("samples") and mismatch["figure"] == row["figure"] and not row.get("stretch"):
+                        measured.update({f"mismatch {where}": value
+                                         for where, value in values["ingavar"].get(mismatch["name"], {}).items()})
+            where = (min if "min" in row else max)(measured, key=measured.get)
+            limit = " and ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
+                                                   f"at most {row['max']:g}" if "max" in row else "") if part)
+            unit = f" {row['unit']}" if row.get("unit") else ""
+            source = SOURCES.get(row["figure"].split(".")[0], "chain, core extracted")
+            misses = sorted(place for place, value in measured.items() if not meets(row, value))
+            status = ("stretch, " if row.get("stretch") else "") + ("met" if not misses else "missed at " + ", ".join(misses))
+            print(f"| {row.get('about', name)} | {limit}{unit} | {figure(measured[where])}{unit} | {where} | {source} | {run} | {status} |")
+    return 0
+
+
 if __name__ == "__main__":
     try:
+        if len(sys.argv) > 1 and sys.argv[1] == "--datasheet":
+            sys.exit(datasheet(sys.argv[2], sys.argv[3]))
         sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff"))
     except (FileNotFoundError, KeyError, ValueError) as error:
         print(f"results_table: {error}", file=sys.stderr)

@@ -106,7 +106,7 @@ shorter. signoff takes it through its `extracted` key in place of its own extrac
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, and ngspice, xschem,
-Yosys, Icarus Verilog, Magic, Netgen and KLayout. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of
+OpenVAF, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts, Magic, Netgen and KLayout. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each missed row
 with its figure and each part of the specification that is not built yet.
 
@@ -123,6 +123,9 @@ Two commands do all the set-up on a fresh machine and run the work:
 `make crossings` runs each block's shortest bench once at the four crossings and writes `doc/crossings.txt`.
 `make layout` draws the DMGTR core in Magic into `build/layout/` and extracts it into `build/extract/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
 `make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
+`make model` compiles the behavioural model into `build/model/ingavar.osdi`.
+`make dynamic_range` runs the model bench at the three corners and then the model at every code, and writes `doc/dynamic_range.txt`.
+`make plots` draws the datasheet's curves into `doc/` from the records there.
 `.ci/run` installs the Debian packages it needs and calls `make test`, whose set-up installs the Python packages.
 
 ## Contents
@@ -132,14 +135,15 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `cells/` | the five leaf cells as xschem schematics: `ingavar_input`, `ingavar_dmgtr`, `ingavar_buffer`, `ingavar_bias`, `ingavar_detector` |
 | `chain/ingavar.spice` | the chain above them, `.subckt ingavar` |
 | `chain/logic_cosim.spice` | the logic co-simulated in Icarus, for transient benches |
-| `logic/` | the gain decoder, test multiplexer and sequencer in SystemVerilog, and the script that turns its synthesised netlist into kit cells |
+| `logic/` | the gain decoder, test multiplexer and sequencer in SystemVerilog, the script that turns its synthesised netlist into kit cells, the reset test in `logic/reset/` and the OpenROAD flow script in `logic/flow/` |
+| `model/ingavar.va` | the behavioural model of the analog chain in Verilog-A |
 | `layout/` | the Magic Tcl script that draws the DMGTR core from the kit's device generators, its extraction and finger merge for the chain benches, and the script of its picture |
 | `benches/` | the chain benches, plain ngspice decks, and `benches/blocks/` for the block benches |
-| `python/ingavar/` | the measurements: IIP3, noise figure, gain steps, detector readings, settling time, and the iip3 bench's trim search |
+| `python/ingavar/` | the measurements: IIP3, noise figure, gain steps, detector readings, settling time, dynamic range, the iip3 bench's trim search, the model bench and the sequencer bench |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (corners, crossings and the drawn core), the bench list they share, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the block, crossing and extracted-core records, and the layout picture |
-| `tools/` | the bench time report that CI prints, and the script that prints the results table below from a sign-off run |
+| `doc/` | the datasheet, the design review table, the design notes, the block, crossing, extracted-core and dynamic range records, and the plots |
+| `tools/` | the bench time report that CI prints, the script that prints the results tables from a sign-off run, and the script of the datasheet's plots |
 
 ## Logic in the benches
 
@@ -149,6 +153,13 @@ input event and can run once in an ngspice process. Benches that run from power-
 function, function_long, power) and the iip3 bench co-simulate the RTL in Icarus through d_cosim. In
 the iip3 bench a single strobe pulse at 10 ps, which the logic ignores in normal mode, makes it drive
 its outputs. Both views drive the shunt switches through the kit's buf_2.
+
+The logic has three benches of its own. `logic_bench` runs the RTL in Icarus through d_cosim around
+the Verilog-A model, through the test sequence at the minimum entry times and then every gain code
+in normal mode, and counts what breaks the tester's timing. `logic_reset` starts the RTL from
+power-up with every input held at each level and counts outputs that are X or Z after reset.
+`logic/flow/run.sh` runs the kit's OpenROAD flow on sky130hd to a routed block and prints its
+violations and its worst setup and hold slack at the slow and fast corners with a 5 % derate.
 
 ## CI time
 

@@ -1,0 +1,136 @@
+# Ingavar datasheet
+
+Ingavar is a receive-path RF programmable gain amplifier for a 433.92 MHz radio, on SKY130 1.8 V
+devices. It takes a single-ended input from a 50 ohm source and drives a mixer differentially. A
+common-gate and common-source input stage gives the match and the single-ended to differential
+conversion. A DMGTR stage follows, in which an auxiliary pair biased near threshold cancels the
+third-order transconductance of the main pair, and a switched res_high_po ladder across its outputs
+sets the gain. A source-follower buffer drives the mixer. A beta-multiplier bias feeds every block
+and, through a replica and a 3-bit trim, the auxiliary pair. In test mode a squaring detector gives
+a DC voltage that follows the output amplitude, and a sequencer steps every gain code on a tester
+strobe.
+
+Code 0 gives the most gain, and each code up to 12 takes about 2 dB off. Codes 13 to 15 give the
+gain of code 12.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_in | input | RF input from a 50 ohm source, AC-coupled off chip (100 pF). It sits at about 0.4 V, set on chip. |
+| out_p, out_n | output | Differential output to the mixer, 1 pF per side. DC level about 0.79 V at tt. |
+| det | analog output | Detector voltage, valid in test mode. Load up to 2 pF and down to 1 Mohm. Pulled to vss outside test mode. |
+| gain[3:0] | input | Gain code. |
+| trim[2:0] | input | Auxiliary-bias trim. Code 0 turns the auxiliary pair off, codes 1 to 7 raise its current in equal steps. |
+| en | input | Enable. Low powers every block down and resets the sequencer. |
+| test | input | Test mode. The sequencer then sets the code and the detector is on. |
+| strobe | input | Tester strobe, one rising edge per 200 ns in test mode. |
+| done | output | High once the test sequence has passed code 12. |
+| vdd, vss | supply | 1.7 to 1.9 V. |
+
+The digital pins are 1.8 V CMOS. The operating temperature is -40 to 85 C.
+
+## Normal mode
+
+With en high and test low the gain pins set the code. The decoder turns on one more ladder segment
+for each code, so the gain falls monotonically from code 0 to code 12. The trim code is chosen once
+at 1.8 V and 27 C, where it gives the highest IIP3 at code 0, and is then held. The chain chooses
+code 7 at tt.
+
+Typical gain per code, at tt with trim code 7, from the model bench's chain run (see Results for the
+run):
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Gain (dB) | 19.71 | 17.86 | 15.95 | 14.01 | 12.04 | 10.05 | 8.06 | 6.07 | 4.07 | 2.07 | 0.07 | -1.94 | -3.94 |
+
+With en low every current is off, the outputs and det are low, and the supply current is below 1 uA.
+
+## Test mode
+
+With en and test high the sequencer owns the code. It starts at code 0 with the detector on. Each
+rising edge of strobe advances the code by one, and the 13th edge raises done, which stays high
+while test is high. The code stays at 12 after done. Dropping test returns the code to the gain
+pins, clears done and turns the detector off.
+
+| State | Entered by | Code | Detector | done |
+|---|---|---|---|---|
+| off | en low | ladder off | off | 0 |
+| normal | en high, test low | from gain[3:0] | off | 0 |
+| test k (k = 0 to 12) | test high, then k strobe edges | k | on | 0 |
+| test done | 13th strobe edge | 12 | on | 1 |
+
+| Timing | Value |
+|---|---|
+| en high to gain valid | 5 us at most |
+| en high to test high | 5 us at least |
+| test high to first strobe edge | 1 us at least, so det has settled from vss |
+| strobe period | 200 ns, det read in its last 50 ns |
+| strobe edge to done, code and det_en | within 10 ns in the sequencer bench |
+
+The detector reads det = V0 + K A^2 through one pole near 5 MHz, where A is the differential output
+amplitude. With a -30 dBm tone det falls at every code from 0 to 12.
+
+## Results
+
+Every row of the specification is held at the three corners, at the four crossings where the
+crossings configuration runs it, and over fixed-seed mismatch samples at tt where a row draws them.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and
+ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The crossings are ss_hot_lowv, ff_cold_highv,
+ff_hot_lowv and tt_cold_lowv. The chain is simulated with the DMGTR core extracted from its layout,
+capacitance only, and every other block from its schematic. Worst is the worst figure over all of
+these, and Where says where it was found.
+
+RESULTS_TABLE
+
+The two missed rows stand in `signoff/pending` with three recorded designs each.
+
+## Typical curves
+
+![Gain per code](gain_per_code.png)
+
+![IIP3 over trim code](iip3_trim.png)
+
+![Noise figure per code](noise_figure.png)
+
+![Detector reading per code](detector_per_code.png)
+
+![Dynamic range per code](dynamic_range.png)
+
+## Behavioural model
+
+`model/ingavar.va` is a continuous-time Verilog-A model of the analog chain, compiled by OpenVAF
+(`make model` writes `build/model/ingavar.osdi`). It has the chain's analog pins and takes the
+decoder's twelve active-low ladder lines and det_en as inputs, so the RTL can drive it through
+d_cosim. Its defaults are the typical corner's. The model bench measures every parameter at a corner
+from block benches and writes them as a model card.
+
+| Parameter | Meaning | tt |
+|---|---|---|
+| rin, cin | input resistance and capacitance at rf_in | 53.4 ohm, 3.26 pF |
+| gain0_db to gain12_db | voltage gain from rf_in to the differential output per code | 19.70 to -3.94 dB |
+| phase0_deg to phase12_deg | its phase at 433.92 MHz | -64.1 to -40.9 degrees |
+| a3 | third-order coefficient at rf_in | -9.11 per V^2 |
+| noise_density | noise voltage at rf_in with a 50 ohm source | 0.624 nV/sqrt(Hz) |
+| output_noise_density | noise voltage across the outputs that does not follow the gain | 2.30 nV/sqrt(Hz) |
+| output_level | output common mode | 0.791 V |
+| det_v0, det_k, det_pole | detector offset, gain and pole | 0.369 V, 18.8 per V, 5.10 MHz |
+
+The gain is interpolated in dB between codes, and its phase is exact at the carrier. The compression
+is a tanh whose series has the coefficient a3. The input stage's noise and the DMGTR stage's
+input-referred noise make up noise_density, and the buffer's and ladder's make up
+output_noise_density, split by the DMGTR block's noise at codes 0 and 12.
+
+## Logic
+
+The decoder and sequencer are synthesisable SystemVerilog (`logic/ingavar_ctrl.sv`). The kit's
+OpenROAD flow places and routes them on sky130hd in a 60 um by 60 um block, timed at the slow
+(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate and strobe as
+the clock. The figures are in the Results table.
+
+## DMGTR core layout
+
+![DMGTR core](ingavar_dmgtr_layout.png)
+
+The core is drawn in Magic from the kit's device generators, with the main pair in common centroid,
+and measures 1.0766e5 um2.
