@@ -188,6 +188,6 @@ recorded in doc/crossings.txt.
      - low
      - No change to the circuit, since the chain keeps 1.26 dB over the 15 dB limit at its worst case.
        The model takes the input stage's gain with the DMGTR cell itself as its load.
-     - model bench at tt, commit of this row: the input stage gives 17.79 dB with the DMGTR cell as its
-       load, against 18.79 dB in input_ac with the coupling capacitors alone, and the model meets the
-       chain within 0.009 dB at every code.
+     - model bench at tt (make dynamic_range on commit c289ac3): the input stage gives 17.79 dB with the DMGTR cell as its
+       load, against 18.79 dB in input_ac with the coupling capacitors alone (make blocks on commit
+       4a10ef4), and the model meets the chain within 0.009 dB at every code.

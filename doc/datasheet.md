@@ -37,8 +37,8 @@ for each code, so the gain falls monotonically from code 0 to code 12. The trim 
 at 1.8 V and 27 C, where it gives the highest IIP3 at code 0, and is then held. The chain chooses
 code 7 at tt.
 
-Typical gain per code, at tt with trim code 7, from the model bench's chain run (see Results for the
-run):
+Typical gain per code at tt with trim code 7, from the chain run of the model bench in
+`doc/dynamic_range.txt` (`make dynamic_range` on commit c289ac3, DMGTR core extracted):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
