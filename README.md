@@ -33,19 +33,19 @@ schematics.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 0c712e7, started on
-23 December 2026. The DMGTR core is simulated from the project's extraction of its layout,
-capacitance only, and every other block from its schematic. The commits after it change the
-documents, one annotation in the input stage's schematic that does not reach its netlist, the chain
-noise block bench, the results table script, the record scripts' choice of view, and comment lines
-in four block benches and the start-up bench. Of these CI runs only the start-up bench, whose
-comment does not change what it simulates. The corners are tt (1.8 V,
+The figures below come from the run of `.ci/run` on a clean clone of commit 53ee4bb, started on
+23 December 2026, which exited 0. `signoff/ingavar.toml` ends SIGNOFF PASS with all 28 rows and
+both planted faults caught, `signoff/ingavar_dmgtr.toml` ends SIGNOFF PASS, and
+`signoff/ingavar_crossings.toml` ends SIGNOFF OPEN with its IIP3 and NF rows on the pending list.
+The later commits change only documents. The DMGTR core is simulated from the project's extraction
+of its layout, capacitance only, and every other block from its schematic. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C,
 resistors and capacitors low). The crossings are ss_hot_lowv (ss, 1.7 V, 85 C, passives low),
 ff_cold_highv (ff, 1.9 V, -40 C, passives high), ff_hot_lowv (ff, 1.7 V, 85 C, passives high) and
 tt_cold_lowv (tt, 1.7 V, -40 C). Mismatch rows draw fixed-seed samples at tt. The gain rows give
 the worst over trim codes 1 to 7, and the IIP3 and noise rows use the code that the trim search
-chose at 1.8 V and 27 C on the corner's devices.
+chose at 1.8 V and 27 C on the corner's devices. The datasheet, `doc/datasheet.md`, gives each row's
+worst figure with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | ss_hot_lowv | ff_cold_highv | ff_hot_lowv | tt_cold_lowv | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -65,6 +65,12 @@ chose at 1.8 V and 27 C on the corner's devices.
 | bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9416 | 1.395 | 0.6471 |  |  |  |  |  | met |
 | supply power, worse of normal and test mode (mW) | at most 18 | 17.76 |  |  |  |  |  |  |  | met |
 | input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -11.7 |  |  |  |  |  |  |  | stretch, met |
+| model against transistors, gain per code, largest error (dB) | at most 0.5 | 0.0087 | 0.013 | 0.0014 |  |  |  |  |  | met |
+| sequencer self-checking bench, failures | at most 0 | 0 |  |  |  |  |  |  |  | met |
+| outputs unknown after reset | at most 0 | 0 |  |  |  |  |  |  |  | met |
+| routed logic, DRC and router violations | at most 0 | 0 |  |  |  |  |  |  |  | met |
+| worst setup slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 116.7 |  |  |  |  |  |  |  | met |
+| worst hold slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 0.2297 |  |  |  |  |  |  |  | met |
 | DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 15.23 |  |  |  |  |  |  |  | met |
 | input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 69.49 | 54.74 | 99.45 |  | 51.79 | 99.69 | 94.76 | 67.7 | met |
 | maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 17.63 | 16.84 | 17.07 |  |  |  |  |  | met |
@@ -74,6 +80,14 @@ signs off (SIGNOFF PASS) with no error in Magic's rules or the kit's KLayout dec
 both its planted faults caught. The core measures 1.0766e5 um2. `make extracted_iip3` on commit 4a10ef4,
 whose circuit is that of the run above, gives an IIP3 of -3.10 dBm and a DMGTR improvement of 13.54 dB at ss_cold with trim code 7 (`doc/extracted_iip3.txt`).
 
+The model row compares the Verilog-A model, with every parameter measured from block benches at
+the corner, against the chain on the gain of codes 0 to 12 at trim code 7. Its planted fault wires
+the ladder lines into the DMGTR stage in reverse order in the chain, and gives a gain error of
+12.9 dB at tt. The sequencer's planted fault, which stops it one code early, is caught by the
+sequencer bench. `make dynamic_range` on commit c289ac3 (`doc/dynamic_range.txt`) gives the model's
+dynamic range in a 200 kHz channel as 108.6 dB at code 0 and 95.3 dB at code 12 at tt, and 89.9 dB at
+code 12 at ff_hot, the least.
+
 The IIP3 at ff_cold_highv and the NF at ss_hot_lowv miss their limits and stand in
 `signoff/pending` with three recorded designs each in `doc/design_notes.rst`. The trim search chose code 7 at every corner, sample and crossing but
 ss_hot_lowv, where it chose code 1, so the trim range does not yet centre the chain's optimum. The
@@ -81,8 +95,7 @@ project's own margins (IIP3 of -9 dBm, 10 dB of improvement, NF of 5.5 dB at 85 
 2 dB of gain spread) are missed where `signoff/pending` says. Each block's shortest bench at the
 four crossings is in `doc/crossings.txt` (commit 7b104ab, the circuit above without the input
 stage's off switch on its CS gate), and the block benches at tt are in
-`doc/block_benches_tt.txt` (commit 4a10ef4). The model, the logic's own bench, reset test and flow,
-and the datasheet are not built yet, and their rows stand in `signoff/pending`. The design review
+`doc/block_benches_tt.txt` (commit 4a10ef4). The design review
 table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
 ## DMGTR core layout
@@ -164,25 +177,30 @@ violations and its worst setup and hold slack at the slow and fast corners with 
 ## CI time
 
 CI runs on 8 cores, one ngspice thread per run, with the three configurations side by side. The run
-of commit 0c712e7 above took 3604 s in all. The spec checks took 2985 s (`signoff/ingavar.toml`),
-1056 s (`signoff/ingavar_crossings.toml`) and 296 s (`signoff/ingavar_dmgtr.toml`), and the sequencer
-fault's three testmode runs took 600 s after the first of these. ngspice's own count of analysis time,
+of commit 53ee4bb above took 3041 s in all. The spec checks took 2833 s (`signoff/ingavar.toml`),
+948 s (`signoff/ingavar_crossings.toml`) and 267 s (`signoff/ingavar_dmgtr.toml`). The
+planted faults of `signoff/ingavar.toml` took 184 s after its spec check, since the sequencer fault now
+aims at the sequencer bench and no longer reruns testmode. ngspice's own count of analysis time,
 summed over the runs of each bench, was as below. It counts elapsed time, so it grows when more runs
 than cores share the machine, as they did here.
 
 | Bench | Runs | Analysis time (min) |
 |---|---|---|
-| testmode | 8 | 146.1 |
-| iip3, corners and samples | 50 ngspice runs for 8 cases | 85.2 |
-| iip3, crossings | 28 ngspice runs for 4 cases | 66.7 |
-| gain, corners and samples | 23 | 68.3 |
-| gain, crossings and the drawn core's configuration | 7 | 20.2 |
-| noise, corners and crossings | 52 ngspice runs for 7 cases | 66.2 |
-| function | 3 | 14.9 |
-| function_long | 1 | 10.1 |
-| startup, power, s11, dmgtr_iip3 | 6 | 2.2 |
-| total | | 479.9 |
+| testmode | 8 | 129.7 |
+| iip3, corners and samples | 50 ngspice runs for 8 cases | 81.2 |
+| iip3, crossings | 28 ngspice runs for 4 cases | 59.7 |
+| gain, corners and samples | 23 | 59.5 |
+| gain, crossings and the drawn core's configuration | 7 | 18.4 |
+| noise, corners and crossings | 52 ngspice runs for 7 cases | 60.1 |
+| function | 3 | 13.6 |
+| function_long | 1 | 11.5 |
+| model | 6 of 36 ngspice runs that report a time | 3.0 |
+| logic_bench | 1 | 0.9 |
+| startup, power, s11, dmgtr_iip3 | 6 | 2.7 |
+| total | | 440.3 |
 
-The input_loop runs print no analysis time and are not in the total. The wall time is over the
-plan's budget, which stands in `signoff/pending`. `.ci/run` prints each configuration's bench times
-and its own wall time on every run.
+The input_loop runs and 30 of the model bench's runs (its operating point, AC and noise decks)
+print no analysis time and are not in the total. The model bench took about 3 minutes a corner
+when run alone, the flow about 2 minutes and the reset test 1 s. The wall time is over the plan's
+budget, which stands in `signoff/pending`. `.ci/run` prints each configuration's bench times and its
+own wall time on every run.
