@@ -73,7 +73,7 @@ amplitude. With a -30 dBm tone det falls at every code from 0 to 12.
 
 ## Results
 
-Every row of the specification is held at the three corners, at the four crossings where the
+Every row of the specification is run at the three corners, at the four crossings where the
 crossings configuration runs it, and over fixed-seed mismatch samples at tt where a row draws them.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and
 ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The crossings are ss_hot_lowv, ff_cold_highv,
