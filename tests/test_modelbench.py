@@ -26,7 +26,7 @@ def block_figures(input_gain=7.0, dmgtr_gain=2.0, buffer_gain=0.8, step=10 ** (-
 
 def test_parameters_multiply_the_blocks():
     stage, dmgtr, detector = block_figures()
-    values = modelbench.parameters({}, stage, dmgtr, detector)
+    values = modelbench.parameters(stage, dmgtr, detector)
     assert values["gain0_db"] == pytest.approx(20 * math.log10(7 * 2 * 0.8))
     assert values["gain12_db"] == pytest.approx(values["gain0_db"] - 24)
     assert values["phase0_deg"] == pytest.approx(90)
@@ -39,11 +39,11 @@ def test_third_order_coefficient_adds_both_stages():
 
     # at rf_in the DMGTR stage's intercept of 2 V is 2 / 7 V, and the input stage's 0.5 V
     expected = -4 / 3 * (1 / 0.5**2 + 7**2 / 2**2)
-    assert modelbench.parameters({}, stage, dmgtr, detector)["a3"] == pytest.approx(expected)
+    assert modelbench.parameters(stage, dmgtr, detector)["a3"] == pytest.approx(expected)
 
     # a more linear DMGTR stage leaves the input stage's own coefficient
     dmgtr["iip3_amplitude"] = 1e6
-    assert modelbench.parameters({}, stage, dmgtr, detector)["a3"] == pytest.approx(-4 / 3 / 0.5**2)
+    assert modelbench.parameters(stage, dmgtr, detector)["a3"] == pytest.approx(-4 / 3 / 0.5**2)
 
 
 def test_noise_splits_into_following_and_fixed_parts():
@@ -52,7 +52,7 @@ def test_noise_splits_into_following_and_fixed_parts():
     following, fixed = 3e-9**2, 2e-9**2
     dmgtr["total"] = math.sqrt(first * following + fixed)
     dmgtr["total12"] = math.sqrt(last * following + fixed)
-    values = modelbench.parameters({}, stage, dmgtr, detector)
+    values = modelbench.parameters(stage, dmgtr, detector)
     assert values["output_noise_density"] == pytest.approx(2e-9, rel=1e-6)
     stage_noise = (5e-9**2 - 3e-9**2) / 7**2
     assert values["noise_density"] == pytest.approx(math.sqrt(stage_noise + following / 7**2), rel=1e-6)

@@ -9,7 +9,6 @@ import argparse
 import math
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import iip3bench, noise, records, spectrum
+from . import iip3bench, modelbench, noise, records, spectrum
 
 ROOT = Path(__file__).resolve().parents[2]
 OSDI = ROOT / "build/model/ingavar.osdi"
@@ -204,12 +203,7 @@ def deck(card, vdd, temp, code, source, control, det_en=False, options=()):
         *[f"vshunt{line} shunt_n{line} 0 {level}" for line, level in enumerate(shunts)],
         "nmodel rf_in out_p out_n det " + " ".join(f"shunt_n{line}" for line in range(12)) + " det_en en vdd 0 ingavar_model",
         source,
-        "rsource rf_src rf_pad 50",
-        "ccouple rf_pad rf_in 100p",
-        "cmixer_p out_p 0 1p",
-        "cmixer_n out_n 0 1p",
-        "cdet det 0 2p",
-        "rdet det 0 1meg",
+        *modelbench.MODEL_BOARD,
         ".control",
         f"pre_osdi {OSDI}",
         "set num_threads=1",
@@ -275,17 +269,9 @@ def simulate(folder, text, temp):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
-    except subprocess.TimeoutExpired:
-        raise NotFound(f"ngspice had not finished after 15 minutes in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
-        raise NotFound(f"ngspice failed in {folder}; see run.log")
-    used = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
-    if used != {float(temp)}:
-        raise NotFound(f"{folder} ran at {sorted(used)} C, not {temp} C")
-    return folder
+        return iip3bench.run_ngspice(folder, temp, timeout=900)
+    except RuntimeError as error:
+        raise NotFound(str(error)) from None
 
 
 # one corner

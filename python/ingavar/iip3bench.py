@@ -72,15 +72,23 @@ def simulate(name, text, temperature, cosim=True):
             raise RuntimeError("chain/logic_cosim.spice no longer names $ROOT/build/logic/ingavar_ctrl.vvp")
         logic = logic.replace("$ROOT/build/logic/ingavar_ctrl.vvp", "./ingavar_ctrl.vvp")
         (run_folder / "logic_cosim.spice").write_text(logic)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, capture_output=True, text=True)
+    return run_ngspice(run_folder, temperature)
+
+
+def run_ngspice(folder, temperature, timeout=None):
+    """Runs folder/run.sp in batch mode, failing on any ngspice error or a run at another temperature."""
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice had not finished after {timeout:g} s in {folder}") from None
     log = done.stdout + done.stderr
-    (run_folder / "run.log").write_text(log)
+    (folder / "run.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
-        raise RuntimeError(f"ngspice failed in {run_folder}; see run.log")
+        raise RuntimeError(f"ngspice failed in {folder}; see run.log")
     used = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if used != {float(temperature)}:
-        raise RuntimeError(f"{run_folder} ran at {sorted(used)} C, not {temperature} C")
-    return run_folder
+        raise RuntimeError(f"{folder} ran at {sorted(used)} C, not {temperature} C")
+    return folder
 
 
 def run(name, text, temperature):

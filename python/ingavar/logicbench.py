@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import iip3bench, records, spectrum, testmode
+from . import iip3bench, modelbench, records, spectrum, testmode
 from .records import RecordError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -255,12 +255,7 @@ def deck(schedule):
 
         # tone from 50 ohm, and the loads
         f"vsource rf_src 0 sin(0 {emf:.6g} {FREQUENCY:.8g})",
-        "rsource rf_src rf_pad 50",
-        "ccouple rf_pad rf_in 100p",
-        "cout_p out_p 0 1p",
-        "cout_n out_n 0 1p",
-        "cdet det 0 2p",
-        "rdet det 0 1meg",
+        *modelbench.MODEL_BOARD,
 
         # tester pins through 100 ohm
         *(line for pin, changes in pins.items()

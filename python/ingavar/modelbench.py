@@ -307,7 +307,7 @@ def window_mean(time, value, start, stop):
 
 # parameters
 
-def parameters(bias, stage, dmgtr, detector):
+def parameters(stage, dmgtr, detector):
     gains = {code: complex_of(stage, f"input{code}") * complex_of(dmgtr, f"dmgtr{code}") * complex_of(dmgtr, f"buffer{code}")
              for code in CODES}
     admittance = complex_of(stage, "admittance")
@@ -341,6 +341,17 @@ def parameters(bias, stage, dmgtr, detector):
     return values
 
 
+# the model's source, mixer and tester loads, as on the chain's board
+MODEL_BOARD = [
+    "rsource rf_src rf_pad 50",
+    "ccouple rf_pad rf_in 100p",
+    "cmixer_p out_p 0 1p",
+    "cmixer_n out_n 0 1p",
+    "cdet det 0 2p",
+    "rdet det 0 1meg",
+]
+
+
 def model_card(values):
     return ".model ingavar_model ingavar_model\n" + "\n".join(f"+ {name}={value:.6g}" for name, value in values.items())
 
@@ -353,12 +364,7 @@ def model_setup(card):
         "vdet_en det_en 0 0",
         *shunt_sources(0),
         f"nmodel rf_in out_p out_n det {SHUNT_PINS} det_en en vdd 0 ingavar_model",
-        "rsource rf_src rf_pad 50",
-        "ccouple rf_pad rf_in 100p",
-        "cmixer_p out_p 0 1p",
-        "cmixer_n out_n 0 1p",
-        "cdet det 0 2p",
-        "rdet det 0 1meg",
+        *MODEL_BOARD,
     ]
 
 
@@ -484,7 +490,7 @@ def main():
     tone_at_pin = iip3bench.tone_emf(TONE_DBM) * abs(complex_of(stage, "port"))
     dmgtr = dmgtr_block(bias, stage["in_dc"], tone_at_pin * abs(complex_of(stage, "input0")), temperature)
     detector = detector_block(bias, dmgtr["out_dc"], temperature)
-    values = parameters(bias, stage, dmgtr, detector)
+    values = parameters(stage, dmgtr, detector)
     card = model_card(values)
     (Path(os.environ.get("SIGNOFF_DIR", ".")) / "model_card.spice").write_text(card + "\n")
     print("model parameters, from the block benches at this corner:")
