@@ -6,7 +6,7 @@ Ingavar whole circuit from a supply ramp and enable, gain at code 0
 
 * supply ramps over 1 us, en follows at 1.2 us, gain read from 2.4 to 3 us at -40 dBm
 .param vdd=1.8 trim=4 edge=200p
-vsupply vdd 0 pwl(0 0 1u {vdd})
+vsupply supply 0 pwl(0 0 1u {vdd})
 vsource rf_src 0 dc 0 sin(0 0.00632 433.92e6)
 ven en_drive 0 pwl(0 0 1.2u 0 {1.2u+edge} {vdd})
 vtest test_drive 0 0

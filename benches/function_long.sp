@@ -9,7 +9,7 @@ Ingavar whole circuit over every code, enable and test mode
 *   en low from 4.4 to 5 us (off state read from 4.9 to 5 us), code 0 read again from 6.3 to 6.6 us
 *   pins to code 5 at 6.6 us, test high from 6.7 to 7.7 us (read 7.5 to 7.7 us), normal again read 8.3 to 8.5 us
 .param vdd=1.8 trim=4 edge=200p
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
 vsource rf_src 0 dc 0 sin(0 0.00632 433.92e6)
 ven en_drive 0 pwl(0 0 0.1u 0 {0.1u+edge} {vdd} 4.4u {vdd} {4.4u+edge} 0 5u 0 {5u+edge} {vdd})
 vtest test_drive 0 pwl(0 0 6.7u 0 {6.7u+edge} {vdd} 7.7u {vdd} {7.7u+edge} 0)

@@ -7,7 +7,7 @@ Ingavar supply power in normal and test mode
 * en at 0.1 us, normal mode read from 2.5 to 3 us, test mode from 4.5 to 5 us
 * trim code 7 draws the most auxiliary current, so it bounds any part's power
 .param vdd=1.8 trim=7 edge=200p
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
 vsource rf_src 0 dc 0
 ven en_drive 0 pwl(0 0 0.1u 0 {0.1u+edge} {vdd})
 vtest test_drive 0 pwl(0 0 3u 0 {3u+edge} {vdd})
@@ -21,9 +21,9 @@ vtrim1 trim1_drive 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim2 trim2_drive 0 {vdd*floor(trim/4)}
 
 .control
-save vdd vsupply#branch
+save vdd vss vsupply#branch
 tran 1n 5u
-let supply_power = -v(vdd) * i(vsupply)
+let supply_power = -(v(vdd) - v(vss)) * i(vsupply)
 meas tran normal_w avg supply_power from=2.5u to=3u
 meas tran test_w avg supply_power from=4.5u to=5u
 let power_mw = 1000 * (normal_w + test_w + abs(normal_w - test_w)) / 2

@@ -6,7 +6,7 @@ Ingavar bias start-up from supply ramps of 1 us and 100 us, and from enable
 
 * the three starts differ only in these parameters, so the circuit and its mismatch draw stay the same
 .param vdd=1.8 trim=4 ramp=1u enable_at=0 edge=200p
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 vsource rf_src 0 dc 0
 ven en_drive 0 pwl(0 0 {enable_at} 0 {enable_at+ramp} {vdd})
 vtest test_drive 0 0

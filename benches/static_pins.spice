@@ -1,5 +1,5 @@
 * pins held still in normal mode, from the parameters code and trim
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
 ven en_drive 0 {vdd}
 vtest test_drive 0 0
 vgain0 gain0_drive 0 {vdd*(code-2*floor(code/2))}

@@ -6,7 +6,7 @@ Ingavar test mode at the minimum entry times, -30 dBm tone
 
 * en at 0.1 us, test 5 us later, first strobe 1 us after test, then one edge per 200 ns
 .param vdd=1.8 trim=4 edge=200p
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
 vsource rf_src 0 dc 0 sin(0 0.02 433.92e6)
 ven en_drive 0 pwl(0 0 0.1u 0 {0.1u+edge} {vdd})
 vtest test_drive 0 pwl(0 0 5.1u 0 {5.1u+edge} {vdd})
