@@ -191,3 +191,40 @@ recorded in doc/crossings.txt.
      - model bench at tt (make dynamic_range on commit c289ac3): the input stage gives 17.79 dB with the DMGTR cell as its
        load, against 18.79 dB in input_ac with the coupling capacitors alone (make blocks on commit
        4a10ef4), and the model meets the chain within 0.009 dB at every code.
+   * - DR24
+     - The two mid buses are 0.6 um metal4 lines about 430 um long (34 ohm) against 24.9 ohm for the
+       half of segment 11, with one cut per via level on every strip head. A resistance extraction of
+       the core gives steps falling from 1.48 dB at code 1 to 0.21 dB at code 12.
+     - high
+     - Not yet fixed. The core is to be redrawn with the ladder folded beside the loads and the pair,
+       wide stacked mid straps and via arrays on every head.
+     - None yet. Sign-off extracts the core with capacitance only, so the step rows read the layout
+       without its wiring resistance. This stands in signoff/pending as dmgtr_wiring_resistance.
+   * - DR25
+     - The source contacts cover 35 % of each strip and every DC return shares one 0.6 um spine, so
+       with resistance the tail falls 19 % and the auxiliary pair 27 %, and the gain at code 0 1.4 dB.
+     - high
+     - Not yet fixed. Full source contacts, the tail diode inside the tail array and a star return
+       for the auxiliary sources are part of the redraw.
+     - None yet. In signoff/pending as dmgtr_wiring_resistance.
+   * - DR26
+     - Every via on the DC paths is a single cut. Load heads carry 0.53 mA through one via1 (0.29 mA
+       limit at 90 C), the load buses 1.06 mA and the tail stubs 0.735 mA through one via3 (0.48 mA).
+     - high
+     - Not yet fixed. Via arrays sized to the kit's per-cut limits with 2 times margin are part of the
+       redraw.
+     - None yet. In signoff/pending as dmgtr_wiring_resistance.
+   * - DR27
+     - The extracted mid nodes carry 1.62 pF a side against the 1 pF budget, of which 0.98 pF is the
+       devices. The budget is restated at 1.3 pF.
+     - medium
+     - Not yet fixed. Sources on the outer strips, inner-node columns off the mid buses and smaller
+       top switches are part of the redraw.
+     - dmgtr_mid_cap at tt on commit 4a10ef4 gives 1.62 pF, in signoff/pending as dmgtr_mid_cap.
+   * - DR28
+     - mid_p and mid_n have different neighbours and gate buses of different length, so mid_p couples
+       21.1 fF to vcas_aux against 10.4 fF for mid_n, and the core rejects common mode to differential
+       by 38 dB with resistance.
+     - medium
+     - Not yet fixed. Mirrored channel and spine orders and equal gate buses are part of the redraw.
+     - None yet. In signoff/pending as dmgtr_wiring_resistance.
