@@ -101,9 +101,11 @@ test: all
 blocks: all
 	sh benches/blocks/record.sh "$(COMMIT)" > doc/block_benches_tt.txt
 
-# each block's shortest bench once at the four crossings, recorded for the design review
+# each block's shortest bench and the bias and balance benches at every corner and crossing, recorded for the design review
+CROSSING_BENCHES := testmode startup margins input_ac input_even input_loop dmgtr_gain bias_op detector_gain trim_curve
+
 crossings: all
-	sh benches/crossings.sh "$(COMMIT)" > doc/crossings.txt
+	BENCHES="$(CROSSING_BENCHES)" sh benches/crossings.sh "$(COMMIT)" > doc/crossings.txt
 
 # the model's card measured afresh at every corner, then its dynamic range per code; three runs side by side
 MODEL_RUNS := build/signoff/ingavar.sim.model/spec/model
