@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-CELLS := ingavar_input ingavar_dmgtr ingavar_buffer ingavar_bias ingavar_detector
+CELLS := ingavar_input ingavar_dmgtr ingavar_buffer ingavar_bias ingavar_detector ingavar_decoupling
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LOGIC := logic/ingavar_ctrl.sv logic/ingavar_ctrl_cosim.sv
 

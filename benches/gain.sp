@@ -8,6 +8,7 @@ Ingavar gain at 433.92 MHz for every code, at every trim code from 1 to 7
 .include build/cells/ingavar_buffer.spice
 .include build/cells/ingavar_bias.spice
 .include build/cells/ingavar_detector.spice
+.include build/cells/ingavar_decoupling.spice
 .include build/logic/ingavar_logic_gates.spice
 .include benches/board.spice
 .include benches/static_pins.spice
