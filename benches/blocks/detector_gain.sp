@@ -1,15 +1,22 @@
 Detector gain and quiescent level, with a fixed 50 uA bias
 
 .include build/cells/ingavar_detector.spice
+.include build/cells/ingavar_decoupling.spice
+.include benches/package.spice
 
+* the die's rails through the package, with the IP's decoupling on them
 .param vdd=1.8 amplitude=0.05 enable=1
-vsupply vdd 0 {vdd}
-vcommon common 0 0.7
+vsupply supply 0 {vdd}
+xpackage_supply supply vdd vss package_supply
+xdecoupling vdd vss ingavar_decoupling
+
+vcommon common vss 0.7
 vplus out_p common sin(0 {amplitude/2} 433.92e6)
 vminus out_n common sin(0 {-amplitude/2} 433.92e6)
 ibias vdd ibias 50u
-venable det_en 0 {enable*vdd}
-xdut vdd 0 out_p out_n det det_en ibias ingavar_detector
+venable det_en vss {enable*vdd}
+xdut vdd vss out_p out_n det det_en ibias ingavar_detector
+cpad det vss 0.3p
 cpin det 0 2p
 rpin det 0 1meg
 

@@ -249,9 +249,13 @@ def deck(schedule):
 
         # model with its default parameters, and the co-simulated RTL
         ".model ingavar_model ingavar_model",
-        f"nmodel rf_in out_p out_n det {shunts} det_en en vdd 0 ingavar_model",
-        f"xlogic vdd 0 en test strobe gain0 gain1 gain2 gain3 {shunts} det_en done ingavar_logic",
-        "vsupply vdd 0 {vdd}",
+        f"nmodel rf_in out_p out_n det {shunts} det_en en vdd vss ingavar_model",
+        f"xlogic vdd vss en test strobe gain0 gain1 gain2 gain3 {shunts} det_en done ingavar_logic",
+
+        # the logic's output drivers are the kit's transistors, so the die's rails come through the package
+        f'.include "{ROOT}/benches/package.spice"',
+        "vsupply supply 0 {vdd}",
+        "xpackage_supply supply vdd vss package_supply",
 
         # tone from 50 ohm, and the loads
         f"vsource rf_src 0 sin(0 {emf:.6g} {FREQUENCY:.8g})",

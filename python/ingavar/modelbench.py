@@ -28,8 +28,16 @@ def header():
     return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
 
 
-def shunt_sources(code):
-    return [f"vshunt{k} shunt_n{k} 0 {{{'0' if k < code else 'vdd'}}}" for k in range(12)]
+def shunt_sources(code, ground="0"):
+    return [f"vshunt{k} shunt_n{k} {ground} {{{'0' if k < code else 'vdd'}}}" for k in range(12)]
+
+
+def die_supply():
+    """The supply through the package to the die's rails, with the IP's decoupling on the die."""
+    return [f'.include "{iip3bench.ROOT}/benches/package.spice"',
+            "vsupply supply 0 {vdd}",
+            "xpackage_supply supply vdd vss package_supply",
+            "xdecoupling vdd vss ingavar_decoupling"]
 
 
 def code_steps(body):
@@ -67,19 +75,19 @@ def echo(name):
 
 def bias_block(temperature):
     lines = header() + [
-        "vsupply vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        "xdut vdd 0 en vdd vdd vdd ibias_input ibias_dmgtr ibias_buffer ibias_detector vaux vcas_aux vcm_main ingavar_bias",
+        *die_supply(),
+        "ven en vss {vdd}",
+        "xdut vdd vss en vdd vdd vdd ibias_input ibias_dmgtr ibias_buffer ibias_detector vaux vcas_aux vcm_main ingavar_bias",
 
         # receiving diodes as in the bias block's own bench
         "vsense_input ibias_input load_input 0",
         "vsense_dmgtr ibias_dmgtr load_dmgtr 0",
         "vsense_buffer ibias_buffer load_buffer 0",
         "vsense_detector ibias_detector load_detector 0",
-        "xload_input load_input load_input 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xload_buffer load_buffer load_buffer 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xload_detector load_detector load_detector 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xload_dmgtr load_dmgtr load_dmgtr 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=34.58 ps=34.58",
+        "xload_input load_input load_input vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xload_buffer load_buffer load_buffer vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xload_detector load_detector load_detector vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xload_dmgtr load_dmgtr load_dmgtr vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=34.58 ps=34.58",
         ".control",
         "set num_threads=1",
         "op",
@@ -102,7 +110,7 @@ def ideal_bias(bias, blocks):
     """Ideal bias for the listed blocks, at the bias block's figures; an unused current source would float."""
     lines = [f"i{block} vdd ibias_{block} {bias['ibias_' + block]:.6g}" for block in blocks]
     if "dmgtr" in blocks:
-        lines += [f"v{name} {name} 0 {bias[name]:.6g}" for name in ("vaux", "vcas_aux", "vcm_main")]
+        lines += [f"v{name} {name} vss {bias[name]:.6g}" for name in ("vaux", "vcas_aux", "vcm_main")]
     return lines
 
 
@@ -112,18 +120,19 @@ SHUNT_PINS = " ".join(f"shunt_n{k}" for k in range(12))
 def loads_after_input():
     """The DMGTR stage and everything after it, as the input stage's load; the detector is off."""
     return [
-        f"xdmgtr vdd 0 in_p in_n mid_p mid_n vaux vcas_aux vcm_main ibias_dmgtr {SHUNT_PINS} ingavar_dmgtr",
+        f"xdmgtr vdd vss in_p in_n mid_p mid_n vaux vcas_aux vcm_main ibias_dmgtr {SHUNT_PINS} ingavar_dmgtr",
         *loads_after_dmgtr(),
     ]
 
 
 def loads_after_dmgtr():
     return [
-        "xbuffer vdd 0 mid_p mid_n out_p out_n ibias_buffer en ingavar_buffer",
-        "cmixer_p out_p 0 1p",
-        "cmixer_n out_n 0 1p",
-        "xdetector vdd 0 out_p out_n det det_en ibias_detector ingavar_detector",
-        "vdet_en det_en 0 0",
+        "xbuffer vdd vss mid_p mid_n out_p out_n ibias_buffer en ingavar_buffer",
+        "cmixer_p out_p vss 1p",
+        "cmixer_n out_n vss 1p",
+        "xdetector vdd vss out_p out_n det det_en ibias_detector ingavar_detector",
+        "vdet_en det_en vss 0",
+        "cpad_det det vss 0.3p",
         "cdet det 0 2p",
         "rdet det 0 1meg",
     ]
@@ -133,13 +142,14 @@ def loads_after_dmgtr():
 
 def input_block(bias, temperature):
     setup = header() + [
-        "vsupply vdd 0 {vdd}",
-        "ven en 0 {vdd}",
+        *die_supply(),
+        "ven en vss {vdd}",
         *ideal_bias(bias, ["input", "dmgtr", "buffer", "detector"]),
         "rsource rf_src rf_pad 50",
-        "ccouple rf_pad rf_in 100p",
-        "xinput vdd 0 rf_in in_p in_n ibias_input en ingavar_input",
-        *shunt_sources(0),
+        "ccouple rf_pad rf_lead 100p",
+        "xpackage_rf rf_lead rf_in vss package_rf",
+        "xinput vdd vss rf_in in_p in_n ibias_input en ingavar_input",
+        *shunt_sources(0, "vss"),
         *loads_after_input(),
     ]
     small = setup + [
@@ -195,16 +205,16 @@ def input_block(bias, temperature):
 
 def dmgtr_block(bias, in_dc, input_amplitude, temperature):
     setup = header() + [
-        "vsupply vdd 0 {vdd}",
-        "ven en 0 {vdd}",
+        *die_supply(),
+        "ven en vss {vdd}",
         *ideal_bias(bias, ["dmgtr", "buffer", "detector"]),
-        *shunt_sources(0),
-        f"xdmgtr vdd 0 in_p in_n mid_p mid_n vaux vcas_aux vcm_main ibias_dmgtr {SHUNT_PINS} ingavar_dmgtr",
+        *shunt_sources(0, "vss"),
+        f"xdmgtr vdd vss in_p in_n mid_p mid_n vaux vcas_aux vcm_main ibias_dmgtr {SHUNT_PINS} ingavar_dmgtr",
         *loads_after_dmgtr(),
     ]
     small = setup + [
-        f"vdrive_p in_p 0 dc {in_dc:.6g} ac 0.5",
-        f"vdrive_n in_n 0 dc {in_dc:.6g} ac 0.5 180",
+        f"vdrive_p in_p vss dc {in_dc:.6g} ac 0.5",
+        f"vdrive_n in_n vss dc {in_dc:.6g} ac 0.5 180",
         ".options sparse",
         ".control",
         "set num_threads=1",
@@ -234,9 +244,9 @@ def dmgtr_block(bias, in_dc, input_amplitude, temperature):
     half = input_amplitude / 2
     tones = setup + [
         f"vdrive_p in_p tone_p 0 sin(0 {half:.6g} 430e6)",
-        f"vdrive_p_high tone_p 0 {in_dc:.6g} sin(0 {half:.6g} 440e6)",
+        f"vdrive_p_high tone_p vss {in_dc:.6g} sin(0 {half:.6g} 440e6)",
         f"vdrive_n in_n tone_n 0 sin(0 {-half:.6g} 430e6)",
-        f"vdrive_n_high tone_n 0 {in_dc:.6g} sin(0 {-half:.6g} 440e6)",
+        f"vdrive_n_high tone_n vss {in_dc:.6g} sin(0 {-half:.6g} 440e6)",
         ".control",
         "set num_threads=1",
         "save out_p out_n",
@@ -256,15 +266,16 @@ def dmgtr_block(bias, in_dc, input_amplitude, temperature):
 def detector_block(bias, out_dc, temperature):
     small, large = DETECTOR_LEVELS
     lines = header() + [
-        "vsupply vdd 0 {vdd}",
+        *die_supply(),
         *ideal_bias(bias, ["detector"]),
-        "vcommon common 0 " + f"{out_dc:.6g}",
+        "vcommon common vss " + f"{out_dc:.6g}",
         # the amplitude steps from nothing to the small and then the large level
         f"venvelope envelope 0 pwl(0 0 300n 0 300.2n {small} 600n {small} 600.2n {large})",
         f"bplus out_p common v = v(envelope) / 2 * sin(2 * pi * {FREQUENCY} * time)",
         f"bminus out_n common v = -v(envelope) / 2 * sin(2 * pi * {FREQUENCY} * time)",
-        "vdet_en det_en 0 {vdd}",
-        "xdetector vdd 0 out_p out_n det det_en ibias_detector ingavar_detector",
+        "vdet_en det_en vss {vdd}",
+        "xdetector vdd vss out_p out_n det det_en ibias_detector ingavar_detector",
+        "cpad_det det vss 0.3p",
         "cdet det 0 2p",
         "rdet det 0 1meg",
         ".control",
