@@ -599,3 +599,101 @@ of clear at time zero came before the register's process first waited on it. The
 that order open, and the kit's flip-flop resets on the level, so this is a race of the testbench and
 not of the logic. The test now leaves the pins unknown for 1 ns and then drives them, so the reset
 is an event that every register sees.
+
+Supply decoupling and the package
+---------------------------------
+
+With the package in every chain bench (0.5 ohm of regulator output resistance, 1 nH vdd bond wire,
+0.5 nH of vss down-bonds, 0.3 pF pads) and no capacitance between the rails, the chain's IIP3 at tt
+fell from +0.39 to -5.50 dBm and the DMGTR improvement from 15.08 to 9.10 dB (iip3 bench, trim code
+7). The die then saw 4.1 ohm at 433.92 MHz and 8.3 ohm at 870 MHz (supply_impedance bench).
+
+The IP's decoupling is the cell ``ingavar_decoupling``. It is 100 units of 31 by 31 um, each a
+cap_mim_m3_1 plate of 30 by 30 um over one nfet_01v8 of five 28 by 5 um fingers used as gate
+capacitance. The plates (182 pF) sit directly between vdd and vss and carry the RF currents. The
+NMOS gates (553 pF) reach vdd through 160 res_high_po strips of 5.73 by 1 um in parallel (0.81 ohm),
+which is close to the square root of the package's 1.5 nH over the cell's 736 pF, so the bond wires'
+resonance with the cell is damped. The area is about 0.10 mm2, estimated from the unit pitch and
+the resistor strips, since the cell is not drawn. The kit's models carry no gate tunnelling current
+(igcmod and igbmod are 0) and the NMOS sources, drains and bodies all sit at vss, so the cell draws
+no DC current in simulation.
+
+The supply impedance that the die sees at tt (supply_impedance bench):
+
+==========  =============  =============
+Frequency   With the cell  Package alone
+==========  =============  =============
+10 MHz      0.51 ohm       0.51 ohm
+433.92 MHz  0.87 ohm       4.13 ohm
+870 MHz     0.59 ohm       8.33 ohm
+==========  =============  =============
+
+With the cell, the largest impedance from 1 MHz to 2 GHz is 2.45 ohm, at 155 MHz.
+
+Designs tried, each in the chain with the core extracted, at trim code 7 and with the package
+(capacitors and resistors ideal unless named):
+
+=============================================  ==========  ==============  ============  ===========
+Decoupling                                     tt (dBm)    ff_cold_highv   ss_cold       ff_hot
+=============================================  ==========  ==============  ============  ===========
+ideal supply, no package                       +0.39       -12.15          -3.40         -2.14
+package, none                                  -5.50       -13.07
+package, 200 pF                                +0.70       -12.22          -3.61         -1.99
+package, 500 pF                                -0.47       -12.24          -4.09         -2.11
+package, 1 nF                                  -0.73       -12.26          -4.21         -2.17
+package, 2 nF                                  -0.88       -12.27
+package, 10 nF                                 -1.01
+package, 100 nF                                +0.10
+package, 1 nF with 0.5 ohm in series           -0.83
+package, 2 nF with 0.3 ohm in series           -0.91                       -4.22
+package, 400 pF and 1.6 nF behind 0.8 ohm      -0.67                       -4.16
+package, 200 pF and 800 pF behind 1 ohm        -0.49                       -4.04
+ingavar_decoupling                             -0.48       -12.27
+=============================================  ==========  ==============  ============  ===========
+
+The last row is the iip3 bench under signoff on commit 36bf495 with the trim searched (code 7 at both
+corners), the rest are single runs at code 7. Each element of the package was also run alone at tt
+with no decoupling: the vdd bond wire gave -4.24 dBm, the vss down-bonds -2.16 dBm and the
+regulator's 0.5 ohm -1.10 dBm. With a 1 uF capacitor across the 0.5 ohm, which keeps its DC drop
+and removes it at RF and at 10 MHz, the chain gave +0.36 dBm, so the regulator acts through its
+10 MHz ripple and not through the lower supply.
+
+Every decoupling from 500 pF up removes the bond wires' part and leaves about 1 dB at tt and 0.7 dB
+at ss_cold, which no practical capacitance on the die removes: at 10 MHz a capacitance on the die
+only lowers the 0.5 ohm of the regulator once it exceeds about 30 nF, and 100 nF brings the loss to
+0.3 dB. With the regulator at 0.1, 0.2, 0.3 and 0.5 ohm and the cell in place, the chain gives
++0.65, +0.34, +0.05 and -0.48 dBm at tt. With 3 nH or 10 nH in the vdd lead in place of 1 nH it
+gives -0.41 and -0.47 dBm, and with 10 nH and no regulator resistance +1.18 dBm.
+
+The 10 MHz path runs through the auxiliary gates. In the two-tone run at tt with the cell, the
+supply carries a 10 MHz current of 0.166 mA, almost all of it drawn by the DMGTR stage (the
+tail-less auxiliary pair), against 1 uA by the input stage and 3 uA by the buffer. It leaves
+85 uV of ripple between the die's rails. An AC run of the chain at tt shows that 1 V of vdd ripple
+at 10 MHz puts 0.86 V of common mode on the auxiliary gates: in_p follows vdd by 0.85, in_n by 2.18
+(the CS side's drain), and vaux by 0.22. The common part at the auxiliary gates at 10 MHz rises from
+-57.9 dBc with an ideal supply to -53.1 dBc with the package and the cell, while at 870 MHz it stays
+at -48.0 dBc against -46.5 dBc. The package therefore costs 0.87 dB of IIP3 at tt against the
+0.5 dB target, and 0.12 dB at ff_cold_highv. Meeting the target with the 0.5 ohm regulator needs the
+vdd to auxiliary-gate common-mode transfer at 10 MHz cut from 0.86 to about 0.5 (a 0.3 ohm
+regulator, which scales the ripple by 0.6, costs 0.34 dB), mostly from the input stage's in_n, which gains
+2.18 from vdd at 10 MHz. The bias cell's share is vaux's 0.22 from vdd at 10 MHz.
+
+The 200 pF design gives more IIP3 than an ideal supply at tt and ff_hot, because its ripple at
+870 MHz partly cancels the input stage's own common part there (-49.4 dBc at the auxiliary gates
+against -46.5 dBc with an ideal supply). It was not kept. Its resonance with the bond wires at
+290 MHz is undamped (15 ohm), it leaves 3.3 ohm at 433.92 MHz, and the cancellation rests on the
+phase of today's input stage products.
+
+With the cell, the chain benches at tt give: gain at code 0 17.67 dB (worst trim), steps 1.85 to
+2.01 dB; function 18.81 dB; function_long no fault, with an off-state supply current of 0.46 uA
+between 4.9 and 5 us (0.53 uA without the cell); testmode a smallest detector step of 5.47 mV with no fault; start-up 0.94 us;
+power 17.66 mW in test mode and 16.76 mW in normal mode; s11 -12.3 dB. The detector block bench,
+now fed through the package with the cell, gives 18.81 per volt as before.
+
+The model bench's block decks (bias, input stage, DMGTR stage and detector) now feed their blocks
+through the package with the cell on the die's rails, and so do the logic bench's, whose logic
+drives the shunt lines through the kit's buf_2. The Verilog-A model's own decks and the dynamic range
+decks simulate no transistors and keep an ideal supply. At tt the model then matches the chain's
+gain per code within 0.0013 dB. Its IIP3 reads +1.24 dBm against the chain's -0.48 dBm, because the
+DMGTR block deck drives in_p and in_n from ideal sources that do not follow vdd, so the 10 MHz path
+above is not in the model's parameters.
