@@ -687,7 +687,9 @@ phase of today's input stage products.
 With the cell, the chain benches at tt give: gain at code 0 17.67 dB (worst trim), steps 1.85 to
 2.01 dB; function 18.81 dB; function_long no fault, with an off-state supply current of 0.46 uA
 between 4.9 and 5 us (0.53 uA without the cell); testmode a smallest detector step of 5.47 mV with no fault; start-up 0.94 us;
-power 17.66 mW in test mode and 16.76 mW in normal mode; s11 -12.3 dB. The detector block bench,
+power 17.66 mW in test mode and 16.76 mW in normal mode; s11 -12.3 dB; noise 5.06 dB at the
+held code 7 (5.55 dB at 85 C); chain_noise at trim code 4 5.11 dB, against 5.14 dB before the
+package. The detector block bench,
 now fed through the package with the cell, gives 18.81 per volt as before.
 
 The model bench's block decks (bias, input stage, DMGTR stage and detector) now feed their blocks
@@ -697,3 +699,8 @@ decks simulate no transistors and keep an ideal supply. At tt the model then mat
 gain per code within 0.0013 dB. Its IIP3 reads +1.24 dBm against the chain's -0.48 dBm, because the
 DMGTR block deck drives in_p and in_n from ideal sources that do not follow vdd, so the 10 MHz path
 above is not in the model's parameters.
+
+From these runs the part needs a supply impedance of at most 0.3 ohm at 10 MHz, where the chain
+loses 0.34 dB of IIP3 at tt against an ideal supply. At 870 MHz its own decoupling holds the die's
+rails at 0.6 ohm, and 10 nH in the vdd lead (55 ohm at 870 MHz, the most that was run) costs nothing
+against the 1 nH bond wire alone.
