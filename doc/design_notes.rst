@@ -648,11 +648,12 @@ package, 1 nF with 0.5 ohm in series           -0.83
 package, 2 nF with 0.3 ohm in series           -0.91                       -4.22
 package, 400 pF and 1.6 nF behind 0.8 ohm      -0.67                       -4.16
 package, 200 pF and 800 pF behind 1 ohm        -0.49                       -4.04
-ingavar_decoupling                             -0.48       -12.27
+ingavar_decoupling                             -0.48       -12.27          -4.04         -2.25
 =============================================  ==========  ==============  ============  ===========
 
-The last row is the iip3 bench under signoff on commit 36bf495 with the trim searched (code 7 at both
-corners), the rest are single runs at code 7. Each element of the package was also run alone at tt
+The last row is the iip3 bench under signoff on commit 36bf495 with the trim searched (code 7 at every
+corner), the rest are single runs at code 7. Under mismatch at tt (five samples) the cell gives
+-3.91 dBm and 11.05 dB at the worst sample, against -3.57 dBm and 11.36 dB before the package. Each element of the package was also run alone at tt
 with no decoupling: the vdd bond wire gave -4.24 dBm, the vss down-bonds -2.16 dBm and the
 regulator's 0.5 ohm -1.10 dBm. With a 1 uF capacitor across the 0.5 ohm, which keeps its DC drop
 and removes it at RF and at 10 MHz, the chain gave +0.36 dBm, so the regulator acts through its
