@@ -183,14 +183,14 @@ The planned fix, a PMOS device in current reuse with the NMOS CS device, did not
 400 um PMOS beside the 720 um NMOS, with the PMOS gate biased from an ideal source, gave these
 products at 10 MHz and 27 C:
 
-============  ========  =======  =======  =====
+============  ========  =======  =======  ===========
 PMOS current  in_n dc   in_n     in_p     common part
-============  ========  =======  =======  =====
+============  ========  =======  =======  ===========
 0.27 mA       1.49 V    -25.2    -38.1    -29.7
 0.53 mA       1.52 V    -25.4    -38.2    -29.9
 0.94 mA       1.56 V    -24.7    -38.3    -29.3
 1.47 mA       1.62 V    -19.8    -38.0    -24.9
-============  ========  =======  =======  ============
+============  ========  =======  =======  ===========
 
 Two things stop it. With the load resistor to vdd, the PMOS can only take the current that the
 resistor leaves, and above about 1 mA its source-drain voltage falls under 0.2 V and the output swing
