@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=ibias}
 C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=en}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RLcg
 W=5.73
-L=13
+L=12
 model=res_high_po
 spiceprefix=X
 mult=2}
@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=in_p}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
 T {CG load
-2 x 810 ohm
+2 x 760 ohm
 sets CG gain for balance} 30 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=Mcg
 W=50
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} -40 -300 0 0 {name=l5 lab=vg}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l6 lab=rf_in}
 C {devices/lab_pin.sym} 0 -300 0 1 {name=l7 lab=vss}
 T {CG
-1.8 mA, 24 x replica
+1.75 mA, 24 x the cell
 50 um sets g2 over gm near 2 per volt
 (5.7 at 120 um and 1.2 mA), which cuts the
 second-order product on in_p and rf_in} 40 -410 0 0 0.2 0.2 {}
@@ -76,27 +76,6 @@ mult=1}
 C {devices/lab_pin.sym} 100 -30 0 1 {name=l14 lab=rf_in}
 C {devices/lab_pin.sym} 100 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -600 0 0 {name=Mp2
-W=96
-L=1
-nf=24
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 700 -630 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 660 -600 0 0 {name=l18 lab=pg}
-C {devices/lab_pin.sym} 700 -570 0 1 {name=l19 lab=vg}
-C {devices/lab_pin.sym} 700 -600 0 1 {name=l20 lab=vdd}
-T {replica feed
-6 x Mp1
-75 uA} 740 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -300 0 0 {name=Mrep
 W=2.08
 L=0.15
@@ -115,8 +94,9 @@ C {devices/lab_pin.sym} 700 -330 0 1 {name=l21 lab=vg}
 C {devices/lab_pin.sym} 660 -300 0 0 {name=l22 lab=vg}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l23 lab=rep1}
 C {devices/lab_pin.sym} 700 -300 0 1 {name=l24 lab=vss}
-T {CG replica
-2 of the 48 CG fingers} 740 -370 0 0 0.2 0.2 {}
+T {constant-gm cell, diode side
+2 of the 48 CG fingers at the CG density,
+its gate drives the CG} 740 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 -100 0 0 {name=Rrep1
 W=5.73
 L=16.35
@@ -126,8 +106,9 @@ mult=1}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l25 lab=rep1}
 C {devices/lab_pin.sym} 700 -70 0 1 {name=l26 lab=rep2}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l27 lab=vss}
-T {replica source resistor
-5 x 1 kohm units in series (25 x the sink)} 730 -170 0 0 0.2 0.2 {}
+T {diode side source resistor
+5 x 1 kohm units in series (25 x the sink)
+puts the cell at the CG source level} 730 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=Rrep2
 W=5.73
 L=16.35
@@ -169,67 +150,6 @@ C {devices/lab_pin.sym} 1300 -330 0 1 {name=l49 lab=vg}
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=l50 lab=vss}
 T {CG gate decoupling
 11 pF} 1330 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=Mp1
-W=16
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2720 -630 0 1 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 2680 -600 0 0 {name=l64 lab=pg}
-C {devices/lab_pin.sym} 2720 -570 0 1 {name=l65 lab=pg}
-C {devices/lab_pin.sym} 2720 -600 0 1 {name=l66 lab=vdd}
-T {PMOS mirror input
-12.5 uA
-L = 1 for matching} 2760 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=Mbm
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2720 -330 0 1 {name=l71 lab=pg}
-C {devices/lab_pin.sym} 2680 -300 0 0 {name=l72 lab=ibias}
-C {devices/lab_pin.sym} 2720 -270 0 1 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 2720 -300 0 1 {name=l74 lab=vss}
-T {1/4 of Mbl
-12.5 uA} 2760 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 -300 0 0 {name=Mbl
-W=8
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 -330 0 1 {name=l75 lab=ibias}
-C {devices/lab_pin.sym} 3180 -300 0 0 {name=l76 lab=ibias}
-C {devices/lab_pin.sym} 3220 -270 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 3220 -300 0 1 {name=l78 lab=vss}
-T {ibias input diode
-50 uA} 3260 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=Minvp
 W=1
 L=0.15
@@ -268,25 +188,6 @@ C {devices/lab_pin.sym} 3780 -450 0 0 {name=l90 lab=en}
 C {devices/lab_pin.sym} 3820 -420 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 3820 -450 0 1 {name=l92 lab=vss}
 T {en inverter} 3860 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 -600 0 0 {name=Moffp
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4320 -630 0 1 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 4280 -600 0 0 {name=l94 lab=en}
-C {devices/lab_pin.sym} 4320 -570 0 1 {name=l95 lab=pg}
-C {devices/lab_pin.sym} 4320 -600 0 1 {name=l96 lab=vdd}
-T {off: PMOS gates to vdd} 4360 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -200 0 0 {name=Moffb
 W=1
 L=0.15
@@ -435,29 +336,7 @@ C {devices/lab_pin.sym} 3220 -570 0 1 {name=l252 lab=pref}
 C {devices/lab_pin.sym} 3220 -600 0 1 {name=l253 lab=vdd}
 T {CS mirror reference
 12 of the 480 PMOS CS fingers
-in_n sits below the reference drain,
-so the ratio gives 2.9 mA, not 2} 3260 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=Msink
-W=8
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 270 0 1 {name=l260 lab=pref}
-C {devices/lab_pin.sym} 3180 300 0 0 {name=l261 lab=ibias}
-C {devices/lab_pin.sym} 3220 330 0 1 {name=l262 lab=vss}
-C {devices/lab_pin.sym} 3220 300 0 1 {name=l263 lab=vss}
-T {CS reference sink
-copy of Mbl
-50 uA} 3260 230 0 0 0.2 0.2 {}
+its current set by Mz} 3260 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 -600 0 0 {name=Cpref model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 3550 -630 0 1 {name=l270 lab=pref}
 C {devices/lab_pin.sym} 3550 -570 0 1 {name=l271 lab=vdd}
@@ -668,3 +547,273 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 5400 -330 0 1 {name=lcsgnw lab=cs_gn}
 C {devices/lab_pin.sym} 5400 -270 0 1 {name=lcsgnw2 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 -300 0 0 {name=Mgm
+W=8.32
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6020 -330 0 1 {name=lgm1 lab=pgm}
+C {devices/lab_pin.sym} 5980 -300 0 0 {name=lgm2 lab=vg}
+C {devices/lab_pin.sym} 6020 -270 0 1 {name=lgm3 lab=gm_source}
+C {devices/lab_pin.sym} 6020 -300 0 1 {name=lgm4 lab=vss}
+T {constant-gm cell, wide side
+8 CG fingers, 4 x the diode side;
+gm of a CG finger is near
+0.6 over the Rgm strip} 6060 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6020 0 0 0 {name=Rgm
+W=5.73
+L=16
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 6020 -30 0 1 {name=lgm5 lab=gm_source}
+C {devices/lab_pin.sym} 6020 30 0 1 {name=lgm6 lab=gm_deg1}
+C {devices/lab_pin.sym} 6000 0 0 0 {name=lgm7 lab=vss}
+T {constant-gm resistor
+one RLcg strip width, 1 kohm} 6050 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6120 300 0 0 {name=Rgmdeg1
+W=5.73
+L=16.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 6120 270 0 1 {name=lgm8 lab=gm_deg1}
+C {devices/lab_pin.sym} 6120 330 0 1 {name=lgm9 lab=gm_deg2}
+C {devices/lab_pin.sym} 6100 300 0 0 {name=lgm10 lab=vss}
+T {wide side source resistor
+as Rrep1 to Rrep5, so both sides
+sit at the CG source level} 6150 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6220 300 0 0 {name=Rgmdeg2
+W=5.73
+L=16.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 6220 270 0 1 {name=lgm11 lab=gm_deg2}
+C {devices/lab_pin.sym} 6220 330 0 1 {name=lgm12 lab=gm_deg3}
+C {devices/lab_pin.sym} 6200 300 0 0 {name=lgm13 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6320 300 0 0 {name=Rgmdeg3
+W=5.73
+L=16.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 6320 270 0 1 {name=lgm14 lab=gm_deg3}
+C {devices/lab_pin.sym} 6320 330 0 1 {name=lgm15 lab=gm_deg4}
+C {devices/lab_pin.sym} 6300 300 0 0 {name=lgm16 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6420 300 0 0 {name=Rgmdeg4
+W=5.73
+L=16.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 6420 270 0 1 {name=lgm17 lab=gm_deg4}
+C {devices/lab_pin.sym} 6420 330 0 1 {name=lgm18 lab=gm_deg5}
+C {devices/lab_pin.sym} 6400 300 0 0 {name=lgm19 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6520 300 0 0 {name=Rgmdeg5
+W=5.73
+L=16.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 6520 270 0 1 {name=lgm20 lab=gm_deg5}
+C {devices/lab_pin.sym} 6520 330 0 1 {name=lgm21 lab=vss}
+C {devices/lab_pin.sym} 6500 300 0 0 {name=lgm22 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6700 -600 0 0 {name=Mpa
+W=32
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6720 -630 0 1 {name=lgm23 lab=vdd}
+C {devices/lab_pin.sym} 6680 -600 0 0 {name=lgm24 lab=pgm}
+C {devices/lab_pin.sym} 6720 -570 0 1 {name=lgm25 lab=pgm}
+C {devices/lab_pin.sym} 6720 -600 0 1 {name=lgm26 lab=vdd}
+T {constant-gm mirror, diode
+low threshold, so the wide side
+keeps 0.4 V across it at 1.7 V} 6760 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7100 -600 0 0 {name=Mpb
+W=32
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7120 -630 0 1 {name=lgm27 lab=vdd}
+C {devices/lab_pin.sym} 7080 -600 0 0 {name=lgm28 lab=pgm}
+C {devices/lab_pin.sym} 7120 -570 0 1 {name=lgm29 lab=vg}
+C {devices/lab_pin.sym} 7120 -600 0 1 {name=lgm30 lab=vdd}
+T {constant-gm mirror, output
+feeds the diode side} 7160 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7500 -300 0 0 {name=Mkick
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7520 -330 0 1 {name=lgm31 lab=ibias}
+C {devices/lab_pin.sym} 7480 -300 0 0 {name=lgm32 lab=vg}
+C {devices/lab_pin.sym} 7520 -270 0 1 {name=lgm33 lab=vss}
+C {devices/lab_pin.sym} 7520 -300 0 1 {name=lgm34 lab=vss}
+T {start-up sense
+sinks ibias once vg is up,
+which turns Mstart off} 7560 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7900 -300 0 0 {name=Mstart
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7920 -330 0 1 {name=lgm35 lab=pgm}
+C {devices/lab_pin.sym} 7880 -300 0 0 {name=lgm36 lab=ibias}
+C {devices/lab_pin.sym} 7920 -270 0 1 {name=lgm37 lab=vss}
+C {devices/lab_pin.sym} 7920 -300 0 1 {name=lgm38 lab=vss}
+T {start-up
+ibias pulls its gate up while
+the cell carries no current} 7960 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8300 -600 0 0 {name=Moffm
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 8320 -630 0 1 {name=lgm39 lab=vdd}
+C {devices/lab_pin.sym} 8280 -600 0 0 {name=lgm40 lab=en}
+C {devices/lab_pin.sym} 8320 -570 0 1 {name=lgm41 lab=pgm}
+C {devices/lab_pin.sym} 8320 -600 0 1 {name=lgm42 lab=vdd}
+T {off: cell mirror to vdd} 8360 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6700 -1000 0 0 {name=Mpz
+W=32
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6720 -1030 0 1 {name=lgm43 lab=vdd}
+C {devices/lab_pin.sym} 6680 -1000 0 0 {name=lgm44 lab=pgm}
+C {devices/lab_pin.sym} 6720 -970 0 1 {name=lgm45 lab=cs_set}
+C {devices/lab_pin.sym} 6720 -1000 0 1 {name=lgm46 lab=vdd}
+T {CS current reference
+a copy of the cell current} 6760 -1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7100 -900 0 0 {name=Mrm
+W=2.45
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7120 -930 0 1 {name=lgm47 lab=cs_set}
+C {devices/lab_pin.sym} 7080 -900 0 0 {name=lgm48 lab=cs_sense}
+C {devices/lab_pin.sym} 7120 -870 0 1 {name=lgm49 lab=vss}
+C {devices/lab_pin.sym} 7120 -900 0 1 {name=lgm50 lab=vss}
+T {CS current sense
+Mcsn gate voltage and density,
+1/33 of its width} 7160 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7500 -900 0 0 {name=Mz
+W=1.4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7520 -930 0 1 {name=lgm51 lab=pref}
+C {devices/lab_pin.sym} 7480 -900 0 0 {name=lgm52 lab=cs_set}
+C {devices/lab_pin.sym} 7520 -870 0 1 {name=lgm53 lab=vss}
+C {devices/lab_pin.sym} 7520 -900 0 1 {name=lgm54 lab=vss}
+T {CS reference sink
+moves pref until Mrm carries
+the copy of the cell current;
+its gate sits near in_n} 7560 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7900 -900 0 0 {name=Moffz
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7920 -930 0 1 {name=lgm55 lab=cs_set}
+C {devices/lab_pin.sym} 7880 -900 0 0 {name=lgm56 lab=enb}
+C {devices/lab_pin.sym} 7920 -870 0 1 {name=lgm57 lab=vss}
+C {devices/lab_pin.sym} 7920 -900 0 1 {name=lgm58 lab=vss}
+T {off: CS reference to vss} 7960 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8300 -900 0 0 {name=Cz model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 8300 -930 0 1 {name=lgm59 lab=cs_set}
+C {devices/lab_pin.sym} 8300 -870 0 1 {name=lgm60 lab=vss}
+T {CS current loop pole
+11 pF} 8330 -970 0 0 0.2 0.2 {}

@@ -1,11 +1,14 @@
 ingavar_input block bench, two-tone IIP3
 .include build/cells/ingavar_input.spice
+.include benches/package.spice
 
 * each tone -30 dBm available from 50 ohm, so 20 mV of EMF
 .param tone_dbm=-30
 .param tone_emf={sqrt(8*50*1e-3*10**(tone_dbm/10))}
 
-vdd vdd 0 {vdd}
+* board supply through the package
+vsupply supply 0 {vdd}
+xpackage_supply supply vdd vss package_supply
 ibias vdd ibias 50u
 ven en 0 {vdd}
 
@@ -13,15 +16,16 @@ ven en 0 {vdd}
 vtone1 src1 0 dc 0 sin(0 {tone_emf} 430meg 0 0 0)
 vtone2 src src1 dc 0 sin(0 {tone_emf} 440meg 0 0 0)
 rsrc src port 50
-cport port rf_in 100p
+cport port rf_lead 100p
+xpackage_rf rf_lead rf_in vss package_rf
 
-xdut vdd 0 rf_in in_p in_n ibias en ingavar_input
+xdut vdd vss rf_in in_p in_n ibias en ingavar_input
 
 * DMGTR coupling capacitors and the wire to them
-xload_p in_p 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-xload_n in_n 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-cwire_p in_p 0 20f
-cwire_n in_n 0 20f
+xload_p in_p vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+xload_n in_n vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+cwire_p in_p vss 20f
+cwire_n in_n vss 20f
 
 .control
 set num_threads=1

@@ -1,29 +1,33 @@
 ingavar_input block bench, stability of the CS drain loop
 .include build/cells/ingavar_input.spice
+.include benches/package.spice
 
-vdd vdd 0 {vdd}
+* board supply through the package
+vsupply supply 0 {vdd}
+xpackage_supply supply vdd vss package_supply
 ibias vdd ibias 50u
 ven en 0 {vdd}
 
 * 50 ohm port through the off-chip coupling capacitor
 vsrc src 0 0
 rsrc src port 50
-cport port rf_in 100p
+cport port rf_lead 100p
+xpackage_rf rf_lead rf_in vss package_rf
 
-xdut vdd 0 rf_in in_p in_n ibias en ingavar_input
+xdut vdd vss rf_in in_p in_n ibias en ingavar_input
 
 * DMGTR coupling capacitors and the wire to them
-xload_p in_p 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-xload_n in_n 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-cwire_p in_p 0 20f
-cwire_n in_n 0 20f
+xload_p in_p vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+xload_n in_n vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+cwire_p in_p vss 20f
+cwire_n in_n vss 20f
 
 * Tian's probe at the drain end of the sense resistor. The cell's own sense
 * resistor is opened below and this copy closes the loop through the probe,
 * so the loop stays closed at DC.
 vprobe in_n sense_in dc 0 ac 1
-iprobe 0 in_n dc 0 ac 0
-xsense_copy xdut.cs_sense sense_in 0 sky130_fd_pr__res_high_po W=0.35 L=3
+iprobe vss in_n dc 0 ac 0
+xsense_copy xdut.cs_sense sense_in vss sky130_fd_pr__res_high_po W=0.35 L=3
 
 .control
 set num_threads=1
