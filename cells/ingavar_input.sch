@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} -40 -300 0 0 {name=l5 lab=vg}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l6 lab=rf_in}
 C {devices/lab_pin.sym} 0 -300 0 1 {name=l7 lab=vss}
 T {CG
-1.75 mA, 24 x the cell
+1.9 mA, 24 x the cell
 50 um sets g2 over gm near 2 per volt
 (5.7 at 120 um and 1.2 mA), which cuts the
 second-order product on in_p and rf_in} 40 -410 0 0 0.2 0.2 {}
@@ -567,11 +567,11 @@ C {devices/lab_pin.sym} 6020 -270 0 1 {name=lgm3 lab=gm_source}
 C {devices/lab_pin.sym} 6020 -300 0 1 {name=lgm4 lab=vss}
 T {constant-gm cell, wide side
 8 CG fingers, 4 x the diode side;
-gm of a CG finger is near
-0.6 over the Rgm strip} 6060 -390 0 0 0.2 0.2 {}
+the cell sets 80 uA at tt, and the CG
+needs 1.9 mA for its even-order null} 6060 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6020 0 0 0 {name=Rgm
 W=5.73
-L=16
+L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -579,7 +579,7 @@ C {devices/lab_pin.sym} 6020 -30 0 1 {name=lgm5 lab=gm_source}
 C {devices/lab_pin.sym} 6020 30 0 1 {name=lgm6 lab=gm_deg1}
 C {devices/lab_pin.sym} 6000 0 0 0 {name=lgm7 lab=vss}
 T {constant-gm resistor
-one RLcg strip width, 1 kohm} 6050 -90 0 0 0.2 0.2 {}
+one RLcg strip width, 0.63 kohm} 6050 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6120 300 0 0 {name=Rgmdeg1
 W=5.73
 L=16.35
@@ -665,7 +665,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 7120 -630 0 1 {name=lgm27 lab=vdd}
 C {devices/lab_pin.sym} 7080 -600 0 0 {name=lgm28 lab=pgm}
-C {devices/lab_pin.sym} 7120 -570 0 1 {name=lgm29 lab=vg}
+C {devices/lab_pin.sym} 7120 -570 0 1 {name=lgm29 lab=gm_feed}
 C {devices/lab_pin.sym} 7120 -600 0 1 {name=lgm30 lab=vdd}
 T {constant-gm mirror, output
 feeds the diode side} 7160 -690 0 0 0.2 0.2 {}
@@ -751,7 +751,7 @@ C {devices/lab_pin.sym} 6720 -1000 0 1 {name=lgm46 lab=vdd}
 T {CS current reference
 a copy of the cell current} 6760 -1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7100 -900 0 0 {name=Mrm
-W=2.45
+W=3.0
 L=0.15
 nf=1
 mult=1
@@ -770,7 +770,7 @@ C {devices/lab_pin.sym} 7120 -870 0 1 {name=lgm49 lab=vss}
 C {devices/lab_pin.sym} 7120 -900 0 1 {name=lgm50 lab=vss}
 T {CS current sense
 Mcsn gate voltage and density,
-1/33 of its width} 7160 -990 0 0 0.2 0.2 {}
+1/27 of its width} 7160 -990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7500 -900 0 0 {name=Mz
 W=1.4
 L=0.15
@@ -817,3 +817,16 @@ C {devices/lab_pin.sym} 8300 -930 0 1 {name=lgm59 lab=cs_set}
 C {devices/lab_pin.sym} 8300 -870 0 1 {name=lgm60 lab=vss}
 T {CS current loop pole
 11 pF} 8330 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 9200 -300 0 0 {name=Rloop
+W=5.73
+L=2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 9200 -330 0 1 {name=lloop1 lab=gm_feed}
+C {devices/lab_pin.sym} 9200 -270 0 1 {name=lloop2 lab=vg}
+C {devices/lab_pin.sym} 9180 -300 0 0 {name=lloop3 lab=vss}
+T {cell loop probe point
+about 200 ohm against the 1.5 kohm
+of the diode side; the loop bench
+opens it for Tian's probe} 9230 -390 0 0 0.2 0.2 {}
