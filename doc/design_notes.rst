@@ -599,3 +599,168 @@ of clear at time zero came before the register's process first waited on it. The
 that order open, and the kit's flip-flop resets on the level, so this is a race of the testbench and
 not of the logic. The test now leaves the pins unknown for 1 ns and then drives them, so the reset
 is an event that every register sees.
+
+Input stage bias from a constant-gm cell
+----------------------------------------
+
+The CG device ran near strong inversion and the PMOS CS devices near weak inversion, both biased
+from the beta multiplier's current, and the CS mirror gave 2.9 mA from a ratio meant for 2.0 mA
+because in_n sat 0.21 V below the reference diode's drain. In the chain the stage's currents
+followed ibias_input, which the bias block sets to 35 uA at ff_cold_highv and 72 uA at
+ss_hot_lowv. Fed the same way in a block run, the old stage drew 6.8 mA in its CS pair at ff_hot
+and 1.3 mA at ss_cold, and its CG gain at ss_hot_lowv fell toward the CG's triode edge.
+
+Design
+~~~~~~
+
+The CG gate now comes from a constant-gm cell built of the CG's own device, and the CS current is
+held by a servo to a copy of the cell's current. ibias only kicks the cell at start-up, so no
+current of the stage follows it.
+
+=============  ===============================  ===================================================
+Device         Size                             Reason
+=============  ===============================  ===================================================
+Mrep           2 fingers of the CG, 2.08 um,    diode side of the cell, at the CG's finger and
+               L = 0.15 um                      density; its gate is vg, which drives the CG
+Rrep1 to 5     5 x 1 kohm in series             puts the diode side's source at the CG's source
+                                                level (25 x the 200 ohm sink)
+Mgm            8 fingers, 8.32 um, L = 0.15 um  wide side, K = 4
+Rgm            W = 5.73 um, L = 10 um           the cell's resistor, a strip of RLcg's width
+Rgmdeg1 to 5   5 x 1 kohm in series             the wide side's copy of Rrep1 to Rrep5
+Mpa, Mpb       pfet_01v8_lvt, 32 um, L = 2 um   cell mirror; the standard PMOS needs 1.2 V of
+                                                source-gate voltage at L = 1 um, which leaves the
+                                                wide side in triode
+Rloop          W = 5.73 um, L = 2 um            about 200 ohm between Mpb and vg, the point where
+                                                the loop bench opens the cell's loop
+Mkick          2 um, L = 0.5 um                 start-up sense; sinks ibias once vg is up
+Mstart         1 um, L = 0.5 um                 start-up; ibias pulls its gate up and it pulls
+                                                the mirror gate pgm down while the cell is off
+Moffm          1 um                             off: pgm to vdd
+Mpz            pfet_01v8_lvt, 32 um, L = 2 um   CS reference, one copy of the cell current
+Mrm            3 um, L = 0.15 um                CS sense; its gate is cs_sense, the DC of Mcsn's
+                                                gate, so it carries 1/27 of the CS current
+Mz             1.4 um, L = 0.15 um              turns the sense error into the current of the
+                                                Mpref diode; its gate sits near in_n's level, so
+                                                Mrm's drain does too
+Cz             11 pF                            the servo's dominant pole
+Moffz          1 um                             off: the servo node to vss
+RLcg           2 x 760 ohm (L = 12 um)          CG load, 6 % below its old value, for balance
+=============  ===============================  ===================================================
+
+The servo compares Mrm's current with Mpz's copy of the cell current at cs_set and moves the
+current in the Mpref diode until they agree, so the CS current is 27 times the cell's current
+whatever in_n's level. Its loop passes through Rsense, the point where input_loop opens the drain
+loop, so input_loop's phase margin covers both loops.
+
+Normal operation at tt (commit 174143a, block benches with the package): the stage draws
+4.66 mA (CG 1.92 mA, CS pair 2.44 mA, cell 0.15 mA), rf_in sits at 0.38 V, the gain is 18.46 dB,
+the balance +0.78 dB and +2.8 degrees, s11 -12.1 dB, NF 3.93 dB and IIP3 +8.6 dBm.
+
+Block benches
+~~~~~~~~~~~~~
+
+Every input block bench now feeds the cell through benches/package.spice, its supply through
+package_supply and rf_in through package_rf, with the loads returned to the die's vss. They keep
+the ideal 50 uA on ibias, since ibias no longer sets any current of the stage. The new bench
+benches/blocks/input_gm_loop.sp opens Rloop with an alter and closes the cell's loop through a
+copy of it and Tian's probe at vg. The cell's loop feeds back positively with a gain under one, so
+it has no unity crossing and no phase margin; the bench prints the loop gain and its peak over
+frequency instead.
+
+Results over the corners and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 174143a, block benches with the package (input_op, input_ac, input_noise, input_loop,
+input_even, input_enable, input_gm_loop). The common part is the worst over 10 and 870 MHz and
+-40, 27 and 85 C.
+
+==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
+Corner          Stage mA  Gain dB  Balance    Balance    s11    NF dB   Common    Drain    Cell
+                                   dB         degrees    dB             part dBc  loop PM  loop dB
+==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
+tt              4.66      18.46    +0.78      +2.8       -12.1  3.93    -49.4     66.2     -4.5
+ss_cold         3.44      19.39    +0.53      +2.4       -11.8  3.24    -47.1     54.4     -3.0
+ff_hot          6.27      17.29    +2.13      +2.5       -12.8  4.65    -52.9     90.5     -5.4
+ss_hot_lowv     4.55      17.37    +0.03      +8.8       -12.8  4.99    -50.1     51.2     -6.8
+ff_cold_highv   5.63      19.17    +1.65      -6.6       -11.6  3.01    -49.3     94.5     -2.4
+ff_hot_lowv     4.01      17.44    +2.39      -3.8       -11.2  4.64    -46.2     83.9     -5.2
+tt_cold_lowv    4.03      18.84    +1.09      +2.6       -12.3  3.35    -46.9     68.2     -3.1
+==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
+
+rf_in sits between 0.32 and 0.43 V. A supply ramp of 2 us with en tied to the supply starts the
+cell at every corner and crossing (vg within 5 % of its final value 0.2 to 0.7 us after the ramp
+ends, scratch deck), and after en rises rf_in settles in 0.6 to 1.8 us (input_enable). With en
+low the stage draws 0.2 uA at tt.
+
+In the chain, gain gives gain_max_db of 15.75 dB at ss_hot_lowv and 20.02 dB at ff_cold_highv
+(16.6 and 19.82 dB before), so the spread over the crossings grew.
+
+Several targets are missed. The balance is within 0.3 dB only at ss_hot_lowv and ss_cold, and
+within 3 degrees at five of the seven, with +2.39 dB at ff_hot_lowv and +8.8 degrees at
+ss_hot_lowv the worst. The stage gain spans 2.1 dB. NF at tt is 3.93 dB, over the 3.79 dB of the
+stage it replaces. Mpb sits at the edge of triode (saturation margin -0.07 V at ss_hot_lowv,
+-0.04 V at ff_hot, +0.02 V at tt, input_op).
+
+Why the balance does not hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The constant-gm cell does not hold gm times R at this density. The first cell (commit 9fce92a)
+gave gm times Rgm of 0.60 at tt, 0.43 at ss_hot_lowv and 0.83 at ff_cold_highv in an operating
+point. Its diode side carries 5 kohm of source resistance to sit at the CG's source level, and so
+does the wide side, which takes the loop gain to -2.4 to -6.8 dB (input_gm_loop) and makes the
+current sensitive to every difference between the sides. The wide side's drain sits 0.4 to 0.5 V
+lower than the diode side's, and at L = 0.15 um the CG's output conductance is 0.58 of its current
+per volt at tt, so that difference shifts the threshold by about as much as the resistor's drop.
+
+Nor does the CG's gain follow its gm. With the CG's replica current swept from 40 to 110 uA at
+each corner (scratch deck, old stage, 50 ohm port without the package), the CG gain peaked near
+75 uA at 13.0 dB at tt, 12.0 dB at ss_hot_lowv and 15.2 dB at ff_cold_highv (at 40 uA), and fell
+beyond it as in_p neared the CG's triode edge. Its output conductance (0.95 mS at tt against the
+2.6 mS of RLcg) and the temperature set that gain more than the current does. Wide sides of K = 2
+and K = 8 left every balance figure within 0.05 dB of K = 4.
+
+The CS gain falls at the ff corners. The CS pair's output conductance is 5.7 mS at tt, 10.3 mS at
+ff_hot, 13.4 mS at ff_cold_highv and 3.5 mS at ss_hot_lowv, against 7.1 mS for RLcs, so in_n's
+impedance runs from 94 to 49 ohm, and the balance is +1.6 to +2.4 dB at every ff corner and
+crossing and -0.7 to +0.8 dB elsewhere. The phase error follows the passives and the temperature,
+-6.6 to +8.8 degrees, as it did before (-8.8 to +7.5 degrees for the old stage with the package).
+
+The even-order null needs CG current. With the cell set for 1.75 mA at tt (commit 9fce92a) the CG
+ran at 1.24 mA at ss_cold and 1.41 mA at tt_cold_lowv, and the common part rose to -44.9, -44.3
+and -43.5 dBc at ss_cold, tt_cold_lowv and ff_hot_lowv. Raising the cell to 1.92 mA at tt restored
+-46.2 dBc or lower everywhere, at the cost of 0.43 mA more at ff_hot. Changing the CS current by
+10 % either way moved the common part by under 1 dB.
+
+Designs tried, with the package (block benches or scratch decks run the same way):
+
+============================================  ==============  ==============  =======  =======  =====
+Design                                        Balance dB      Balance deg     Common   NF tt    Gain
+                                                                              part     dB       span dB
+============================================  ==============  ==============  =======  =======  =====
+old stage, ideal 50 uA ibias                  +0.27 to +1.77  -8.8 to +7.5    -47.5    3.79     2.04
+cell 1.75 mA at tt, CS servo (9fce92a)        -0.66 to +1.98  -8.1 to +8.2    -43.5    3.88     1.91
+as above, CS PMOS at L = 0.18 um              -1.65 to -0.10  +1.4 to +11.1   -41.2             2.90
+cell 1.92 mA at tt, servo at 1/27 (174143a)   +0.03 to +2.39  -6.6 to +8.8    -46.2    3.93     2.10
+as above, cell mirror L = 1 um, 64 um         -0.24 to +2.12  -7.0 to +8.9    -44.2             1.35
+============================================  ==============  ==============  =======  =======  =====
+
+The L = 0.18 um PMOS narrows the magnitude spread to 1.55 dB, since its output conductance falls,
+but loses the 870 MHz null (-41.2 dBc at ff_cold_highv). The L = 1 um mirror takes Mpb out of
+triode (0.06 V of margin at ss_hot_lowv) but spreads the cell current from 1.22 mA (ss_cold) to
+2.69 mA (ff_hot), and the common part at ss_cold rises to -44.2 dBc. A CG cascode, with its gate
+held at a fixed 1.45 V, left the CG in triode at ss_hot_lowv and widened the balance to -3.1 to
++3.9 dB.
+
+What would meet the balance is a CS side whose output conductance does not follow the process,
+a cascode on the CS pair or a longer PMOS with its null restored, and a CG whose gain is set by
+gm and RLcg, a cascoded CG with headroom at 1.7 V. Neither fits the present even-order null
+without a new design of the null.
+
+Off-state current at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An operating point with en low at ff_hot gives 35.8 uA in the input stage, the old stage and the
+new one alike. The four 600 um PMOS devices leak from vdd into in_n with their gates at vdd, and
+in_n settles near 0.29 V where the off NMOS device leaks as much. input_enable gives 35.8 uA at
+ff_hot and 25.2 uA at ff_hot_lowv, against 0.2 uA at tt. An opening switch on the low-threshold
+cell mirror's sources did not change it.
