@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=in_p}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
 T {CG load
-2 x 760 ohm
+2 x 750 ohm
 sets CG gain for balance} 30 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=Mcg
 W=50
@@ -827,6 +827,6 @@ C {devices/lab_pin.sym} 9200 -330 0 1 {name=lloop1 lab=gm_feed}
 C {devices/lab_pin.sym} 9200 -270 0 1 {name=lloop2 lab=vg}
 C {devices/lab_pin.sym} 9180 -300 0 0 {name=lloop3 lab=vss}
 T {cell loop probe point
-about 200 ohm against the 1.5 kohm
+about 180 ohm against the 1.5 kohm
 of the diode side; the loop bench
 opens it for Tian's probe} 9230 -390 0 0 0.2 0.2 {}

@@ -607,8 +607,9 @@ The CG device ran near strong inversion and the PMOS CS devices near weak invers
 from the beta multiplier's current, and the CS mirror gave 2.9 mA from a ratio meant for 2.0 mA
 because in_n sat 0.21 V below the reference diode's drain. In the chain the stage's currents
 followed ibias_input, which the bias block sets to 35 uA at ff_cold_highv and 72 uA at
-ss_hot_lowv. Fed the same way in a block run, the old stage drew 6.8 mA in its CS pair at ff_hot
-and 1.3 mA at ss_cold, and its CG gain at ss_hot_lowv fell toward the CG's triode edge.
+ss_hot_lowv. Fed the same way in a scratch run of the block, the old stage drew 6.4 mA in its CS
+pair at ff_hot and 1.3 mA at ss_cold, and 2.3 mA in its CG at ss_hot_lowv, past the current
+where the CG's gain peaks.
 
 Design
 ~~~~~~
@@ -627,10 +628,10 @@ Rrep1 to 5     5 x 1 kohm in series             puts the diode side's source at 
 Mgm            8 fingers, 8.32 um, L = 0.15 um  wide side, K = 4
 Rgm            W = 5.73 um, L = 10 um           the cell's resistor, a strip of RLcg's width
 Rgmdeg1 to 5   5 x 1 kohm in series             the wide side's copy of Rrep1 to Rrep5
-Mpa, Mpb       pfet_01v8_lvt, 32 um, L = 2 um   cell mirror; the standard PMOS needs 1.2 V of
-                                                source-gate voltage at L = 1 um, which leaves the
-                                                wide side in triode
-Rloop          W = 5.73 um, L = 2 um            about 200 ohm between Mpb and vg, the point where
+Mpa, Mpb       pfet_01v8_lvt, 32 um, L = 2 um   cell mirror; the standard PMOS needs about 1.2 V
+                                                of source-gate voltage at L = 1 um, which leaves
+                                                the wide side in triode
+Rloop          W = 5.73 um, L = 2 um            about 180 ohm between Mpb and vg, the point where
                                                 the loop bench opens the cell's loop
 Mkick          2 um, L = 0.5 um                 start-up sense; sinks ibias once vg is up
 Mstart         1 um, L = 0.5 um                 start-up; ibias pulls its gate up and it pulls
@@ -644,7 +645,7 @@ Mz             1.4 um, L = 0.15 um              turns the sense error into the c
                                                 Mrm's drain does too
 Cz             11 pF                            the servo's dominant pole
 Moffz          1 um                             off: the servo node to vss
-RLcg           2 x 760 ohm (L = 12 um)          CG load, 6 % below its old value, for balance
+RLcg           2 x 750 ohm (L = 12 um)          CG load, 6 % below its old value, for balance
 =============  ===============================  ===================================================
 
 The servo compares Mrm's current with Mpz's copy of the cell current at cs_set and moves the
@@ -688,8 +689,8 @@ tt_cold_lowv    4.03      18.84    +1.09      +2.6       -12.3  3.35    -46.9   
 ==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
 
 rf_in sits between 0.32 and 0.43 V. A supply ramp of 2 us with en tied to the supply starts the
-cell at every corner and crossing (vg within 5 % of its final value 0.2 to 0.7 us after the ramp
-ends, scratch deck), and after en rises rf_in settles in 0.6 to 1.8 us (input_enable). With en
+cell at every corner and crossing (vg within 5 % of its final value at most 0.7 us after the
+ramp ends, scratch deck), and after en rises rf_in settles in 0.6 to 1.8 us (input_enable). With en
 low the stage draws 0.2 uA at tt.
 
 In the chain, gain gives gain_max_db of 15.75 dB at ss_hot_lowv and 20.02 dB at ff_cold_highv
@@ -704,20 +705,23 @@ stage it replaces. Mpb sits at the edge of triode (saturation margin -0.07 V at 
 Why the balance does not hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The constant-gm cell does not hold gm times R at this density. The first cell (commit 9fce92a)
-gave gm times Rgm of 0.60 at tt, 0.43 at ss_hot_lowv and 0.83 at ff_cold_highv in an operating
-point. Its diode side carries 5 kohm of source resistance to sit at the CG's source level, and so
+The constant-gm cell does not hold gm times R at this density. In an operating point of the
+final cell the diode side's gm times Rgm is 0.40 at tt, 0.29 at ss_hot_lowv and 0.54 at
+ff_cold_highv. Its diode side carries 5 kohm of source resistance to sit at the CG's source level, and so
 does the wide side, which takes the loop gain to -2.4 to -6.8 dB (input_gm_loop) and makes the
-current sensitive to every difference between the sides. The wide side's drain sits 0.4 to 0.5 V
-lower than the diode side's, and at L = 0.15 um the CG's output conductance is 0.58 of its current
-per volt at tt, so that difference shifts the threshold by about as much as the resistor's drop.
+current sensitive to every difference between the sides. The wide side's drain-source voltage is 0.44 to
+0.67 V below the diode side's, and at L = 0.15 um the CG's output conductance is 0.55 of its
+current per volt at tt, so that difference shifts the threshold by about as much as the
+resistor's drop.
 
 Nor does the CG's gain follow its gm. With the CG's replica current swept from 40 to 110 uA at
-each corner (scratch deck, old stage, 50 ohm port without the package), the CG gain peaked near
-75 uA at 13.0 dB at tt, 12.0 dB at ss_hot_lowv and 15.2 dB at ff_cold_highv (at 40 uA), and fell
-beyond it as in_p neared the CG's triode edge. Its output conductance (0.95 mS at tt against the
-2.6 mS of RLcg) and the temperature set that gain more than the current does. Wide sides of K = 2
-and K = 8 left every balance figure within 0.05 dB of K = 4.
+tt, ss_hot_lowv and ff_cold_highv (scratch deck, old stage, 50 ohm port without the package), the
+CG gain peaked at 75 to 90 uA at 12.94, 11.66 and 14.07 dB, and fell beyond it as in_p neared the
+CG's triode edge, so no current brings ss_hot_lowv and ff_cold_highv within 2.4 dB of each other.
+Its output conductance (0.95 mS at tt against the 2.6 mS of RLcg) and the temperature set that
+gain more than the current does. Wide sides of K = 8 and K = 2 (each with Rgm set for the same
+current at tt) moved the balance by at most 0.07 dB and 0.30 dB, with the same pattern over the
+corners.
 
 The CS gain falls at the ff corners. The CS pair's output conductance is 5.7 mS at tt, 10.3 mS at
 ff_hot, 13.4 mS at ff_cold_highv and 3.5 mS at ss_hot_lowv, against 7.1 mS for RLcs, so in_n's
@@ -728,8 +732,8 @@ crossing and -0.7 to +0.8 dB elsewhere. The phase error follows the passives and
 The even-order null needs CG current. With the cell set for 1.75 mA at tt (commit 9fce92a) the CG
 ran at 1.24 mA at ss_cold and 1.41 mA at tt_cold_lowv, and the common part rose to -44.9, -44.3
 and -43.5 dBc at ss_cold, tt_cold_lowv and ff_hot_lowv. Raising the cell to 1.92 mA at tt restored
--46.2 dBc or lower everywhere, at the cost of 0.43 mA more at ff_hot. Changing the CS current by
-10 % either way moved the common part by under 1 dB.
+-46.2 dBc or lower everywhere, with the CG at 2.43 mA at ff_hot against 2.28 mA. Sense widths of
+2.2 and 2.8 um in place of 2.45 um moved the common part by under 1 dB.
 
 Designs tried, with the package (block benches or scratch decks run the same way):
 
@@ -741,15 +745,15 @@ old stage, ideal 50 uA ibias                  +0.27 to +1.77  -8.8 to +7.5    -4
 cell 1.75 mA at tt, CS servo (9fce92a)        -0.66 to +1.98  -8.1 to +8.2    -43.5    3.88     1.91
 as above, CS PMOS at L = 0.18 um              -1.65 to -0.10  +1.4 to +11.1   -41.2             2.90
 cell 1.92 mA at tt, servo at 1/27 (174143a)   +0.03 to +2.39  -6.6 to +8.8    -46.2    3.93     2.10
-as above, cell mirror L = 1 um, 64 um         -0.24 to +2.12  -7.0 to +8.9    -44.2             1.35
+as above, cell mirror L = 1 um, 64 um         -0.24 to +2.12  -7.0 to +8.9    -44.2             1.84
 ============================================  ==============  ==============  =======  =======  =====
 
 The L = 0.18 um PMOS narrows the magnitude spread to 1.55 dB, since its output conductance falls,
 but loses the 870 MHz null (-41.2 dBc at ff_cold_highv). The L = 1 um mirror takes Mpb out of
 triode (0.06 V of margin at ss_hot_lowv) but spreads the cell current from 1.22 mA (ss_cold) to
-2.69 mA (ff_hot), and the common part at ss_cold rises to -44.2 dBc. A CG cascode, with its gate
-held at a fixed 1.45 V, left the CG in triode at ss_hot_lowv and widened the balance to -3.1 to
-+3.9 dB.
+2.69 mA (ff_hot), and the common part at ss_cold rises to -44.2 dBc. A CG cascode with its gate
+held at a fixed 1.45 V, tried early in a scratch deck without the package, widened the balance
+to -3.1 to +3.9 dB.
 
 What would meet the balance is a CS side whose output conductance does not follow the process,
 a cascode on the CS pair or a longer PMOS with its null restored, and a CG whose gain is set by
