@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=ibias}
 C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=en}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RLcg
 W=5.73
-L=12
+L=11
 model=res_high_po
 spiceprefix=X
 mult=2}
@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=in_p}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
 T {CG load
-2 x 750 ohm
+2 x 700 ohm
 sets CG gain for balance} 30 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=Mcg
 W=50
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l212 lab=vss}
 T {} 330 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=Mcsp
 W=600
-L=0.15
+L=0.16
 nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -294,7 +294,9 @@ C {devices/lab_pin.sym} 1780 -300 0 0 {name=l221 lab=cs_gp}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=l222 lab=in_n}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l223 lab=vdd}
 T {CS, PMOS quarter
-2.9 mA in all four
+2.4 mA in all four, L = 0.16 um:
+at 0.15 um their output conductance
+doubles at ff and the CS gain falls
 its own second-order product cancels
 the one it amplifies from rf_in,
 where an NMOS would add to in_p's
@@ -318,7 +320,7 @@ T {PMOS gate bias
 100 ns with Ccp} 1780 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=Mpref
 W=60
-L=0.15
+L=0.16
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -385,7 +387,7 @@ devices conduct for microseconds
 4 um adds a few fF to 29 pF} 4360 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=Mcsp2
 W=600
-L=0.15
+L=0.16
 nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -406,7 +408,7 @@ repeated, as one 240-finger
 device finds no model bin} 2260 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=Mcsp3
 W=600
-L=0.15
+L=0.16
 nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -427,7 +429,7 @@ repeated, as one 240-finger
 device finds no model bin} 2660 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=Mcsp4
 W=600
-L=0.15
+L=0.16
 nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -830,3 +832,9 @@ T {cell loop probe point
 about 180 ohm against the 1.5 kohm
 of the diode side; the loop bench
 opens it for Tian's probe} 9230 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 9600 -300 0 0 {name=Cinp model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 9600 -330 0 1 {name=linp1 lab=in_p}
+C {devices/lab_pin.sym} 9600 -270 0 1 {name=linp2 lab=vss}
+T {CG output trim
+about 0.1 pF, sets the balance
+phase at tt near zero} 9630 -370 0 0 0.2 0.2 {}
