@@ -477,7 +477,7 @@ T {NMOS gate coupling
 1.8 pF} 1580 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=Rbn
 W=0.35
-L=3
+L=2.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -485,8 +485,9 @@ C {devices/lab_pin.sym} 1300 270 0 1 {name=lRbnp lab=cs_gn}
 C {devices/lab_pin.sym} 1300 330 0 1 {name=lRbnm lab=cs_sense}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=lRbnb lab=vss}
 T {NMOS gate bias
-3.9 kohm, second loop pole
-at 22 MHz with Ccn} 1330 230 0 0 0.2 0.2 {}
+3 kohm, second loop pole
+at 29 MHz with Ccn, for 48 degrees
+of margin at ss_hot_lowv} 1330 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 600 0 0 {name=Rsense
 W=0.35
 L=3
