@@ -626,7 +626,8 @@ Mrep           2 fingers of the CG, 2.08 um,    diode side of the cell, at the C
 Rrep1 to 5     5 x 1 kohm in series             puts the diode side's source at the CG's source
                                                 level (25 x the 200 ohm sink)
 Mgm            8 fingers, 8.32 um, L = 0.15 um  wide side, K = 4
-Rgm            W = 5.73 um, L = 10 um           the cell's resistor, a strip of RLcg's width
+Rgm            W = 5.73 um, L = 10 um           the cell's resistor, a strip of RLcg's width,
+                                                set for 1.9 mA in the CG at tt
 Rgmdeg1 to 5   5 x 1 kohm in series             the wide side's copy of Rrep1 to Rrep5
 Mpa, Mpb       pfet_01v8_lvt, 32 um, L = 2 um   cell mirror; the standard PMOS needs about 1.2 V
                                                 of source-gate voltage at L = 1 um, which leaves
@@ -639,23 +640,29 @@ Mstart         1 um, L = 0.5 um                 start-up; ibias pulls its gate u
 Moffm          1 um                             off: pgm to vdd
 Mpz            pfet_01v8_lvt, 32 um, L = 2 um   CS reference, one copy of the cell current
 Mrm            3 um, L = 0.15 um                CS sense; its gate is cs_sense, the DC of Mcsn's
-                                                gate, so it carries 1/27 of the CS current
+                                                gate, so it carries about 1/28 of the CS current
 Mz             1.4 um, L = 0.15 um              turns the sense error into the current of the
                                                 Mpref diode; its gate sits near in_n's level, so
                                                 Mrm's drain does too
 Cz             11 pF                            the servo's dominant pole
 Moffz          1 um                             off: the servo node to vss
-RLcg           2 x 750 ohm (L = 12 um)          CG load, 6 % below its old value, for balance
+Mcsp to Mcsp4  4 x 600 um, L = 0.16 um          at 0.15 um the PMOS output conductance doubles at
+                                                ff and the CS gain falls 2 dB against the CG's
+Mpref          12 fingers, L = 0.16 um          the servo's diode, at the CS length
+RLcg           2 x 700 ohm (L = 11 um)          CG load, set for balance at tt
+Cinp           MIM 7 um by 7 um, about 0.1 pF   sets the balance phase at tt near zero
+Rbn            3 kohm (L = 2.3 um)              drain loop's second pole at 29 MHz, for 48
+                                                degrees of margin at ss_hot_lowv
 =============  ===============================  ===================================================
 
 The servo compares Mrm's current with Mpz's copy of the cell current at cs_set and moves the
-current in the Mpref diode until they agree, so the CS current is 27 times the cell's current
-whatever in_n's level. Its loop passes through Rsense, the point where input_loop opens the drain
-loop, so input_loop's phase margin covers both loops.
+current in the Mpref diode until they agree, so the CS current is a fixed multiple of the cell's
+current whatever in_n's level. Its loop passes through Rsense, the point where input_loop opens
+the drain loop, so input_loop's phase margin covers both loops.
 
-Normal operation at tt (commit 174143a, block benches with the package): the stage draws
-4.66 mA (CG 1.92 mA, CS pair 2.44 mA, cell 0.15 mA), rf_in sits at 0.38 V, the gain is 18.46 dB,
-the balance +0.78 dB and +2.8 degrees, s11 -12.1 dB, NF 3.93 dB and IIP3 +8.6 dBm.
+Normal operation at tt (commit 6a33807, block benches with the package): the stage draws 4.65 mA
+(CG 1.94 mA, CS pair 2.41 mA, cell and servo 0.3 mA), rf_in sits at 0.39 V, the gain is
+18.51 dB, the balance -0.38 dB and +2.1 degrees, s11 -11.8 dB, NF 3.89 dB and IIP3 +9.9 dBm.
 
 Block benches
 ~~~~~~~~~~~~~
@@ -669,50 +676,46 @@ it has no unity crossing and no phase margin; the bench prints the loop gain and
 frequency instead.
 
 Results over the corners and crossings
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Commit 174143a, block benches with the package (input_op, input_ac, input_noise, input_loop,
-input_even, input_enable, input_gm_loop). The common part is the worst over 10 and 870 MHz and
--40, 27 and 85 C.
+Commit 6a33807, block benches with the package (input_op, input_ac, input_noise, input_loop,
+input_even, input_gm_loop). The common part is the worst over 10 and 870 MHz and -40, 27 and
+85 C.
 
 ==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
 Corner          Stage mA  Gain dB  Balance    Balance    s11    NF dB   Common    Drain    Cell
                                    dB         degrees    dB             part dBc  loop PM  loop dB
 ==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
-tt              4.66      18.46    +0.78      +2.8       -12.1  3.93    -49.4     66.2     -4.5
-ss_cold         3.44      19.39    +0.53      +2.4       -11.8  3.24    -47.1     54.4     -3.0
-ff_hot          6.27      17.29    +2.13      +2.5       -12.8  4.65    -52.9     90.5     -5.4
-ss_hot_lowv     4.55      17.37    +0.03      +8.8       -12.8  4.99    -50.1     51.2     -6.8
-ff_cold_highv   5.63      19.17    +1.65      -6.6       -11.6  3.01    -49.3     94.5     -2.4
-ff_hot_lowv     4.01      17.44    +2.39      -3.8       -11.2  4.64    -46.2     83.9     -5.2
-tt_cold_lowv    4.03      18.84    +1.09      +2.6       -12.3  3.35    -46.9     68.2     -3.1
+tt              4.65      18.51    -0.38      +2.1       -11.8  3.89    -49.1     59.3     -4.5
+ss_cold         3.44      19.29    -0.60      +0.8       -11.5  3.20    -47.9     50.3     -3.0
+ff_hot          6.21      17.49    +0.79      +2.7       -12.4  4.55    -49.1     79.4     -5.4
+ss_hot_lowv     4.55      17.27    -0.87      +7.8       -12.5  4.99    -48.0     48.2     -6.8
+ff_cold_highv   5.56      19.56    -0.15      -6.7       -11.1  2.88    -48.8     82.6     -2.4
+ff_hot_lowv     3.97      17.48    +0.98      -4.6       -11.1  4.50    -47.9     73.9     -5.2
+tt_cold_lowv    4.03      18.92    -0.17      +2.1       -11.8  3.30    -48.0     60.8     -3.1
 ==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
 
-rf_in sits between 0.32 and 0.43 V. A supply ramp of 2 us with en tied to the supply starts the
-cell at every corner and crossing (vg within 5 % of its final value at most 0.7 us after the
-ramp ends, scratch deck), and after en rises rf_in settles in 0.6 to 1.8 us (input_enable). With en
-low the stage draws 0.2 uA at tt.
+rf_in sits between 0.32 and 0.43 V and the stage IIP3 between +6.8 and +12.0 dBm. A supply ramp
+of 2 us with en tied to the supply starts the cell at every corner and crossing (vg within 5 % of
+its final value at most 0.7 us after the ramp ends, scratch deck), and after en rises rf_in
+settles in 0.6 to 1.8 us (input_enable). With en low the stage draws 18 nA at tt.
 
-In the chain, gain gives gain_max_db of 15.75 dB at ss_hot_lowv and 20.02 dB at ff_cold_highv
-(16.6 and 19.82 dB before), so the spread over the crossings grew.
-
-Several targets are missed. The balance is within 0.3 dB only at ss_hot_lowv and ss_cold, and
-within 3 degrees at five of the seven, with +2.39 dB at ff_hot_lowv and +8.8 degrees at
-ss_hot_lowv the worst. The stage gain spans 2.1 dB. NF at tt is 3.93 dB, over the 3.79 dB of the
-stage it replaces. Mpb sits at the edge of triode (saturation margin -0.07 V at ss_hot_lowv,
--0.04 V at ff_hot, +0.02 V at tt, input_op).
+Several targets are missed. The balance is within 0.3 dB at two of the seven cases and within
+3 degrees at four, with +0.98 dB at ff_hot_lowv and +7.8 degrees at ss_hot_lowv the worst. The
+stage gain spans 2.3 dB against 1 dB. Mpb sits at the edge of triode (saturation margin -0.07 V
+at ss_hot_lowv, -0.04 V at ff_hot, +0.02 V at tt, input_op).
 
 Why the balance does not hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The constant-gm cell does not hold gm times R at this density. In an operating point of the
-final cell the diode side's gm times Rgm is 0.40 at tt, 0.29 at ss_hot_lowv and 0.54 at
-ff_cold_highv. Its diode side carries 5 kohm of source resistance to sit at the CG's source level, and so
-does the wide side, which takes the loop gain to -2.4 to -6.8 dB (input_gm_loop) and makes the
-current sensitive to every difference between the sides. The wide side's drain-source voltage is 0.44 to
-0.67 V below the diode side's, and at L = 0.15 um the CG's output conductance is 0.55 of its
-current per volt at tt, so that difference shifts the threshold by about as much as the
-resistor's drop.
+The constant-gm cell does not hold gm times R at this density. In an operating point of the cell
+(commit 174143a) the diode side's gm times Rgm is 0.40 at tt, 0.29 at ss_hot_lowv and 0.54 at
+ff_cold_highv. Its diode side carries 5 kohm of source resistance to sit at the CG's source
+level, and so does the wide side, which takes the loop gain to -2.4 to -6.8 dB (input_gm_loop)
+and makes the current sensitive to every difference between the sides. The wide side's
+drain-source voltage is 0.44 to 0.67 V below the diode side's, and at L = 0.15 um the CG's output
+conductance is 0.55 of its current per volt at tt, so that difference shifts the threshold by
+about as much as the resistor's drop.
 
 Nor does the CG's gain follow its gm. With the CG's replica current swept from 40 to 110 uA at
 tt, ss_hot_lowv and ff_cold_highv (scratch deck, old stage, 50 ohm port without the package), the
@@ -723,11 +726,12 @@ gain more than the current does. Wide sides of K = 8 and K = 2 (each with Rgm se
 current at tt) moved the balance by at most 0.07 dB and 0.30 dB, with the same pattern over the
 corners.
 
-The CS gain falls at the ff corners. The CS pair's output conductance is 5.7 mS at tt, 10.3 mS at
-ff_hot, 13.4 mS at ff_cold_highv and 3.5 mS at ss_hot_lowv, against 7.1 mS for RLcs, so in_n's
-impedance runs from 94 to 49 ohm, and the balance is +1.6 to +2.4 dB at every ff corner and
-crossing and -0.7 to +0.8 dB elsewhere. The phase error follows the passives and the temperature,
--6.6 to +8.8 degrees, as it did before (-8.8 to +7.5 degrees for the old stage with the package).
+The CS gain fell at the ff corners. With the PMOS at L = 0.15 um the CS pair's output conductance
+was 5.7 mS at tt, 10.3 mS at ff_hot, 13.4 mS at ff_cold_highv and 3.5 mS at ss_hot_lowv, against
+7.1 mS for RLcs, and the balance was +1.6 to +2.4 dB at every ff corner and crossing and -0.7 to
++0.8 dB elsewhere. At L = 0.16 um that split narrows to 1.9 dB, and the load and the output trim
+centre it. The phase error follows the passives and the temperature, -6.7 to +7.8 degrees, as it
+did before (-8.8 to +7.5 degrees for the old stage with the package).
 
 The even-order null needs CG current. With the cell set for 1.75 mA at tt (commit 9fce92a) the CG
 ran at 1.24 mA at ss_cold and 1.41 mA at tt_cold_lowv, and the common part rose to -44.9, -44.3
@@ -741,30 +745,53 @@ Designs tried, with the package (block benches or scratch decks run the same way
 Design                                        Balance dB      Balance deg     Common   NF tt    Gain
                                                                               part     dB       span dB
 ============================================  ==============  ==============  =======  =======  =====
-old stage, ideal 50 uA ibias                  +0.27 to +1.77  -8.8 to +7.5    -47.5    3.79     2.04
+old stage, ideal 50 uA ibias                  +0.27 to +1.77  -8.8 to +7.5    -47.5             2.04
 cell 1.75 mA at tt, CS servo (9fce92a)        -0.66 to +1.98  -8.1 to +8.2    -43.5    3.88     1.91
 as above, CS PMOS at L = 0.18 um              -1.65 to -0.10  +1.4 to +11.1   -41.2             2.90
-cell 1.92 mA at tt, servo at 1/27 (174143a)   +0.03 to +2.39  -6.6 to +8.8    -46.2    3.93     2.10
+cell 1.92 mA at tt, sense 3 um (174143a)      +0.03 to +2.39  -6.6 to +8.8    -46.2    3.93     2.10
 as above, cell mirror L = 1 um, 64 um         -0.24 to +2.12  -7.0 to +8.9    -44.2             1.84
+as 174143a, CS PMOS at L = 0.17 um            -0.53 to +1.06  -0.6 to +11.2   -44.0             2.67
+as 174143a, CS PMOS at L = 0.16 um            -0.29 to +1.59  -3.3 to +10.2   -47.4             2.29
+L = 0.16 um, RLcg 700 ohm, Cinp (6a33807)     -0.87 to +0.98  -6.7 to +7.8    -47.9    3.89     2.29
 ============================================  ==============  ==============  =======  =======  =====
 
-The L = 0.18 um PMOS narrows the magnitude spread to 1.55 dB, since its output conductance falls,
-but loses the 870 MHz null (-41.2 dBc at ff_cold_highv). The L = 1 um mirror takes Mpb out of
-triode (0.06 V of margin at ss_hot_lowv) but spreads the cell current from 1.22 mA (ss_cold) to
-2.69 mA (ff_hot), and the common part at ss_cold rises to -44.2 dBc. A CG cascode with its gate
-held at a fixed 1.45 V, tried early in a scratch deck without the package, widened the balance
-to -3.1 to +3.9 dB.
+The old stage's NF without the package was 3.79 dB at tt. The L = 0.18 um PMOS loses the 870 MHz
+null (-41.2 dBc at ff_cold_highv). The L = 1 um mirror takes Mpb out of triode (0.06 V of margin
+at ss_hot_lowv) but spreads the cell current from 1.22 mA (ss_cold) to 2.69 mA (ff_hot), and the
+common part at ss_cold rises to -44.2 dBc. A CG cascode with its gate held at a fixed 1.45 V,
+tried early in a scratch deck without the package, widened the balance to -3.1 to +3.9 dB. The
+L = 0.16 um PMOS raised the drain loop's gain, and its margin at ss_hot_lowv fell from 51.2 to
+46.0 degrees; Rbn of 3 kohm in place of 3.9 kohm restores 48.2 degrees for 0.03 dB of NF at tt.
 
 What would meet the balance is a CS side whose output conductance does not follow the process,
 a cascode on the CS pair or a longer PMOS with its null restored, and a CG whose gain is set by
 gm and RLcg, a cascoded CG with headroom at 1.7 V. Neither fits the present even-order null
 without a new design of the null.
 
+Chain noise at ss_hot_lowv
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The old stage's currents rose with ibias at ss_hot_lowv (72 uA, 1.45 times tt), which gave the
+chain gain and lowered its noise there. The cell holds the CG current near its tt value, and the
+chain's NF at ss_hot_lowv rose (noise bench, trim searched and held; gain bench's maximum gain):
+
+=========================  =====  ============  ============  ==============
+Design                     Trim   NF 27 C (dB)  NF 85 C (dB)  Gain (dB)
+=========================  =====  ============  ============  ==============
+old stage                  1                    6.48          16.6
+9fce92a                    3      5.91          6.70          16.07
+174143a                    2      6.19          7.04          15.75
+3dde3d1                    2      6.24          7.09
+=========================  =====  ============  ============  ==============
+
+The maximum gain at ff_cold_highv was 19.91 dB with 9fce92a and 20.02 dB with 174143a (19.82 dB
+before).
+
 Off-state current at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An operating point with en low at ff_hot gives 35.8 uA in the input stage, the old stage and the
-new one alike. The four 600 um PMOS devices leak from vdd into in_n with their gates at vdd, and
-in_n settles near 0.29 V where the off NMOS device leaks as much. input_enable gives 35.8 uA at
-ff_hot and 25.2 uA at ff_hot_lowv, against 0.2 uA at tt. An opening switch on the low-threshold
-cell mirror's sources did not change it.
+An operating point with en low at ff_hot gives 35.8 uA in the input stage with the PMOS at
+L = 0.15 um, the old stage and the new one alike. The four 600 um PMOS devices leak from vdd into
+in_n with their gates at vdd, and in_n settles near 0.29 V where the off NMOS device leaks as
+much. At L = 0.16 um input_enable gives 9.8 uA at ff_hot and 7.1 uA at ff_hot_lowv, against 18 nA
+at tt. An opening switch on the low-threshold cell mirror's sources did not change it.
