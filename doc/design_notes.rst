@@ -782,10 +782,22 @@ old stage                  1                    6.48          16.6
 9fce92a                    3      5.91          6.70          16.07
 174143a                    2      6.19          7.04          15.75
 3dde3d1                    2      6.24          7.09
+6a33807                    2      6.27          7.12          15.68
+CS servo on ibias          2      6.01          6.63          16.46
 =========================  =====  ============  ============  ==============
 
-The maximum gain at ff_cold_highv was 19.91 dB with 9fce92a and 20.02 dB with 174143a (19.82 dB
-before).
+The maximum gain at ff_cold_highv was 19.91 dB with 9fce92a, 20.02 dB with 174143a and 20.45 dB
+with 6a33807 (19.82 dB before), so the chain's gain over the crossings spans 4.8 dB.
+
+The last row is 6a33807 with the servo's reference taken from ibias (through the old ibias diode
+and PMOS mirror, 110 um at L = 1 um in place of Mpz) rather than from the cell, so the CS current
+follows the bias block's current as the old stage's did, run from a hand-edited netlist and not
+committed. Its maximum gain at ff_cold_highv is 20.13 dB. In scratch runs of the block with the
+bias block's ibias_input at each corner, it gives a stage gain of 17.56 to 19.26 dB, a stage NF
+of 4.62 dB at ss_hot_lowv against 4.99 dB and a common part of -46.9 dBc or lower, but a balance
+of -2.13 dB and +7.1 degrees at ss_hot_lowv (-0.19 to +0.79 dB elsewhere). The cell's reference
+is kept, since the balance is this revision's target; the choice trades the balance at
+ss_hot_lowv against 0.5 dB of the chain's NF there.
 
 Off-state current at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
