@@ -673,7 +673,10 @@ the ideal 50 uA on ibias, since ibias no longer sets any current of the stage. T
 benches/blocks/input_gm_loop.sp opens Rloop with an alter and closes the cell's loop through a
 copy of it and Tian's probe at vg. The cell's loop feeds back positively with a gain under one, so
 it has no unity crossing and no phase margin; the bench prints the loop gain and its peak over
-frequency instead.
+frequency instead. The new bench benches/blocks/input_ramp.sp ramps the board supply over 2 us
+with en tied to it and prints when vg reaches 95 % of its final value. Neither new bench is in the
+project's bench list yet; their figures here come from plain ngspice runs with signoff's corner
+settings.
 
 Results over the corners and crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -696,8 +699,8 @@ tt_cold_lowv    4.03      18.92    -0.17      +2.1       -11.8  3.30    -48.0   
 ==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
 
 rf_in sits between 0.32 and 0.43 V and the stage IIP3 between +6.8 and +12.0 dBm. A supply ramp
-of 2 us with en tied to the supply starts the cell at every corner and crossing (vg within 5 % of
-its final value at most 0.7 us after the ramp ends, scratch deck), and after en rises rf_in
+of 2 us with en tied to the supply starts the cell at every corner and crossing (input_ramp, vg
+within 5 % of its final value 0.01 to 0.67 us after the ramp ends), and after en rises rf_in
 settles in 0.6 to 1.8 us (input_enable). With en low the stage draws 18 nA at tt.
 
 Several targets are missed. The balance is within 0.3 dB at two of the seven cases and within
