@@ -570,7 +570,7 @@ C {devices/lab_pin.sym} 6020 -270 0 1 {name=lgm3 lab=gm_source}
 C {devices/lab_pin.sym} 6020 -300 0 1 {name=lgm4 lab=vss}
 T {constant-gm cell, wide side
 8 CG fingers, 4 x the diode side;
-the cell sets 80 uA at tt, and the CG
+the cell sets 86 uA at tt, and the CG
 needs 1.9 mA for its even-order null} 6060 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6020 0 0 0 {name=Rgm
 W=5.73
