@@ -620,7 +620,8 @@ no DC current in simulation.
 
 The supply impedance that the die sees at tt (supply_impedance bench):
 
-==========  =============  =============
+==========  =============  ======
+
 Frequency   With the cell  Package alone
 ==========  =============  =============
 10 MHz      0.51 ohm       0.51 ohm
@@ -705,3 +706,221 @@ From these runs the part needs a supply impedance of at most 0.3 ohm at 10 MHz, 
 loses 0.34 dB of IIP3 at tt against an ideal supply. At 870 MHz its own decoupling holds the die's
 rails at 0.6 ohm, and 10 nH in the vdd lead (55 ohm at 870 MHz, the most that was run) costs nothing
 against the 1 nH bond wire alone.
+=======
+Input stage bias from a constant-gm cell
+----------------------------------------
+
+This design was built and run in commits 9fce92a to 6a33807 and then taken out again, so the input
+stage is still the current-reuse stage described above. It brought the balance at ff_cold_highv from
++1.50 dB and -12.2 degrees to -0.15 dB and -6.7 degrees, but met the 0.3 dB and 3 degree budget at only
+two of the seven cases, spread the chain's maximum gain over the crossings from 3.56 to 4.8 dB, and
+raised the chain's NF at ss_hot_lowv from 6.48 to 7.12 dB, further from the 6 dB limit. The sections
+below describe it as it was run.
+
+The CG device ran near strong inversion and the PMOS CS devices near weak inversion, both biased
+from the beta multiplier's current, and the CS mirror gave 2.9 mA from a ratio meant for 2.0 mA
+because in_n sat 0.21 V below the reference diode's drain. In the chain the stage's currents
+followed ibias_input, which the bias block sets to 35 uA at ff_cold_highv and 72 uA at
+ss_hot_lowv. Fed the same way in a scratch run of the block, the old stage drew 6.4 mA in its CS
+pair at ff_hot and 1.3 mA at ss_cold, and 2.3 mA in its CG at ss_hot_lowv, past the current
+where the CG's gain peaks.
+
+Design
+~~~~~~
+
+The CG gate now comes from a constant-gm cell built of the CG's own device, and the CS current is
+held by a servo to a copy of the cell's current. ibias only kicks the cell at start-up, so no
+current of the stage follows it.
+
+=============  ===============================  ===================================================
+Device         Size                             Reason
+=============  ===============================  ===================================================
+Mrep           2 fingers of the CG, 2.08 um,    diode side of the cell, at the CG's finger and
+               L = 0.15 um                      density; its gate is vg, which drives the CG
+Rrep1 to 5     5 x 1 kohm in series             puts the diode side's source at the CG's source
+                                                level (25 x the 200 ohm sink)
+Mgm            8 fingers, 8.32 um, L = 0.15 um  wide side, K = 4
+Rgm            W = 5.73 um, L = 10 um           the cell's resistor, a strip of RLcg's width,
+                                                set for 1.9 mA in the CG at tt
+Rgmdeg1 to 5   5 x 1 kohm in series             the wide side's copy of Rrep1 to Rrep5
+Mpa, Mpb       pfet_01v8_lvt, 32 um, L = 2 um   cell mirror; the standard PMOS needs about 1.2 V
+                                                of source-gate voltage at L = 1 um, which leaves
+                                                the wide side in triode
+Rloop          W = 5.73 um, L = 2 um            about 180 ohm between Mpb and vg, the point where
+                                                the loop bench opens the cell's loop
+Mkick          2 um, L = 0.5 um                 start-up sense; sinks ibias once vg is up
+Mstart         1 um, L = 0.5 um                 start-up; ibias pulls its gate up and it pulls
+                                                the mirror gate pgm down while the cell is off
+Moffm          1 um                             off: pgm to vdd
+Mpz            pfet_01v8_lvt, 32 um, L = 2 um   CS reference, one copy of the cell current
+Mrm            3 um, L = 0.15 um                CS sense; its gate is cs_sense, the DC of Mcsn's
+                                                gate, so it carries about 1/28 of the CS current
+Mz             1.4 um, L = 0.15 um              turns the sense error into the current of the
+                                                Mpref diode; its gate sits near in_n's level, so
+                                                Mrm's drain does too
+Cz             11 pF                            the servo's dominant pole
+Moffz          1 um                             off: the servo node to vss
+Mcsp to Mcsp4  4 x 600 um, L = 0.16 um          at 0.15 um the PMOS output conductance doubles at
+                                                ff and the CS gain falls 2 dB against the CG's
+Mpref          12 fingers, L = 0.16 um          the servo's diode, at the CS length
+RLcg           2 x 700 ohm (L = 11 um)          CG load, set for balance at tt
+Cinp           MIM 7 um by 7 um, about 0.1 pF   sets the balance phase at tt near zero
+Rbn            3 kohm (L = 2.3 um)              drain loop's second pole at 29 MHz, for 48
+                                                degrees of margin at ss_hot_lowv
+=============  ===============================  ===================================================
+
+The servo compares Mrm's current with Mpz's copy of the cell current at cs_set and moves the
+current in the Mpref diode until they agree, so the CS current is a fixed multiple of the cell's
+current whatever in_n's level. Its loop passes through Rsense, the point where input_loop opens
+the drain loop, so input_loop's phase margin covers both loops.
+
+Normal operation at tt (commit 6a33807, block benches with the package): the stage draws 4.65 mA
+(CG 1.94 mA, CS pair 2.41 mA, cell and servo 0.3 mA), rf_in sits at 0.39 V, the gain is
+18.51 dB, the balance -0.38 dB and +2.1 degrees, s11 -11.8 dB, NF 3.89 dB and IIP3 +9.9 dBm.
+
+Block benches
+~~~~~~~~~~~~~
+
+Every input block bench now feeds the cell through benches/package.spice, its supply through
+package_supply and rf_in through package_rf, with the loads returned to the die's vss. They keep
+the ideal 50 uA on ibias, since ibias no longer sets any current of the stage. The new bench
+benches/blocks/input_gm_loop.sp opens Rloop with an alter and closes the cell's loop through a
+copy of it and Tian's probe at vg. The cell's loop feeds back positively with a gain under one, so
+it has no unity crossing and no phase margin; the bench prints the loop gain and its peak over
+frequency instead. The new bench benches/blocks/input_ramp.sp ramps the board supply over 2 us
+with en tied to it and prints when vg reaches 95 % of its final value. Neither new bench is in the
+project's bench list yet; their figures here come from plain ngspice runs with signoff's corner
+settings.
+
+Results over the corners and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 6a33807, block benches with the package (input_op, input_ac, input_noise, input_loop,
+input_even, input_gm_loop). The common part is the worst over 10 and 870 MHz and -40, 27 and
+85 C.
+
+==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
+Corner          Stage mA  Gain dB  Balance    Balance    s11    NF dB   Common    Drain    Cell
+                                   dB         degrees    dB             part dBc  loop PM  loop dB
+==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
+tt              4.65      18.51    -0.38      +2.1       -11.8  3.89    -49.1     59.3     -4.5
+ss_cold         3.44      19.29    -0.60      +0.8       -11.5  3.20    -47.9     50.3     -3.0
+ff_hot          6.21      17.49    +0.79      +2.7       -12.4  4.55    -49.1     79.4     -5.4
+ss_hot_lowv     4.55      17.27    -0.87      +7.8       -12.5  4.99    -48.0     48.2     -6.8
+ff_cold_highv   5.56      19.56    -0.15      -6.7       -11.1  2.88    -48.8     82.6     -2.4
+ff_hot_lowv     3.97      17.48    +0.98      -4.6       -11.1  4.50    -47.9     73.9     -5.2
+tt_cold_lowv    4.03      18.92    -0.17      +2.1       -11.8  3.30    -48.0     60.8     -3.1
+==============  ========  =======  =========  =========  =====  ======  ========  =======  ========
+
+rf_in sits between 0.32 and 0.43 V and the stage IIP3 between +6.8 and +12.0 dBm. A supply ramp
+of 2 us with en tied to the supply starts the cell at every corner and crossing (input_ramp, vg
+within 5 % of its final value 0.01 to 0.67 us after the ramp ends), and after en rises rf_in
+settles in 0.6 to 1.8 us (input_enable). With en low the stage draws 18 nA at tt.
+
+Several targets are missed. The balance is within 0.3 dB at two of the seven cases and within
+3 degrees at four, with +0.98 dB at ff_hot_lowv and +7.8 degrees at ss_hot_lowv the worst. The
+stage gain spans 2.3 dB against 1 dB. Mpb sits at the edge of triode (saturation margin -0.07 V
+at ss_hot_lowv, -0.04 V at ff_hot, +0.02 V at tt, input_op).
+
+Why the balance does not hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The constant-gm cell does not hold gm times R at this density. In an operating point of the cell
+(commit 174143a) the diode side's gm times Rgm is 0.40 at tt, 0.29 at ss_hot_lowv and 0.54 at
+ff_cold_highv. Its diode side carries 5 kohm of source resistance to sit at the CG's source
+level, and so does the wide side, which takes the loop gain to -2.4 to -6.8 dB (input_gm_loop)
+and makes the current sensitive to every difference between the sides. The wide side's
+drain-source voltage is 0.44 to 0.67 V below the diode side's, and at L = 0.15 um the CG's output
+conductance is 0.55 of its current per volt at tt, so that difference shifts the threshold by
+about as much as the resistor's drop.
+
+Nor does the CG's gain follow its gm. With the CG's replica current swept from 40 to 110 uA at
+tt, ss_hot_lowv and ff_cold_highv (scratch deck, old stage, 50 ohm port without the package), the
+CG gain peaked at 75 to 90 uA at 12.94, 11.66 and 14.07 dB, and fell beyond it as in_p neared the
+CG's triode edge, so no current brings ss_hot_lowv and ff_cold_highv within 2.4 dB of each other.
+Its output conductance (0.95 mS at tt against the 2.6 mS of RLcg) and the temperature set that
+gain more than the current does. Wide sides of K = 8 and K = 2 (each with Rgm set for the same
+current at tt) moved the balance by at most 0.07 dB and 0.30 dB, with the same pattern over the
+corners.
+
+The CS gain fell at the ff corners. With the PMOS at L = 0.15 um the CS pair's output conductance
+was 5.7 mS at tt, 10.3 mS at ff_hot, 13.4 mS at ff_cold_highv and 3.5 mS at ss_hot_lowv, against
+7.1 mS for RLcs, and the balance was +1.6 to +2.4 dB at every ff corner and crossing and -0.7 to
++0.8 dB elsewhere. At L = 0.16 um that split narrows to 1.9 dB, and the load and the output trim
+centre it. The phase error follows the passives and the temperature, -6.7 to +7.8 degrees, as it
+did before (-8.8 to +7.5 degrees for the old stage with the package).
+
+The even-order null needs CG current. With the cell set for 1.75 mA at tt (commit 9fce92a) the CG
+ran at 1.24 mA at ss_cold and 1.41 mA at tt_cold_lowv, and the common part rose to -44.9, -44.3
+and -43.5 dBc at ss_cold, tt_cold_lowv and ff_hot_lowv. Raising the cell to 1.92 mA at tt restored
+-46.2 dBc or lower everywhere, with the CG at 2.43 mA at ff_hot against 2.28 mA. Sense widths of
+2.2 and 2.8 um in place of 2.45 um moved the common part by under 1 dB.
+
+Designs tried, with the package (block benches or scratch decks run the same way):
+
+============================================  ==============  ==============  =======  =======  =====
+Design                                        Balance dB      Balance deg     Common   NF tt    Gain
+                                                                              part     dB       span dB
+============================================  ==============  ==============  =======  =======  =====
+old stage, ideal 50 uA ibias                  +0.27 to +1.77  -8.8 to +7.5    -47.5             2.04
+cell 1.75 mA at tt, CS servo (9fce92a)        -0.66 to +1.98  -8.1 to +8.2    -43.5    3.88     1.91
+as above, CS PMOS at L = 0.18 um              -1.65 to -0.10  +1.4 to +11.1   -41.2             2.90
+cell 1.92 mA at tt, sense 3 um (174143a)      +0.03 to +2.39  -6.6 to +8.8    -46.2    3.93     2.10
+as above, cell mirror L = 1 um, 64 um         -0.24 to +2.12  -7.0 to +8.9    -44.2             1.84
+as 174143a, CS PMOS at L = 0.17 um            -0.53 to +1.06  -0.6 to +11.2   -44.0             2.67
+as 174143a, CS PMOS at L = 0.16 um            -0.29 to +1.59  -3.3 to +10.2   -47.4             2.29
+L = 0.16 um, RLcg 700 ohm, Cinp (6a33807)     -0.87 to +0.98  -6.7 to +7.8    -47.9    3.89     2.29
+============================================  ==============  ==============  =======  =======  =====
+
+The old stage's NF without the package was 3.79 dB at tt. The L = 0.18 um PMOS loses the 870 MHz
+null (-41.2 dBc at ff_cold_highv). The L = 1 um mirror takes Mpb out of triode (0.06 V of margin
+at ss_hot_lowv) but spreads the cell current from 1.22 mA (ss_cold) to 2.69 mA (ff_hot), and the
+common part at ss_cold rises to -44.2 dBc. A CG cascode with its gate held at a fixed 1.45 V,
+tried early in a scratch deck without the package, widened the balance to -3.1 to +3.9 dB. The
+L = 0.16 um PMOS raised the drain loop's gain, and its margin at ss_hot_lowv fell from 51.2 to
+46.0 degrees; Rbn of 3 kohm in place of 3.9 kohm restores 48.2 degrees for 0.03 dB of NF at tt.
+
+What would meet the balance is a CS side whose output conductance does not follow the process,
+a cascode on the CS pair or a longer PMOS with its null restored, and a CG whose gain is set by
+gm and RLcg, a cascoded CG with headroom at 1.7 V. Neither fits the present even-order null
+without a new design of the null.
+
+Chain noise at ss_hot_lowv
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The old stage's currents rose with ibias at ss_hot_lowv (72 uA, 1.45 times tt), which gave the
+chain gain and lowered its noise there. The cell holds the CG current near its tt value, and the
+chain's NF at ss_hot_lowv rose (noise bench, trim searched and held; gain bench's maximum gain):
+
+=========================  =====  ============  ============  ==============
+Design                     Trim   NF 27 C (dB)  NF 85 C (dB)  Gain (dB)
+=========================  =====  ============  ============  ==============
+old stage                  1                    6.48          16.6
+9fce92a                    3      5.91          6.70          16.07
+174143a                    2      6.19          7.04          15.75
+3dde3d1                    2      6.24          7.09
+6a33807                    2      6.27          7.12          15.68
+CS servo on ibias          2      6.01          6.63          16.46
+=========================  =====  ============  ============  ==============
+
+The maximum gain at ff_cold_highv was 19.91 dB with 9fce92a, 20.02 dB with 174143a and 20.45 dB
+with 6a33807 (19.82 dB before), so the chain's gain over the crossings spans 4.8 dB.
+
+The last row is 6a33807 with the servo's reference taken from ibias (through the old ibias diode
+and PMOS mirror, 110 um at L = 1 um in place of Mpz) rather than from the cell, so the CS current
+follows the bias block's current as the old stage's did, run from a hand-edited netlist and not
+committed. Its maximum gain at ff_cold_highv is 20.13 dB. In scratch runs of the block with the
+bias block's ibias_input at each corner, it gives a stage gain of 17.56 to 19.26 dB, a stage NF
+of 4.62 dB at ss_hot_lowv against 4.99 dB and a common part of -46.9 dBc or lower, but a balance
+of -2.13 dB and +7.1 degrees at ss_hot_lowv (-0.19 to +0.79 dB elsewhere). The cell's reference
+is kept, since the balance is this revision's target; the choice trades the balance at
+ss_hot_lowv against 0.5 dB of the chain's NF there.
+
+Off-state current at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An operating point with en low at ff_hot gives 35.8 uA in the input stage with the PMOS at
+L = 0.15 um, the old stage and the new one alike. The four 600 um PMOS devices leak from vdd into
+in_n with their gates at vdd, and in_n settles near 0.29 V where the off NMOS device leaks as
+much. At L = 0.16 um input_enable gives 9.8 uA at ff_hot and 7.1 uA at ff_hot_lowv, against 18 nA
+at tt. An opening switch on the low-threshold cell mirror's sources did not change it.

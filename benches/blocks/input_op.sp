@@ -1,22 +1,26 @@
 ingavar_input block bench, operating point and margins
 .include build/cells/ingavar_input.spice
+.include benches/package.spice
 
-vdd vdd 0 {vdd}
+* board supply through the package
+vsupply supply 0 {vdd}
+xpackage_supply supply vdd vss package_supply
 ibias vdd ibias 50u
 ven en 0 {vdd}
 
 * 50 ohm port through the off-chip coupling capacitor
 vsrc src 0 0
 rsrc src port 50 temp=16.85
-cport port rf_in 100p
+cport port rf_lead 100p
+xpackage_rf rf_lead rf_in vss package_rf
 
-xdut vdd 0 rf_in in_p in_n ibias en ingavar_input
+xdut vdd vss rf_in in_p in_n ibias en ingavar_input
 
 * DMGTR coupling capacitors and the wire to them
-xload_p in_p 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-xload_n in_n 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-cwire_p in_p 0 20f
-cwire_n in_n 0 20f
+xload_p in_p vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+xload_n in_n vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+cwire_p in_p vss 20f
+cwire_n in_n vss 20f
 
 .control
 set num_threads=1
@@ -28,7 +32,7 @@ let in_n_v = v(in_n)
 let cg_gate_v = v(xdut.vg)
 let ibias_v = v(ibias)
 let cs_gate_v = v(xdut.cs_gp)
-let supply_ma = -i(vdd)*1e3
+let supply_ma = -i(vsupply)*1e3
 let block_ma = supply_ma - 0.05
 let cg_ma = @m.xdut.xmcg.msky130_fd_pr__nfet_01v8[id]*1e3
 let cs_ma = abs(@m.xdut.xmcsp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmcsp2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmcsp3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmcsp4.msky130_fd_pr__pfet_01v8[id])*1e3
