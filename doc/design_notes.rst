@@ -713,7 +713,7 @@ Input stage bias from a constant-gm cell
 This design was built and run in commits 9fce92a to 6a33807 and then taken out again, so the input
 stage is still the current-reuse stage described above. It brought the balance at ff_cold_highv from
 +1.50 dB and -12.2 degrees to -0.15 dB and -6.7 degrees, but met the 0.3 dB and 3 degree budget at only
-two of the seven cases, spread the chain's maximum gain over the crossings from 3.56 to 4.8 dB, and
+two of the seven cases, widened the chain's maximum gain between ss_hot_lowv and ff_cold_highv from 16.60 to 19.82 dB to 15.68 to 20.45 dB, and
 raised the chain's NF at ss_hot_lowv from 6.48 to 7.12 dB, further from the 6 dB limit. The sections
 below describe it as it was run.
 
