@@ -75,8 +75,24 @@ def test_gain_records(tmp_path):
     figures = cli.gain(tmp_path)
     assert figures["step_max_db"] == pytest.approx(2.0, abs=1e-6)
     assert figures["gain_max_db"] == pytest.approx(14.5, abs=1e-6)
+    assert figures["gain_trim3_db"] == pytest.approx(14.5, abs=1e-6)
+    assert figures["gain_trim7_db"] == pytest.approx(15.0, abs=1e-6)
+    assert figures["gain_trim_span_db"] == pytest.approx(0.5, abs=1e-6)
     (tmp_path / "gain.txt").write_text("\n".join(line for line in lines if not line.startswith("output5:3 ")))
     with pytest.raises(records.RecordError, match="missing output5:3"):
         cli.gain(tmp_path)
     with pytest.raises(records.RecordError, match="no such record"):
         cli.gain(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("first, second", [(16.2, 17.9), (17.9, 16.2)])
+def test_trim_span_in_either_order(first, second):
+    figures = steps.trim_gains({1: first, 4: 17.0, 7: second})
+    assert figures["gain_trim1_db"] == pytest.approx(first)
+    assert figures["gain_trim7_db"] == pytest.approx(second)
+    assert figures["gain_trim_span_db"] == pytest.approx(1.7)
+
+
+def test_trim_span_of_no_codes_fails():
+    with pytest.raises(ValueError, match="no trim codes"):
+        steps.trim_gains({})

@@ -20,7 +20,9 @@ def gain(folder):
         table = {code: 20 * np.log10(figures[f"output{trim}:{code}"] / figures[f"input{trim}:{code}"]) for code in range(16)}
         by_trim[trim] = steps.gain_steps(table)
         print(f"trim {trim}: " + " ".join(f"{name} {value:.4f}" for name, value in by_trim[trim].items()))
-    return steps.worst_over_trims(by_trim)
+    figures = steps.worst_over_trims(by_trim)
+    figures.update(steps.trim_gains({trim: table["gain_max_db"] for trim, table in by_trim.items()}))
+    return figures
 
 
 def noise_figure(folder):

@@ -37,3 +37,12 @@ def worst_over_trims(figures_by_trim):
         "step_max_db": max(table["step_max_db"] for table in tables),
         "hold_dev_db": max(table["hold_dev_db"] for table in tables),
     }
+
+
+def trim_gains(gain_by_trim):
+    """Gain at code 0 for each trim code {trim: dB}, and its span over the codes."""
+    if not gain_by_trim:
+        raise ValueError("no trim codes to take the span of")
+    figures = {f"gain_trim{trim}_db": gain for trim, gain in sorted(gain_by_trim.items())}
+    figures["gain_trim_span_db"] = max(gain_by_trim.values()) - min(gain_by_trim.values())
+    return figures
