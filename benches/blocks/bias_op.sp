@@ -1,8 +1,10 @@
 ingavar_bias operating point, trim codes and power-down
 .include build/cells/ingavar_bias.spice
+.include benches/package.spice
 .param vdd=1.8
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+xpackage supply vdd vss package_supply
 ven en_drive 0 {vdd}
 ren en_drive en 100
 vtrim0 trim0_drive 0 0
@@ -12,28 +14,28 @@ rtrim0 trim0_drive trim0 100
 rtrim1 trim1_drive trim1 100
 rtrim2 trim2_drive trim2 100
 
-xdut vdd 0 en trim0 trim1 trim2 ibias_input ibias_dmgtr ibias_buffer ibias_detector vaux vcas_aux vcm_main ingavar_bias
+xdut vdd vss en trim0 trim1 trim2 ibias_input ibias_dmgtr ibias_buffer ibias_detector vaux vcas_aux vcm_main ingavar_bias
 
 * receiving diodes, one per bias pin
 vsense_input ibias_input load_input 0
 vsense_dmgtr ibias_dmgtr load_dmgtr 0
 vsense_buffer ibias_buffer load_buffer 0
 vsense_detector ibias_detector load_detector 0
-xload_input load_input load_input 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_buffer load_buffer load_buffer 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_detector load_detector load_detector 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_input load_input load_input vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_buffer load_buffer load_buffer vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_detector load_detector load_detector vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DMGTR main pair at DC, its tail and the tail's mirror diode on ibias_dmgtr
-xload_dmgtr load_dmgtr load_dmgtr 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-xtail tail load_dmgtr 0 0 sky130_fd_pr__nfet_01v8 W=480 L=1 nf=30 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-xmain_p mid vcm_main tail 0 sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-xmain_n mid vcm_main tail 0 sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-vmid mid 0 {vdd-0.114}
+xload_dmgtr load_dmgtr load_dmgtr vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xtail tail load_dmgtr vss vss sky130_fd_pr__nfet_01v8 W=480 L=1 nf=30 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xmain_p mid vcm_main tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xmain_n mid vcm_main tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+vmid mid vss {vdd-0.114}
 
 * gate loads of the DMGTR pairs and cascodes
-xload_vaux vaux 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
-xload_vcas vcas_aux 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
-xload_vcm vcm_main 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+xload_vaux vaux vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+xload_vcas vcas_aux vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+xload_vcm vcm_main vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 
 .control
 set num_threads=1
@@ -86,7 +88,8 @@ let headroom_mp_out_input_mv = 1000*(abs(@m.xdut.xmp_out_input.msky130_fd_pr__pf
 let headroom_mp_out_dmgtr_mv = 1000*(abs(@m.xdut.xmp_out_dmgtr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_dmgtr.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_out_buffer_mv = 1000*(abs(@m.xdut.xmp_out_buffer.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_buffer.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_out_detector_mv = 1000*(abs(@m.xdut.xmp_out_detector.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_detector.msky130_fd_pr__pfet_01v8[vdsat]))
-let headroom_mp_vcm_mv = 1000*(abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8[vdsat]))
+let headroom_mp_vcm_mv = 1000*(abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let headroom_mn_vcm_feed_mv = 1000*(abs(@m.xdut.xmn_vcm_feed.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_vcm_feed.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mp_beta_mirror_mv = 1000*(abs(@m.xdut.xmp_beta_mirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_beta_mirror.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mn_beta_wide_mv = 1000*(abs(@m.xdut.xmn_beta_wide.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_beta_wide.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mp_aux_feed_mv = 1000*(abs(@m.xdut.xmp_aux_feed.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_aux_feed.msky130_fd_pr__pfet_01v8[vdsat]))
@@ -94,7 +97,25 @@ let headroom_mn_aux_share_mv = 1000*(abs(@m.xdut.xmn_aux_share.msky130_fd_pr__nf
 let headroom_mn_aux_vgs_mv = 1000*(abs(@m.xdut.xmn_aux_vgs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_aux_vgs.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mp_cas_mv = 1000*(abs(@m.xdut.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mn_aux_follow_mv = 1000*(abs(@m.xdut.xmn_aux_follow.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_aux_follow.msky130_fd_pr__nfet_01v8[vdsat]))
-print headroom_mp_out_input_mv headroom_mp_out_dmgtr_mv headroom_mp_out_buffer_mv headroom_mp_out_detector_mv headroom_mp_vcm_mv headroom_mp_beta_mirror_mv headroom_mn_beta_wide_mv headroom_mp_aux_feed_mv headroom_mn_aux_share_mv headroom_mn_aux_vgs_mv headroom_mn_aux_follow_mv headroom_mp_cas_mv
+print headroom_mn_vcm_feed_mv headroom_mp_out_input_mv headroom_mp_out_dmgtr_mv headroom_mp_out_buffer_mv headroom_mp_out_detector_mv headroom_mp_vcm_mv headroom_mp_beta_mirror_mv headroom_mn_beta_wide_mv headroom_mp_aux_feed_mv headroom_mn_aux_share_mv headroom_mn_aux_vgs_mv headroom_mn_aux_follow_mv headroom_mp_cas_mv
+
+
+* least headroom of the sources and the tail here
+let least = 1000*tail_margin
+let least = min(least, headroom_mn_vcm_feed_mv)
+let least = min(least, headroom_mp_out_input_mv)
+let least = min(least, headroom_mp_out_dmgtr_mv)
+let least = min(least, headroom_mp_out_buffer_mv)
+let least = min(least, headroom_mp_out_detector_mv)
+let least = min(least, headroom_mp_vcm_mv)
+let least = min(least, headroom_mp_beta_mirror_mv)
+let least = min(least, headroom_mn_beta_wide_mv)
+let least = min(least, headroom_mp_aux_feed_mv)
+let least = min(least, headroom_mn_aux_share_mv)
+let least = min(least, headroom_mn_aux_vgs_mv)
+let least = min(least, headroom_mn_aux_follow_mv)
+let least = min(least, headroom_mp_cas_mv)
+set least_sources = "$&least"
 
 * trim codes
 foreach code 0 1 2 3 4 5 6 7
@@ -125,6 +146,15 @@ let headroom_mp_dac_0_mv = 1000*(abs(@m.xdut.xmp_dac_0.msky130_fd_pr__pfet_01v8_
 let headroom_mp_dac_1_mv = 1000*(abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_2_mv = 1000*(abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print headroom_mp_base_mv headroom_mp_dac_0_mv headroom_mp_dac_1_mv headroom_mp_dac_2_mv
+
+* least headroom over every source at code 7
+let least = $least_sources
+let least = min(least, headroom_mp_base_mv)
+let least = min(least, headroom_mp_dac_0_mv)
+let least = min(least, headroom_mp_dac_1_mv)
+let least = min(least, headroom_mp_dac_2_mv)
+let headroom_min = least/1000
+echo "headroom_min_v = $&headroom_min"
 
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
