@@ -134,13 +134,23 @@ foreach code 0 1 2 3 4 5 6 7
   echo "trim$code vaux_v = $&v(vaux)"
   echo "trim$code vcas_aux_v = $&v(vcas_aux)"
   echo "trim$code replica_ua = $&replica_code_ua"
+  let tail_code_ua = 1e6*i(vsense_dmgtr)
+  echo "trim$code ibias_dmgtr_ua = $&tail_code_ua"
+  if $code = 0
+    let headroom_mp_tail_dac_0_mv = 1000*(abs(@m.xdut.xmp_tail_dac_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_0.msky130_fd_pr__pfet_01v8[vdsat]))
+    let headroom_mp_tail_dac_1_mv = 1000*(abs(@m.xdut.xmp_tail_dac_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_1.msky130_fd_pr__pfet_01v8[vdsat]))
+    let headroom_mp_tail_dac_2_mv = 1000*(abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vdsat]))
+    print headroom_mp_tail_dac_0_mv headroom_mp_tail_dac_1_mv headroom_mp_tail_dac_2_mv
+    let least_tail = min(headroom_mp_tail_dac_0_mv, min(headroom_mp_tail_dac_1_mv, headroom_mp_tail_dac_2_mv))
+    set least_tail_dac = "$&least_tail"
+  end
   if $code = 4
     let headroom_mp_base_code4_mv = 1000*(abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     echo "headroom_mp_base_code4_mv = $&headroom_mp_base_code4_mv"
   end
 end
 
-* trim sources at code 7, where every one is on
+* trim sources at code 7, where every one is on, and the tail DAC's at code 0
 let headroom_mp_base_mv = 1000*(abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_0_mv = 1000*(abs(@m.xdut.xmp_dac_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_1_mv = 1000*(abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -148,7 +158,7 @@ let headroom_mp_dac_2_mv = 1000*(abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_
 print headroom_mp_base_mv headroom_mp_dac_0_mv headroom_mp_dac_1_mv headroom_mp_dac_2_mv
 
 * least headroom over every source at code 7
-let least = $least_sources
+let least = min($least_sources, $least_tail_dac)
 let least = min(least, headroom_mp_base_mv)
 let least = min(least, headroom_mp_dac_0_mv)
 let least = min(least, headroom_mp_dac_1_mv)
