@@ -599,3 +599,109 @@ of clear at time zero came before the register's process first waited on it. The
 that order open, and the kit's flip-flop resets on the level, so this is a race of the testbench and
 not of the logic. The test now leaves the pins unknown for 1 ns and then drives them, so the reset
 is an event that every register sees.
+
+Auxiliary bias replica loop
+---------------------------
+
+A slow loop was studied that would set vaux from a scaled DC copy of the stage. Each copy has one
+main device of 1.48 um per side on a 17.41/1 tail from the DMGTR's 16/1 diode, so it runs at the
+main pair's current density, and two auxiliary fingers of 5 um per side with cascodes of 2 x 2.5 um.
+One copy takes plus and minus 2 delta on its gates, a copy of twice the size plus and minus delta,
+and the difference of their differential drain currents, I(2 delta) - 2 I(delta), is the
+third-order term that the loop would integrate to zero by moving vaux. The copy was simulated at DC
+with ideal gate levels, the drains held at the stage's drain level and the corner's bias from
+bias_op, with delta = 40 mV per gate.
+
+At tt the difference crosses zero at vaux = 0.647 V with a slope of 26 nA per mV of vaux, which is
+the code 4 vaux of the first DAC. The slope is too small for the replica's own mismatch. With the
+kit's mismatch switched on (seeds 1 to 6 at tt) the difference at vaux = 0.65 V moved by 4 to 22 uA,
+the zero fell anywhere from 0.596 to 0.662 V, and in three of the six draws there was no zero at all.
+A 2 delta copy at the DMGTR's own 5 um fingers would lower the offset by about the square root of
+the area but would draw about 0.8 mA, against the 17.6 mW power target. The zero also moves with
+delta (0.611 V at 60 mV, 0.574 V at 80 mV) and does not exist at ff_hot or ff_hot_lowv at 40 mV, since
+fifth-order terms take over there. The loop was not built, and no loop stability bench is needed.
+
+Complementary tail DAC and trim range
+-------------------------------------
+
+With the package in the benches, the first DAC no longer brackets the chain's optimum at tt. The
+trim_curve bench gave -7.89, -7.22, -6.63, -6.13, -5.75, -5.47 and -5.27 dBm at codes 1 to 7 and
+-14.56 dBm at code 0 (commit 933ac53), and a scratch copy of that deck with every DAC source
+scaled by k at code 7 gave -5.42, -4.99, -5.08 and -5.67 dBm at k = 1.3, 1.6, 2.0 and 2.5. The gain
+rose with the auxiliary current, so more auxiliary current alone moved the gain and barely moved the
+IIP3.
+
+The complementary tail DAC trades main-pair tail current for auxiliary current at constant gain.
+The same scratch deck, on the bias with the headroom changes below, gave at code 7 with the
+auxiliary current k times that of the first DAC's code 7 and the tail at a fraction of 50 uA:
+
+======================  ==========  ===========  ===========
+Auxiliary k, tail       IIP3 (dBm)  Gain (dB)    Note
+======================  ==========  ===========  ===========
+1.0, 1.00               -7.49       17.51        first DAC's code 7
+2.0, 0.40               -3.13       17.69
+2.25, 0.30              0.01        17.79
+2.5, 0.25               -1.44       18.12
+2.75, 0.15              -5.74       18.12
+3.0, 0.10               -7.17       18.38
+======================  ==========  ===========  ===========
+
+The gain here is the tone's output over its available EMF at the port and serves only to compare
+the rows. Along this line the IIP3 peaks sharply, so the DAC is now centred there. The trim DAC has a
+base of 32 units and 5 units per code (2.97 uA a unit into the eight replica fingers, 152 uA at code 4
+at tt), and the auxiliary reference diode runs at twice its former density so that the DAC mirrors
+stay no wider than before. The tail DAC gives the tail's diode 3.75 uA plus 3.75 uA for every zero
+bit, so 26 uA at code 1, 15 uA at code 4 and 3.75 uA at code 7 against 50 uA before (bias_op reads
+29.5, 16.9 and 4.3 uA at tt), and 30 uA at code 0, where the auxiliary pair is off. The scratch
+deck then gave at tt -15.97 dBm at code 0 and -6.35, -5.19, -3.29, -0.55, -1.71, -5.29 and -8.34 dBm
+at codes 1 to 7, an inner peak 5.8 dB above the nearer end code and 15.4 dB of improvement, with the
+tone's gain between 17.06 and 17.64 dB over codes 1 to 7.
+
+Bias headroom
+-------------
+
+MP_VCM, the source of the main-pair gate bias, had 15 mV of headroom at ss_hot_lowv because
+vcm_main sat at 1.46 V on 1.7 V and a standard PMOS at the beta multiplier's overdrive needs about
+0.22 V. It is now an LVT device fed from its own LVT diode at 0.26 uA/um (12.6 uA from a copy of
+the beta unit), and R_VCM is 16.4 squares long instead of 19.6, which puts vcm_main at 1.25 V at tt and
+1.38 V at ss_hot_lowv. The least headroom of every source then showed MP_CAS, the cascode
+reference source, at 44 mV at ss_cold, because vcas_aux sat at 1.55 V on 1.7 V. The cascode
+reference stack (MN_REP_CAS over MN_CAS_AUX) now has 48 fingers in each device at the same 23 uA,
+which lowers vcas_aux by about 0.17 V at tt. That also lowers the auxiliary drains, so at a given vaux
+the auxiliary pair draws less current (channel-length modulation at L = 0.15 um), which the DAC's
+new centre takes up.
+
+bias_op, with the package, at commit 2f18e0b:
+
+==============  ===============  =========  =============
+Case            Least headroom   Device     MP_VCM (mV)
+==============  ===============  =========  =============
+tt              0.377 V          MP_BASE    444
+ss_cold         0.191 V          MP_CAS     463
+ff_hot          0.409 V          MP_VCM     409
+ss_hot_lowv     0.179 V          MP_VCM     179
+ff_cold_highv   0.327 V          tail       710
+ff_hot_lowv     0.356 V          MP_VCM     356
+tt_cold_lowv    0.218 V          MP_AUX_FEED 472
+==============  ===============  =========  =============
+
+The iip3 bench on commit 2f18e0b, with the trim searched at 1.8 V and 27 C and held:
+
+==============  ======  ============================================  ==========  ============
+Case            Code    Search, codes 2, 4, 5, 6, 7 (dBm)             IIP3 (dBm)  Improvement
+==============  ======  ============================================  ==========  ============
+tt              5       -4.90, -3.08, -1.76, -2.72, -5.80             -1.76       14.32 dB
+ss_hot_lowv     7       -2.04, -3.07, -2.80, -1.42, +1.46             +3.21       16.47 dB
+ff_cold_highv   7       -11.08, -9.53, -8.05, -5.04, -3.20            -7.75       12.12 dB
+ff_hot_lowv     7       -11.08, -9.53, -8.05, -5.04, -3.20            -3.61       12.14 dB
+==============  ======  ============================================  ==========  ============
+
+Every IIP3 and improvement row is met in these four cases, and the IIP3 at ff_cold_highv rises from
+-12.16 to -7.75 dBm. The search still ends on code 7 at the three crossings, so the range does not
+yet bracket the optimum there. With ff devices and resistors high the IIP3 still rises by 1.8 dB from
+code 6 to 7, while at code 7 the tail DAC is already down to its base of 3.75 uA, so the line of
+constant gain cannot be followed further by the tail. The auxiliary reference and the tail both come
+from the beta multiplier, whose current falls as the resistors rise, and the optimum at ff with
+resistors high asks for a larger share of auxiliary current than at tt. A reference whose ratio of
+auxiliary to tail current grows with the resistors (for example the auxiliary reference from the
+VGS/R branch alone, against a tail that follows the beta multiplier) is the next step and was not run.

@@ -141,7 +141,10 @@ foreach code 0 1 2 3 4 5 6 7
     let headroom_mp_tail_dac_1_mv = 1000*(abs(@m.xdut.xmp_tail_dac_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_1.msky130_fd_pr__pfet_01v8[vdsat]))
     let headroom_mp_tail_dac_2_mv = 1000*(abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vdsat]))
     print headroom_mp_tail_dac_0_mv headroom_mp_tail_dac_1_mv headroom_mp_tail_dac_2_mv
-    let least_tail = min(headroom_mp_tail_dac_0_mv, min(headroom_mp_tail_dac_1_mv, headroom_mp_tail_dac_2_mv))
+    let tail_margin_code0_mv = 1000*(v(tail) - @m.xtail.msky130_fd_pr__nfet_01v8[vdsat])
+    let tail_margin_code0 = tail_margin_code0_mv/1000
+    echo "tail_margin_code0_v = $&tail_margin_code0"
+    let least_tail = min(tail_margin_code0_mv, min(headroom_mp_tail_dac_0_mv, min(headroom_mp_tail_dac_1_mv, headroom_mp_tail_dac_2_mv)))
     set least_tail_dac = "$&least_tail"
   end
   if $code = 4
