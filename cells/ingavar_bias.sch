@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 2200 1000 0 0 {name=l82 lab=en_b}
 C {devices/lab_pin.sym} 2240 1000 0 1 {name=l83 lab=vss}
 T {pin low with en low} 2380 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1200 0 0 {name=MP_TAIL_DAC_0
-W=3.6
+W=4.32
 L=1
 nf=1
 mult=1
@@ -429,7 +429,7 @@ C {devices/lab_pin.sym} 2240 1170 0 1 {name=l412 lab=vdd}
 C {devices/lab_pin.sym} 2240 1230 0 1 {name=l413 lab=tail_dac0}
 C {devices/lab_pin.sym} 2200 1200 0 0 {name=l414 lab=vbp}
 C {devices/lab_pin.sym} 2240 1200 0 1 {name=l415 lab=vdd}
-T {0.3 PMOS units, 3.75 uA off the tail while trim bit 0 is high} 2380 1190 0 0 0.2 0.2 {}
+T {0.36 PMOS units, 4.5 uA off the tail while trim bit 0 is high} 2380 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1400 0 0 {name=MP_TAIL_SWITCH_0
 W=2
 L=0.15
@@ -450,7 +450,7 @@ C {devices/lab_pin.sym} 2200 1400 0 0 {name=l418 lab=trim0}
 C {devices/lab_pin.sym} 2240 1400 0 1 {name=l419 lab=vdd}
 T {drain side, on while the bit is low} 2380 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1600 0 0 {name=MP_TAIL_DAC_1
-W=7.2
+W=8.64
 L=1
 nf=2
 mult=1
@@ -467,7 +467,7 @@ C {devices/lab_pin.sym} 2240 1570 0 1 {name=l420 lab=vdd}
 C {devices/lab_pin.sym} 2240 1630 0 1 {name=l421 lab=tail_dac1}
 C {devices/lab_pin.sym} 2200 1600 0 0 {name=l422 lab=vbp}
 C {devices/lab_pin.sym} 2240 1600 0 1 {name=l423 lab=vdd}
-T {0.6 PMOS units, 7.5 uA off the tail while trim bit 1 is high} 2380 1590 0 0 0.2 0.2 {}
+T {0.72 PMOS units, 9 uA off the tail while trim bit 1 is high} 2380 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1800 0 0 {name=MP_TAIL_SWITCH_1
 W=2
 L=0.15
@@ -488,7 +488,7 @@ C {devices/lab_pin.sym} 2200 1800 0 0 {name=l426 lab=trim1}
 C {devices/lab_pin.sym} 2240 1800 0 1 {name=l427 lab=vdd}
 T {drain side, on while the bit is low} 2380 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2000 0 0 {name=MP_TAIL_DAC_2
-W=14.4
+W=17.28
 L=1
 nf=4
 mult=1
@@ -505,7 +505,7 @@ C {devices/lab_pin.sym} 2240 1970 0 1 {name=l428 lab=vdd}
 C {devices/lab_pin.sym} 2240 2030 0 1 {name=l429 lab=tail_dac2}
 C {devices/lab_pin.sym} 2200 2000 0 0 {name=l430 lab=vbp}
 C {devices/lab_pin.sym} 2240 2000 0 1 {name=l431 lab=vdd}
-T {1.2 PMOS units, 15 uA off the tail while trim bit 2 is high} 2380 1990 0 0 0.2 0.2 {}
+T {1.44 PMOS units, 18 uA off the tail while trim bit 2 is high} 2380 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2200 0 0 {name=MP_TAIL_SWITCH_2
 W=2
 L=0.15
