@@ -540,7 +540,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2960 -430 0 1 {name=l84 lab=vdd}
+C {devices/lab_pin.sym} 2960 -430 0 1 {name=l84 lab=vcm_supply}
 C {devices/lab_pin.sym} 2960 -370 0 1 {name=l85 lab=vcm_main}
 C {devices/lab_pin.sym} 2920 -400 0 0 {name=l86 lab=vcm_gate}
 C {devices/lab_pin.sym} 2960 -400 0 1 {name=l87 lab=vdd}
@@ -566,14 +566,14 @@ C {devices/lab_pin.sym} 2960 -200 0 1 {name=l91 lab=vss}
 T {one main-pair finger, W 5 L 0.15 as in the DMGTR} 3100 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2940 0 0 0 {name=R_VCM
 W=1.41
-L=16.4
+L=15.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2940 -30 0 1 {name=l92 lab=vcm_src}
 C {devices/lab_pin.sym} 2940 30 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l94 lab=vss}
-T {0.37 V at the tail node, vcm_main 1.24 V (L sets it), low for the headroom of MP_VCM} 3100 -10 0 0 0.2 0.2 {}
+T {0.36 V at the tail node, vcm_main 1.23 V (L sets it), low for the headroom of MP_VCM} 3100 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 200 0 0 {name=MN_OFF_VCM
 W=0.42
 L=0.15
@@ -611,7 +611,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2960 570 0 1 {name=l400 lab=vdd}
+C {devices/lab_pin.sym} 2960 570 0 1 {name=l400 lab=vcm_supply}
 C {devices/lab_pin.sym} 2960 630 0 1 {name=l401 lab=vcm_gate}
 C {devices/lab_pin.sym} 2920 600 0 0 {name=l402 lab=vcm_gate}
 C {devices/lab_pin.sym} 2960 600 0 1 {name=l403 lab=vdd}
@@ -654,6 +654,25 @@ C {devices/lab_pin.sym} 2960 1030 0 1 {name=l409 lab=vcm_gate}
 C {devices/lab_pin.sym} 2920 1000 0 0 {name=l410 lab=en}
 C {devices/lab_pin.sym} 2960 1000 0 1 {name=l411 lab=vdd}
 T {en low, MP_VCM gate to vdd} 3100 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1200 0 0 {name=MP_VCM_SWITCH
+W=80
+L=0.35
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 1170 0 1 {name=l436 lab=vdd}
+C {devices/lab_pin.sym} 2960 1230 0 1 {name=l437 lab=vcm_supply}
+C {devices/lab_pin.sym} 2920 1200 0 0 {name=l438 lab=en_b}
+C {devices/lab_pin.sym} 2960 1200 0 1 {name=l439 lab=vdd}
+T {standard VT, opens the LVT mirror with en low, whose leakage was 0.4 uA at ff hot, shared by the diode so the ratio holds} 3100 1190 0 0 0.2 0.2 {}
 T {auxiliary reference} 3560 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 -400 0 0 {name=MP_AUX_FEED
 W=1
