@@ -613,13 +613,15 @@ with ideal gate levels, the drains held at the stage's drain level and the corne
 bias_op, with delta = 40 mV per gate.
 
 At tt the difference crosses zero at vaux = 0.647 V with a slope of 26 nA per mV of vaux, which is
-the code 4 vaux of the first DAC. The slope is too small for the replica's own mismatch. With the
-kit's mismatch switched on (seeds 1 to 6 at tt) the difference at vaux = 0.65 V moved by 4 to 22 uA,
-the zero fell anywhere from 0.596 to 0.662 V, and in three of the six draws there was no zero at all.
-A 2 delta copy at the DMGTR's own 5 um fingers would lower the offset by about the square root of
-the area but would draw about 0.8 mA, against the 17.6 mW power target. The zero also moves with
-delta (0.611 V at 60 mV, 0.574 V at 80 mV) and does not exist at ff_hot or ff_hot_lowv at 40 mV, since
-fifth-order terms take over there. The loop was not built, and no loop stability bench is needed.
+the code 4 vaux of the first DAC, and its least value between the two zeros is only -0.46 uA. The
+slope is far too small for the replica's own mismatch. With the kit's mismatch switched on (seeds 1
+to 6 at tt, and the lower vcas_aux of the section below, which moves the zero to 0.662 V) four of
+the six draws had no zero at all between 0.5 and 0.8 V, their least difference lying between -22.6
+and +9.8 uA, and the other two put it at 0.596 and 0.607 V. A copy built of the DMGTR's own 5 um
+main fingers would lower the offset by about the square root of the area but would draw about
+0.8 mA, against the 17.6 mW power target. The zero also moves with delta (0.611 V at 60 mV, 0.574 V
+at 80 mV) and does not exist at ff_hot or ff_hot_lowv at 40 mV, since fifth-order terms take over
+there. The loop was not built, and no loop stability bench is needed.
 
 Complementary tail DAC and trim range
 -------------------------------------
@@ -650,8 +652,8 @@ The gain here is the tone's output over its available EMF at the port and serves
 the rows. Along this line the IIP3 peaks sharply, so the DAC is now centred there. The trim DAC has a
 base of 32 units and 5 units per code (2.97 uA a unit into the eight replica fingers, 152 uA at code 4
 at tt), and the auxiliary reference diode runs at twice its former density so that the DAC mirrors
-stay no wider than before. The tail DAC gives the tail's diode 3.75 uA plus 3.75 uA for every zero
-bit, so 26 uA at code 1, 15 uA at code 4 and 3.75 uA at code 7 against 50 uA before (bias_op reads
+stay no wider than before. The tail DAC first gave the tail's diode 3.75 uA plus 3.75 uA for every zero
+bit, so 26 uA at code 1, 15 uA at code 4 and 3.75 uA at code 7 against 50 uA before (bias_op read
 29.5, 16.9 and 4.3 uA at tt), and 30 uA at code 0, where the auxiliary pair is off. The scratch
 deck then gave at tt -15.97 dBm at code 0 and -6.35, -5.19, -3.29, -0.55, -1.71, -5.29 and -8.34 dBm
 at codes 1 to 7, an inner peak 5.8 dB above the nearer end code and 15.4 dB of improvement, with the
@@ -663,27 +665,34 @@ Bias headroom
 MP_VCM, the source of the main-pair gate bias, had 15 mV of headroom at ss_hot_lowv because
 vcm_main sat at 1.46 V on 1.7 V and a standard PMOS at the beta multiplier's overdrive needs about
 0.22 V. It is now an LVT device fed from its own LVT diode at 0.26 uA/um (12.6 uA from a copy of
-the beta unit), and R_VCM is 16.4 squares long instead of 19.6, which puts vcm_main at 1.25 V at tt and
-1.38 V at ss_hot_lowv. The least headroom of every source then showed MP_CAS, the cascode
+the beta unit), and R_VCM is 15.8 squares long instead of 19.6, which puts vcm_main at 1.23 V at tt and
+1.37 V at ss_hot_lowv. The least headroom of every source then showed MP_CAS, the cascode
 reference source, at 44 mV at ss_cold, because vcas_aux sat at 1.55 V on 1.7 V. The cascode
 reference stack (MN_REP_CAS over MN_CAS_AUX) now has 48 fingers in each device at the same 23 uA,
 which lowers vcas_aux by about 0.17 V at tt. That also lowers the auxiliary drains, so at a given vaux
 the auxiliary pair draws less current (channel-length modulation at L = 0.15 um), which the DAC's
 new centre takes up.
 
-bias_op, with the package, at commit 2f18e0b:
+A standard-VT switch of 80/0.35 um, shared by MP_VCM and its diode so that the ratio holds, now
+opens that mirror with en low. Without it the LVT source leaked 0.40 uA from vdd into the grounded
+vcm_main at ff_hot, and bias_op read 673 nA of supply current with en low there. With it bias_op
+reads 298 nA at ff_hot, 276 nA at ff_hot_lowv and 1.4 nA at tt, most of it in the LVT trim DAC
+sources, which are wider than before.
 
-==============  ===============  =========  =============
-Case            Least headroom   Device     MP_VCM (mV)
-==============  ===============  =========  =============
-tt              0.377 V          MP_BASE    444
-ss_cold         0.191 V          MP_CAS     463
-ff_hot          0.409 V          MP_VCM     409
-ss_hot_lowv     0.179 V          MP_VCM     179
-ff_cold_highv   0.327 V          tail       710
-ff_hot_lowv     0.356 V          MP_VCM     356
-tt_cold_lowv    0.218 V          MP_AUX_FEED 472
-==============  ===============  =========  =============
+bias_op, with the package, at commit 8314444, gives the least headroom of every source, the tail
+taken at trim code 4 and at code 0 and the DAC sources at the codes where they are on:
+
+==============  ===============  ============  =============
+Case            Least headroom   Device        MP_VCM (mV)
+==============  ===============  ============  =============
+tt              0.282 V          tail, code 0  448
+ss_cold         0.191 V          MP_CAS        467
+ff_hot          0.366 V          tail, code 0  414
+ss_hot_lowv     0.182 V          MP_VCM        182
+ff_cold_highv   0.262 V          tail, code 0  716
+ff_hot_lowv     0.311 V          tail, code 0  362
+tt_cold_lowv    0.218 V          MP_AUX_FEED   475
+==============  ===============  ============  =============
 
 The iip3 bench on commit 2f18e0b, with the trim searched at 1.8 V and 27 C and held:
 
@@ -705,3 +714,9 @@ from the beta multiplier, whose current falls as the resistors rise, and the opt
 resistors high asks for a larger share of auxiliary current than at tt. A reference whose ratio of
 auxiliary to tail current grows with the resistors (for example the auxiliary reference from the
 VGS/R branch alone, against a tail that follows the beta multiplier) is the next step and was not run.
+
+The gain bench on commit 2f18e0b gave a gain at code 0 of 19.17 to 19.83 dB over trim codes 1 to 7 at
+tt, a span of 0.66 dB, rising with the code up to code 6, and 20.98 to 21.21 dB at ff_cold_highv
+(0.23 dB). The tail DAC's step is now 4.5 uA (base 3.75 uA, 31.5 uA at code 1 and 35.25 uA at code
+0), and the gain bench on commit f454a81 gives 19.47 to 19.93 dB at tt (span 0.46 dB) and 20.98 to
+21.39 dB at ff_cold_highv (span 0.41 dB).
