@@ -720,3 +720,12 @@ tt, a span of 0.66 dB, rising with the code up to code 6, and 20.98 to 21.21 dB 
 (0.23 dB). The tail DAC's step is now 4.5 uA (base 3.75 uA, 31.5 uA at code 1 and 35.25 uA at code
 0), and the gain bench on commit f454a81 gives 19.47 to 19.93 dB at tt (span 0.46 dB) and 20.98 to
 21.39 dB at ff_cold_highv (span 0.41 dB).
+
+The larger tail step moved the peak at tt from code 5 to code 6 (iip3 bench on commit f454a81: -5.36,
+-3.96, -2.45, -2.25 and -5.80 dBm at codes 2, 4, 5, 6 and 7, code 6 held, 13.42 dB of improvement), and
+ff_cold_highv still chose code 7 (-7.74 dBm, 11.94 dB). A trim DAC base of 42 units in place of 32,
+which moves every code one step and a half higher in auxiliary current, was tried to bring the
+crossings inside the range. It left tt on code 6 with a flatter curve (-5.83, -5.16, -4.23, -2.82 and
+-4.19 dBm, -2.82 dBm held, 12.86 dB) and made ff_cold_highv worse (code 7, -9.01 dBm, 10.67 dB), so the
+base stays at 32 units. Moving the optimum at the crossings into the range needs the ratio of
+auxiliary to tail current to follow the process and the resistors, not a wider or higher DAC.
