@@ -623,7 +623,8 @@ The supply impedance that the die sees at tt (supply_impedance bench):
 ==========  =============  ======
 
 Frequency   With the cell  Package alone
-==========  =============  =============
+==========  =============  ======
+
 10 MHz      0.51 ohm       0.51 ohm
 433.92 MHz  0.87 ohm       4.13 ohm
 870 MHz     0.59 ohm       8.33 ohm
@@ -924,3 +925,133 @@ L = 0.15 um, the old stage and the new one alike. The four 600 um PMOS devices l
 in_n with their gates at vdd, and in_n settles near 0.29 V where the off NMOS device leaks as
 much. At L = 0.16 um input_enable gives 9.8 uA at ff_hot and 7.1 uA at ff_hot_lowv, against 18 nA
 at tt. An opening switch on the low-threshold cell mirror's sources did not change it.
+=======
+Auxiliary bias replica loop
+---------------------------
+
+A slow loop was studied that would set vaux from a scaled DC copy of the stage. Each copy has one
+main device of 1.48 um per side on a 17.41/1 tail from the DMGTR's 16/1 diode, so it runs at the
+main pair's current density, and two auxiliary fingers of 5 um per side with cascodes of 2 x 2.5 um.
+One copy takes plus and minus 2 delta on its gates, a copy of twice the size plus and minus delta,
+and the difference of their differential drain currents, I(2 delta) - 2 I(delta), is the
+third-order term that the loop would integrate to zero by moving vaux. The copy was simulated at DC
+with ideal gate levels, the drains held at the stage's drain level and the corner's bias from
+bias_op, with delta = 40 mV per gate.
+
+At tt the difference crosses zero at vaux = 0.647 V with a slope of 26 nA per mV of vaux, which is
+the code 4 vaux of the first DAC, and its least value between the two zeros is only -0.46 uA. The
+slope is far too small for the replica's own mismatch. With the kit's mismatch switched on (seeds 1
+to 6 at tt, and the lower vcas_aux of the section below, which moves the zero to 0.662 V) four of
+the six draws had no zero at all between 0.5 and 0.8 V, their least difference lying between -22.6
+and +9.8 uA, and the other two put it at 0.596 and 0.607 V. A copy built of the DMGTR's own 5 um
+main fingers would lower the offset by about the square root of the area but would draw about
+0.8 mA, against the 17.6 mW power target. The zero also moves with delta (0.611 V at 60 mV, 0.574 V
+at 80 mV) and does not exist at ff_hot or ff_hot_lowv at 40 mV, since fifth-order terms take over
+there. The loop was not built, and no loop stability bench is needed.
+
+Complementary tail DAC and trim range
+-------------------------------------
+
+With the package in the benches, the first DAC no longer brackets the chain's optimum at tt. The
+trim_curve bench gave -7.89, -7.22, -6.63, -6.13, -5.75, -5.47 and -5.27 dBm at codes 1 to 7 and
+-14.56 dBm at code 0 (commit 933ac53), and a scratch copy of that deck with every DAC source
+scaled by k at code 7 gave -5.42, -4.99, -5.08 and -5.67 dBm at k = 1.3, 1.6, 2.0 and 2.5. The gain
+rose with the auxiliary current, so more auxiliary current alone moved the gain and barely moved the
+IIP3.
+
+The complementary tail DAC trades main-pair tail current for auxiliary current at constant gain.
+The same scratch deck, on the bias with the headroom changes below, gave at code 7 with the
+auxiliary current k times that of the first DAC's code 7 and the tail at a fraction of 50 uA:
+
+======================  ==========  ===========  ===========
+Auxiliary k, tail       IIP3 (dBm)  Gain (dB)    Note
+======================  ==========  ===========  ===========
+1.0, 1.00               -7.49       17.51        first DAC's code 7
+2.0, 0.40               -3.13       17.69
+2.25, 0.30              0.01        17.79
+2.5, 0.25               -1.44       18.12
+2.75, 0.15              -5.74       18.12
+3.0, 0.10               -7.17       18.38
+======================  ==========  ===========  ===========
+
+The gain here is the tone's output over its available EMF at the port and serves only to compare
+the rows. Along this line the IIP3 peaks sharply, so the DAC is now centred there. The trim DAC has a
+base of 32 units and 5 units per code (2.97 uA a unit into the eight replica fingers, 152 uA at code 4
+at tt), and the auxiliary reference diode runs at twice its former density so that the DAC mirrors
+stay no wider than before. The tail DAC first gave the tail's diode 3.75 uA plus 3.75 uA for every zero
+bit, so 26 uA at code 1, 15 uA at code 4 and 3.75 uA at code 7 against 50 uA before (bias_op read
+29.5, 16.9 and 4.3 uA at tt), and 30 uA at code 0, where the auxiliary pair is off. The scratch
+deck then gave at tt -15.97 dBm at code 0 and -6.35, -5.19, -3.29, -0.55, -1.71, -5.29 and -8.34 dBm
+at codes 1 to 7, an inner peak 5.8 dB above the nearer end code and 15.4 dB of improvement, with the
+tone's gain between 17.06 and 17.64 dB over codes 1 to 7.
+
+Bias headroom
+-------------
+
+MP_VCM, the source of the main-pair gate bias, had 15 mV of headroom at ss_hot_lowv because
+vcm_main sat at 1.46 V on 1.7 V and a standard PMOS at the beta multiplier's overdrive needs about
+0.22 V. It is now an LVT device fed from its own LVT diode at 0.26 uA/um (12.6 uA from a copy of
+the beta unit), and R_VCM is 15.8 squares long instead of 19.6, which puts vcm_main at 1.23 V at tt and
+1.37 V at ss_hot_lowv. The least headroom of every source then showed MP_CAS, the cascode
+reference source, at 44 mV at ss_cold, because vcas_aux sat at 1.55 V on 1.7 V. The cascode
+reference stack (MN_REP_CAS over MN_CAS_AUX) now has 48 fingers in each device at the same 23 uA,
+which lowers vcas_aux by about 0.17 V at tt. That also lowers the auxiliary drains, so at a given vaux
+the auxiliary pair draws less current (channel-length modulation at L = 0.15 um), which the DAC's
+new centre takes up.
+
+A standard-VT switch of 80/0.35 um, shared by MP_VCM and its diode so that the ratio holds, now
+opens that mirror with en low. Without it the LVT source leaked 0.40 uA from vdd into the grounded
+vcm_main at ff_hot, and bias_op read 673 nA of supply current with en low there. With it bias_op
+reads 298 nA at ff_hot, 276 nA at ff_hot_lowv and 1.4 nA at tt, most of it in the LVT trim DAC
+sources, which are wider than before.
+
+bias_op, with the package, at commit 8314444, gives the least headroom of every source, the tail
+taken at trim code 4 and at code 0 and the DAC sources at the codes where they are on:
+
+==============  ===============  ============  =============
+Case            Least headroom   Device        MP_VCM (mV)
+==============  ===============  ============  =============
+tt              0.282 V          tail, code 0  448
+ss_cold         0.191 V          MP_CAS        467
+ff_hot          0.366 V          tail, code 0  414
+ss_hot_lowv     0.182 V          MP_VCM        182
+ff_cold_highv   0.262 V          tail, code 0  716
+ff_hot_lowv     0.311 V          tail, code 0  362
+tt_cold_lowv    0.218 V          MP_AUX_FEED   475
+==============  ===============  ============  =============
+
+The iip3 bench on commit 2f18e0b, with the trim searched at 1.8 V and 27 C and held:
+
+==============  ======  ============================================  ==========  ============
+Case            Code    Search, codes 2, 4, 5, 6, 7 (dBm)             IIP3 (dBm)  Improvement
+==============  ======  ============================================  ==========  ============
+tt              5       -4.90, -3.08, -1.76, -2.72, -5.80             -1.76       14.32 dB
+ss_hot_lowv     7       -2.04, -3.07, -2.80, -1.42, +1.46             +3.21       16.47 dB
+ff_cold_highv   7       -11.08, -9.53, -8.05, -5.04, -3.20            -7.75       12.12 dB
+ff_hot_lowv     7       -11.08, -9.53, -8.05, -5.04, -3.20            -3.61       12.14 dB
+==============  ======  ============================================  ==========  ============
+
+Every IIP3 and improvement row is met in these four cases, and the IIP3 at ff_cold_highv rises from
+-12.16 to -7.75 dBm. The search still ends on code 7 at the three crossings, so the range does not
+yet bracket the optimum there. With ff devices and resistors high the IIP3 still rises by 1.8 dB from
+code 6 to 7, while at code 7 the tail DAC is already down to its base of 3.75 uA, so the line of
+constant gain cannot be followed further by the tail. The auxiliary reference and the tail both come
+from the beta multiplier, whose current falls as the resistors rise, and the optimum at ff with
+resistors high asks for a larger share of auxiliary current than at tt. A reference whose ratio of
+auxiliary to tail current grows with the resistors (for example the auxiliary reference from the
+VGS/R branch alone, against a tail that follows the beta multiplier) is the next step and was not run.
+
+The gain bench on commit 2f18e0b gave a gain at code 0 of 19.17 to 19.83 dB over trim codes 1 to 7 at
+tt, a span of 0.66 dB, rising with the code up to code 6, and 20.98 to 21.21 dB at ff_cold_highv
+(0.23 dB). The tail DAC's step is now 4.5 uA (base 3.75 uA, 31.5 uA at code 1 and 35.25 uA at code
+0), and the gain bench on commit f454a81 gives 19.47 to 19.93 dB at tt (span 0.46 dB) and 20.98 to
+21.39 dB at ff_cold_highv (span 0.41 dB).
+
+The larger tail step moved the peak at tt from code 5 to code 6 (iip3 bench on commit f454a81: -5.36,
+-3.96, -2.45, -2.25 and -5.80 dBm at codes 2, 4, 5, 6 and 7, code 6 held, 13.42 dB of improvement), and
+ff_cold_highv still chose code 7 (-7.74 dBm, 11.94 dB). A trim DAC base of 42 units in place of 32,
+which moves every code one step and a half higher in auxiliary current, was tried to bring the
+crossings inside the range. It left tt on code 6 with a flatter curve (-5.83, -5.16, -4.23, -2.82 and
+-4.19 dBm, -2.82 dBm held, 12.86 dB) and made ff_cold_highv worse (code 7, -9.01 dBm, 10.67 dB), so the
+base stays at 32 units. Moving the optimum at the crossings into the range needs the ratio of
+auxiliary to tail current to follow the process and the resistors, not a wider or higher DAC.
