@@ -729,3 +729,21 @@ crossings inside the range. It left tt on code 6 with a flatter curve (-5.83, -5
 -4.19 dBm, -2.82 dBm held, 12.86 dB) and made ff_cold_highv worse (code 7, -9.01 dBm, 10.67 dB), so the
 base stays at 32 units. Moving the optimum at the crossings into the range needs the ratio of
 auxiliary to tail current to follow the process and the resistors, not a wider or higher DAC.
+
+On commit 8314444 the iip3 bench gives:
+
+==============  ======  ============================================  ==========  ============
+Case            Code    Search, codes 2, 4, 5, 6, 7 (dBm)             IIP3 (dBm)  Improvement
+==============  ======  ============================================  ==========  ============
+tt              6       -5.38, -3.95, -2.42, -2.23, -5.81             -2.23       13.45 dB
+ss_hot_lowv     7       -2.24, -3.61, -3.45, -2.10, +1.50             +3.11       15.80 dB
+ff_cold_highv   7       -11.35, -9.98, -8.61, -5.76, -3.20            -7.73       11.96 dB
+ff_hot_lowv     7       -11.35, -9.98, -8.61, -5.76, -3.20            -3.64       11.76 dB
+==============  ======  ============================================  ==========  ============
+
+The DMGTR block alone with ideal bias at the new tt values of code 4 (dmgtr_iip3, 18.9 uA into the
+tail's diode, vaux 0.703 V, vcas_aux 1.177 V) improves its IIP3 by 10.23 dB, against 15.23 dB at the
+first DAC's code 4, since the DAC is now centred on the chain's optimum and not on the block's. The
+start-up bench gives 0.90 us at tt. The power bench gives 17.27 mW in test mode and 16.37 mW in
+normal mode at trim code 7, and 17.20 and 16.30 mW at code 1, against 17.76 and 16.85 mW before, so
+trim code 7 still bounds the power and the test-mode power is under the 17.6 mW target.
