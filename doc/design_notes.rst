@@ -747,3 +747,8 @@ first DAC's code 4, since the DAC is now centred on the chain's optimum and not 
 start-up bench gives 0.90 us at tt. The power bench gives 17.27 mW in test mode and 16.37 mW in
 normal mode at trim code 7, and 17.20 and 16.30 mW at code 1, against 17.76 and 16.85 mW before, so
 trim code 7 still bounds the power and the test-mode power is under the 17.6 mW target.
+
+The trim_curve bench on commit 8314444 gives -15.65 dBm at code 0 and -5.52, -5.16, -4.63, -3.75,
+-2.40, -2.75 and -6.10 dBm at codes 1 to 7 at tt, an inner peak on code 5 3.12 dB above the nearer
+end code and 13.25 dB of improvement. The gain bench on the same commit gives 19.47 to 19.93 dB over
+trim codes 1 to 7 at tt (span 0.46 dB) and 20.98 to 21.39 dB at ff_cold_highv (span 0.41 dB).
