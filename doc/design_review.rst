@@ -191,6 +191,62 @@ recorded in doc/crossings.txt.
      - model bench at tt (make dynamic_range on commit c289ac3): the input stage gives 17.79 dB with the DMGTR cell as its
        load, against 18.79 dB in input_ac with the coupling capacitors alone (make blocks on commit
        4a10ef4), and the model meets the chain within 0.009 dB at every code.
+   * - DR19
+     - The CG device runs near strong inversion and the PMOS CS devices near weak inversion, both from
+       one beta-multiplier current, so the balance is +1.50 dB and -12.2 degrees at ff_cold_highv, and
+       the CS mirror gives 2.9 mA from a ratio meant for 2.0 mA.
+     - high
+     - Not fixed. A CG bias from a constant-gm cell of the CG's own device, with the CS current held
+       to a copy of the cell's current, was built and run (design notes, Input stage bias from a
+       constant-gm cell) and then taken out, because it met the balance budget at two of seven cases
+       and raised the chain's NF at ss_hot_lowv from 6.48 to 7.12 dB.
+     - input_ac at every corner and crossing (make crossings), and the constant-gm design's block
+       benches on commit 6a33807. In signoff/pending as input_balance and gain_spread.
+   * - DR20
+     - The auxiliary bias follows the tail current, but the cancellation follows the main pair's
+       overdrive, so the search ends on trim code 7 nearly everywhere and the improvement is 7.1 dB at
+       ff_cold_highv.
+     - high
+     - Partly fixed. The trim DAC is centred on the chain's optimum with the package in place, and a
+       tail DAC trades main-pair current for auxiliary current along the line of constant gain, where
+       the chain's IIP3 peaks. A replica loop that nulls the third-order difference of a scaled copy
+       of the stage was studied at DC and not built, because the replica's mismatch removed its null
+       in four of six draws at tt (design notes, Auxiliary bias replica loop).
+     - iip3 at every corner, crossing and mismatch sample, which prints the code that the search
+       holds, and trim_curve at every corner and crossing (make crossings). The search still ends on
+       code 7 at ss_hot_lowv, ff_cold_highv and ff_hot_lowv, which stands in signoff/pending as
+       trim_peak.
+   * - DR21
+     - The auxiliary pair gives about 41 % of the stage's gm, so trim codes 1 to 7 raise the gain at
+       code 0 by 2.05 to 2.27 dB.
+     - high
+     - A tail DAC in the bias block, complementary to the trim DAC, feeds the DMGTR tail's diode 3.75 uA
+       plus 4.5, 9 and 18 uA for each trim bit that is low, and 35.25 uA at code 0. The drawn core is
+       unchanged.
+     - gain at every corner and crossing prints the gain at code 0 for every trim code and its span
+       (gain_trim_span_db). The gain bench on commit f454a81 gives 0.46 dB at tt and 0.41 dB at
+       ff_cold_highv.
+   * - DR22
+     - The vcm_main source has 15 mV of headroom at ss_hot_lowv.
+     - high
+     - MP_VCM is a low-threshold PMOS fed from its own low-threshold diode, R_VCM is 15.8 squares in
+       place of 19.6, and the cascode reference stack has twelve times its fingers.
+     - bias_op at every corner and crossing prints the headroom of every bias source and the least of
+       them, which the bias_headroom row holds to 0.15 V in both models configurations. bias_op on
+       commit 8314444 gives 0.182 V at ss_hot_lowv (MP_VCM) and at least 0.191 V elsewhere.
+   * - DR23
+     - Every bench drove vdd from an ideal source and the IP had no decoupling. With the package the
+       chain's IIP3 at tt fell from +0.34 to -5.47 dBm.
+     - high
+     - The board carries the package (1 nH in rf_in and vdd, 0.5 nH in vss, 0.5 ohm of regulator, 0.3 pF
+       on every pin), and a decoupling cell of MIM plates over NMOS gate capacitance, damped by a
+       res_high_po array, gives 736 pF between vdd and vss at tt.
+     - Every chain bench, the input, bias and detector block benches and the model bench's transistor
+       decks run with the package. supply_impedance gives 0.51, 0.87 and 0.59 ohm at 10, 433.92 and
+       870 MHz at tt. With the cell the package still costs 0.87 dB of IIP3 at tt against the 0.5 dB
+       budget (iip3 on commit 36bf495 against a scratch board with an ideal supply), through the
+       regulator's 10 MHz ripple at the auxiliary gates, which stands in signoff/pending as
+       supply_rejection.
    * - DR24
      - The two mid buses are 0.6 um metal4 lines about 430 um long (34 ohm) against 24.9 ohm for the
        half of segment 11, with one cut per via level on every strip head. A resistance extraction of
