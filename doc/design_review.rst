@@ -6,9 +6,11 @@ the specification. Each finding below is a failing case that could be shown from
 numbers. The table gives its severity, the fix taken into the design, the bench or run that covers
 it, and what that run gave. Runs marked tt are at 1.8 V and 27 C on typical devices. Rows DR1 to
 DR9 and R2 were run on the schematic before the DMGTR core was drawn. Rows DR10 to DR17 come from
-block benches and from chain runs with the drawn core extracted. Runs at the locked corners and at
-the crossings are in the sign-off report, and each block's shortest bench at the crossings is
-recorded in doc/crossings.txt.
+block benches and from chain runs with the drawn core extracted. Rows DR19 to DR28 come from a third review
+of the built circuit and its drawn core, DR19 to DR23 of the circuit and DR24 to DR28 of the core's
+wiring, which the core's next drawing is to fix. Each block's shortest bench at every corner and
+crossing is recorded in doc/crossings.txt. Runs at the locked corners and at
+the crossings are in the sign-off report.
 
 .. list-table::
    :header-rows: 1
