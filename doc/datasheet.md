@@ -21,12 +21,12 @@ gain of code 12.
 | out_p, out_n | output | Differential output to the mixer, 1 pF per side. DC level about 0.79 V at tt. |
 | det | analog output | Detector voltage, valid in test mode. Load up to 2 pF and down to 1 Mohm. Pulled to vss outside test mode. |
 | gain[3:0] | input | Gain code. |
-| trim[2:0] | input | Auxiliary-bias trim. Code 0 turns the auxiliary pair off, codes 1 to 7 raise its current in equal steps. |
+| trim[2:0] | input | Auxiliary-bias trim. Code 0 turns the auxiliary pair off. Codes 1 to 7 raise its current in equal steps and take the main pair's tail current down in equal steps, so the gain holds. |
 | en | input | Enable. Low powers every block down and resets the sequencer. |
 | test | input | Test mode. The sequencer then sets the code and the detector is on. |
 | strobe | input | Tester strobe, one rising edge per 200 ns in test mode. |
 | done | output | High once the test sequence has passed code 12. |
-| vdd, vss | supply | 1.7 to 1.9 V. |
+| vdd, vss | supply | 1.7 to 1.9 V, with the supply impedance given under Supply. |
 
 The digital pins are 1.8 V CMOS. The operating temperature is -40 to 85 C.
 
@@ -45,6 +45,21 @@ Typical gain per code at tt with trim code 7, from the chain run of the model be
 | Gain (dB) | 19.71 | 17.86 | 15.95 | 14.01 | 12.04 | 10.05 | 8.06 | 6.07 | 4.07 | 2.07 | 0.07 | -1.94 | -3.94 |
 
 With en low every current is off, the outputs and det are low, and the supply current is below 1 uA.
+
+## Supply
+
+The part is specified in a package with 1 nH bond wires on rf_in and vdd, 0.5 nH of down-bonds on
+vss, 0.3 pF on every pad and a regulator of 0.5 ohm output resistance, and every figure here is
+taken with that network. It carries 736 pF of its own decoupling between vdd and vss at tt, MIM
+plates over NMOS gate capacitance damped by a res_high_po array, so that the die sees 0.51, 0.87 and
+0.59 ohm at 10, 433.92 and 870 MHz with the package (supply_impedance at tt, commit 36bf495).
+
+The auxiliary pair draws a common-mode current at the tones' difference frequency (about 0.17 mA at
+10 MHz in the two-tone test), and the supply's impedance there sets how much of it returns to the
+auxiliary gates. The part needs a supply impedance of at most 0.3 ohm at 10 MHz, where it loses
+0.34 dB of IIP3 at tt against an ideal supply. With the specified 0.5 ohm regulator it loses
+0.87 dB at tt. From 433.92 MHz up its own decoupling holds the rails, and up to 10 nH in the vdd lead
+cost no IIP3 in the runs made.
 
 ## Test mode
 
