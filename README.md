@@ -9,9 +9,11 @@ transconductance of the main pair. A production tester can step every code in a 
 a detector voltage.
 
 Every block is built as transistors and holds its rows at the three locked corners and the four
-crossings between them, except those listed in `signoff/pending`. The DMGTR core is drawn in Magic
-and every chain bench simulates it extracted, capacitance only. The other blocks are still
-schematics.
+crossings between them, except those listed in `signoff/pending`. Every bench feeds the IP through
+its package (bond wires, pads and the regulator's output resistance), and the IP carries its own
+decoupling between vdd and vss. The DMGTR core is drawn in Magic and every chain bench simulates it
+extracted, capacitance only, so no row yet sees the core's wiring resistance. The other blocks are
+still schematics.
 
 ## Block diagram
 
@@ -30,6 +32,23 @@ schematics.
  gain[3:0], test, strobe, en -------------------------->| ingavar_ctrl    |----> done
                                                         +-----------------+
 ```
+
+## Package and supply
+
+Every bench drives the IP through the package that `benches/package.spice` describes, between the
+board's sources and the die's rails vdd and vss.
+
+| Pin | Network |
+|---|---|
+| rf_in | 50 ohm source, 100 pF coupling on the board, 1 nH bond wire, 0.3 pF pad |
+| vdd | ideal source at the corner's supply, 0.5 ohm of regulator output resistance, 1 nH bond wire, 0.3 pF pad |
+| vss | 0.5 nH of down-bonds to board ground |
+| digital pins, det, done | 100 ohm drivers with 200 ps edges where driven, 0.3 pF pad |
+| out_p, out_n | 1 pF each to vss (the mixer, on the die) |
+
+`ingavar_decoupling` puts 736 pF between vdd and vss at tt, MIM plates over NMOS gate capacitance,
+whose gates reach vdd through 0.81 ohm of res_high_po to damp the bond wires' resonance. The
+datasheet gives the supply impedance that the part needs.
 
 ## Results
 
@@ -133,7 +152,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make test` | the same build, then the measurement tests under pytest and `signoff run` on every configuration in `signoff/`, then prints the analysis time of each bench and the pending list |
 
 `make blocks` runs the block benches at the typical corner and writes `doc/block_benches_tt.txt`.
-`make crossings` runs each block's shortest bench once at the four crossings and writes `doc/crossings.txt`.
+`make crossings` runs each block's shortest bench and the benches of the balance, headroom, even-order and trim targets once at every corner and crossing, side by side, and writes `doc/crossings.txt`.
 `make layout` draws the DMGTR core in Magic into `build/layout/` and extracts it into `build/extract/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
 `make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
 `make model` compiles the behavioural model into `build/model/ingavar.osdi`.
@@ -145,13 +164,13 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Path | Holds |
 |---|---|
-| `cells/` | the five leaf cells as xschem schematics: `ingavar_input`, `ingavar_dmgtr`, `ingavar_buffer`, `ingavar_bias`, `ingavar_detector` |
+| `cells/` | the six leaf cells as xschem schematics: `ingavar_input`, `ingavar_dmgtr`, `ingavar_buffer`, `ingavar_bias`, `ingavar_detector`, `ingavar_decoupling` |
 | `chain/ingavar.spice` | the chain above them, `.subckt ingavar` |
 | `chain/logic_cosim.spice` | the logic co-simulated in Icarus, for transient benches |
 | `logic/` | the gain decoder, test multiplexer and sequencer in SystemVerilog, the script that turns its synthesised netlist into kit cells, the reset test in `logic/reset/` and the OpenROAD flow script in `logic/flow/` |
 | `model/ingavar.va` | the behavioural model of the analog chain in Verilog-A |
 | `layout/` | the Magic Tcl script that draws the DMGTR core from the kit's device generators, its extraction and finger merge for the chain benches, and the script of its picture |
-| `benches/` | the chain benches, plain ngspice decks, and `benches/blocks/` for the block benches |
+| `benches/` | the chain benches, plain ngspice decks, the board and the package they share (`board.spice`, `package.spice`), and `benches/blocks/` for the block benches |
 | `python/ingavar/` | the measurements: IIP3, noise figure, gain steps, detector readings, settling time, dynamic range, the iip3 bench's trim search, the model bench and the sequencer bench |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (corners, crossings and the drawn core), the bench list they share, the locked limits and the pending list |
