@@ -298,9 +298,9 @@ C {devices/lab_pin.sym} 2200 -200 0 0 {name=l58 lab=en_b}
 C {devices/lab_pin.sym} 2240 -200 0 1 {name=l59 lab=vss}
 T {pin low with en low} 2380 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 0 0 0 {name=MP_OUT_DMGTR
-W=3.6
+W=48
 L=1
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 2240 -30 0 1 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 2240 30 0 1 {name=l61 lab=ibias_dmgtr}
 C {devices/lab_pin.sym} 2200 0 0 0 {name=l62 lab=vbp}
 C {devices/lab_pin.sym} 2240 0 0 1 {name=l63 lab=vdd}
-T {tail DAC base, 0.3 PMOS units, 3.75 uA at trim code 7} 2380 -10 0 0 0.2 0.2 {}
+T {4 PMOS units, 50 uA} 2380 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 200 0 0 {name=MN_OFF_DMGTR
 W=0.42
 L=0.15
@@ -411,125 +411,11 @@ C {devices/lab_pin.sym} 2240 1030 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 2200 1000 0 0 {name=l82 lab=en_b}
 C {devices/lab_pin.sym} 2240 1000 0 1 {name=l83 lab=vss}
 T {pin low with en low} 2380 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 1200 0 0 {name=MP_TAIL_DAC_0
-W=4.32
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2240 1170 0 1 {name=l412 lab=vdd}
-C {devices/lab_pin.sym} 2240 1230 0 1 {name=l413 lab=tail_dac0}
-C {devices/lab_pin.sym} 2200 1200 0 0 {name=l414 lab=vbp}
-C {devices/lab_pin.sym} 2240 1200 0 1 {name=l415 lab=vdd}
-T {0.36 PMOS units, 4.5 uA off the tail while trim bit 0 is high} 2380 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 1400 0 0 {name=MP_TAIL_SWITCH_0
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2240 1370 0 1 {name=l416 lab=tail_dac0}
-C {devices/lab_pin.sym} 2240 1430 0 1 {name=l417 lab=ibias_dmgtr}
-C {devices/lab_pin.sym} 2200 1400 0 0 {name=l418 lab=trim0}
-C {devices/lab_pin.sym} 2240 1400 0 1 {name=l419 lab=vdd}
-T {drain side, on while the bit is low} 2380 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 1600 0 0 {name=MP_TAIL_DAC_1
-W=8.64
-L=1
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2240 1570 0 1 {name=l420 lab=vdd}
-C {devices/lab_pin.sym} 2240 1630 0 1 {name=l421 lab=tail_dac1}
-C {devices/lab_pin.sym} 2200 1600 0 0 {name=l422 lab=vbp}
-C {devices/lab_pin.sym} 2240 1600 0 1 {name=l423 lab=vdd}
-T {0.72 PMOS units, 9 uA off the tail while trim bit 1 is high} 2380 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 1800 0 0 {name=MP_TAIL_SWITCH_1
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2240 1770 0 1 {name=l424 lab=tail_dac1}
-C {devices/lab_pin.sym} 2240 1830 0 1 {name=l425 lab=ibias_dmgtr}
-C {devices/lab_pin.sym} 2200 1800 0 0 {name=l426 lab=trim1}
-C {devices/lab_pin.sym} 2240 1800 0 1 {name=l427 lab=vdd}
-T {drain side, on while the bit is low} 2380 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 2000 0 0 {name=MP_TAIL_DAC_2
-W=17.28
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2240 1970 0 1 {name=l428 lab=vdd}
-C {devices/lab_pin.sym} 2240 2030 0 1 {name=l429 lab=tail_dac2}
-C {devices/lab_pin.sym} 2200 2000 0 0 {name=l430 lab=vbp}
-C {devices/lab_pin.sym} 2240 2000 0 1 {name=l431 lab=vdd}
-T {1.44 PMOS units, 18 uA off the tail while trim bit 2 is high} 2380 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 2200 0 0 {name=MP_TAIL_SWITCH_2
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2240 2170 0 1 {name=l432 lab=tail_dac2}
-C {devices/lab_pin.sym} 2240 2230 0 1 {name=l433 lab=ibias_dmgtr}
-C {devices/lab_pin.sym} 2200 2200 0 0 {name=l434 lab=trim2}
-C {devices/lab_pin.sym} 2240 2200 0 1 {name=l435 lab=vdd}
-T {drain side, on while the bit is low} 2380 2190 0 0 0.2 0.2 {}
 T {main-pair gate bias} 2840 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 -400 0 0 {name=MP_VCM
-W=348
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -400 0 0 {name=MP_VCM
+W=86.16
 L=1
-nf=42
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -537,14 +423,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2960 -430 0 1 {name=l84 lab=vcm_supply}
+C {devices/lab_pin.sym} 2960 -430 0 1 {name=l84 lab=vdd}
 C {devices/lab_pin.sym} 2960 -370 0 1 {name=l85 lab=vcm_main}
-C {devices/lab_pin.sym} 2920 -400 0 0 {name=l86 lab=vcm_gate}
+C {devices/lab_pin.sym} 2920 -400 0 0 {name=l86 lab=vbp}
 C {devices/lab_pin.sym} 2960 -400 0 1 {name=l87 lab=vdd}
-T {LVT, 7.25 times its diode, 91.4 uA main-finger current, 0.15 V of headroom at ss hot 1.7 V} 3100 -410 0 0 0.2 0.2 {}
+T {7.18 PMOS units, 91.6 uA main-finger current (W sets it)} 3100 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 -200 0 0 {name=MN_VCM_REPLICA
 W=5
 L=0.15
@@ -566,14 +452,14 @@ C {devices/lab_pin.sym} 2960 -200 0 1 {name=l91 lab=vss}
 T {one main-pair finger, W 5 L 0.15 as in the DMGTR} 3100 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2940 0 0 0 {name=R_VCM
 W=1.41
-L=15.8
+L=19.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2940 -30 0 1 {name=l92 lab=vcm_src}
 C {devices/lab_pin.sym} 2940 30 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l94 lab=vss}
-T {0.36 V at the tail node, vcm_main 1.23 V (L sets it), low for the headroom of MP_VCM} 3100 -10 0 0 0.2 0.2 {}
+T {0.44 V at the tail node, vcm_main 1.30 V (L sets it)} 3100 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 200 0 0 {name=MN_OFF_VCM
 W=0.42
 L=0.15
@@ -597,82 +483,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 400 0 0 {name=C_VCM model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2940 370 0 1 {name=l99 lab=vcm_main}
 C {devices/lab_pin.sym} 2940 430 0 1 {name=l100 lab=vss}
 T {0.8 pF RF decoupling} 3100 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 600 0 0 {name=MP_VCM_DIODE
-W=48
-L=1
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2960 570 0 1 {name=l400 lab=vcm_supply}
-C {devices/lab_pin.sym} 2960 630 0 1 {name=l401 lab=vcm_gate}
-C {devices/lab_pin.sym} 2920 600 0 0 {name=l402 lab=vcm_gate}
-C {devices/lab_pin.sym} 2960 600 0 1 {name=l403 lab=vdd}
-T {LVT diode at 0.26 uA/um, low saturation voltage for MP_VCM} 3100 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 800 0 0 {name=MN_VCM_FEED
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2960 770 0 1 {name=l404 lab=vcm_gate}
-C {devices/lab_pin.sym} 2960 830 0 1 {name=l405 lab=vss}
-C {devices/lab_pin.sym} 2920 800 0 0 {name=l406 lab=vbn}
-C {devices/lab_pin.sym} 2960 800 0 1 {name=l407 lab=vss}
-T {beta unit copy, 12.6 uA} 3100 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 1000 0 0 {name=MP_OFF_VCM_GATE
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2960 970 0 1 {name=l408 lab=vdd}
-C {devices/lab_pin.sym} 2960 1030 0 1 {name=l409 lab=vcm_gate}
-C {devices/lab_pin.sym} 2920 1000 0 0 {name=l410 lab=en}
-C {devices/lab_pin.sym} 2960 1000 0 1 {name=l411 lab=vdd}
-T {en low, MP_VCM gate to vdd} 3100 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 1200 0 0 {name=MP_VCM_SWITCH
-W=80
-L=0.35
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2960 1170 0 1 {name=l436 lab=vdd}
-C {devices/lab_pin.sym} 2960 1230 0 1 {name=l437 lab=vcm_supply}
-C {devices/lab_pin.sym} 2920 1200 0 0 {name=l438 lab=en_b}
-C {devices/lab_pin.sym} 2960 1200 0 1 {name=l439 lab=vdd}
-T {standard VT, opens the LVT mirror with en low, whose leakage was 0.4 uA at ff hot, shared by the diode so the ratio holds} 3100 1190 0 0 0.2 0.2 {}
 T {auxiliary reference} 3560 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 -400 0 0 {name=MP_AUX_FEED
 W=1
@@ -780,9 +590,9 @@ C {devices/lab_pin.sym} 3640 600 0 0 {name=l122 lab=vbn}
 C {devices/lab_pin.sym} 3680 600 0 1 {name=l123 lab=vss}
 T {beta share added, 7.7 uA, 66 % (W sets the temperature law)} 3820 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3660 800 0 0 {name=MP_AUX_DIODE
-W=32
+W=64
 L=3
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -797,7 +607,7 @@ C {devices/lab_pin.sym} 3680 770 0 1 {name=l124 lab=vdd}
 C {devices/lab_pin.sym} 3680 830 0 1 {name=l125 lab=aux_ref}
 C {devices/lab_pin.sym} 3640 800 0 0 {name=l126 lab=aux_ref}
 C {devices/lab_pin.sym} 3680 800 0 1 {name=l127 lab=vdd}
-T {16 LVT units of 2 um carry the 11.7 uA sum, LVT for headroom at ss cold} 3820 790 0 0 0.2 0.2 {}
+T {32 LVT units carry the 11.7 uA sum, LVT for headroom at ss cold} 3820 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 1000 0 0 {name=MP_OFF_AUX
 W=2
 L=0.15
@@ -933,9 +743,9 @@ C {devices/lab_pin.sym} 4360 600 0 0 {name=l154 lab=trim0}
 C {devices/lab_pin.sym} 4400 600 0 1 {name=l155 lab=vdd}
 T {trim code 0 detect, minimum size} 4540 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4380 800 0 0 {name=MP_BASE
-W=256
+W=148
 L=3
-nf=128
+nf=74
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -950,7 +760,7 @@ C {devices/lab_pin.sym} 4400 770 0 1 {name=l156 lab=vdd}
 C {devices/lab_pin.sym} 4400 830 0 1 {name=l157 lab=base}
 C {devices/lab_pin.sym} 4360 800 0 0 {name=l158 lab=aux_ref}
 C {devices/lab_pin.sym} 4400 800 0 1 {name=l159 lab=vdd}
-T {32 units, code 4 is 52 units and 154 uA into eight replica fingers, the chain optimum at tt with the tail DAC} 4540 790 0 0 0.2 0.2 {}
+T {9.25 units, code 4 is 17.25 units, 50.6 uA into eight replica fingers, the block optimum with products at -46 dBc} 4540 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4380 1000 0 0 {name=MP_BASE_SWITCH
 W=4
 L=0.15
@@ -1009,9 +819,9 @@ C {devices/lab_pin.sym} 4360 1400 0 0 {name=l170 lab=trim0}
 C {devices/lab_pin.sym} 4400 1400 0 1 {name=l171 lab=vss}
 T {bit inverter, minimum size} 4540 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4380 1600 0 0 {name=MP_DAC_0
-W=40
+W=32
 L=3
-nf=20
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1026,7 +836,7 @@ C {devices/lab_pin.sym} 4400 1570 0 1 {name=l172 lab=vdd}
 C {devices/lab_pin.sym} 4400 1630 0 1 {name=l173 lab=dac0}
 C {devices/lab_pin.sym} 4360 1600 0 0 {name=l174 lab=aux_ref}
 C {devices/lab_pin.sym} 4400 1600 0 1 {name=l175 lab=vdd}
-T {5 units, 1.86 uA per replica finger, 9.6 % step at code 4} 4540 1590 0 0 0.2 0.2 {}
+T {2 units, 0.73 uA per replica finger, 11.6 % step at code 4} 4540 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4380 1800 0 0 {name=MP_DAC_SWITCH_0
 W=4
 L=0.15
@@ -1085,9 +895,9 @@ C {devices/lab_pin.sym} 5080 -200 0 0 {name=l186 lab=trim1}
 C {devices/lab_pin.sym} 5120 -200 0 1 {name=l187 lab=vss}
 T {bit inverter, minimum size} 5260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 0 0 0 {name=MP_DAC_1
-W=80
+W=64
 L=3
-nf=40
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1102,7 +912,7 @@ C {devices/lab_pin.sym} 5120 -30 0 1 {name=l188 lab=vdd}
 C {devices/lab_pin.sym} 5120 30 0 1 {name=l189 lab=dac1}
 C {devices/lab_pin.sym} 5080 0 0 0 {name=l190 lab=aux_ref}
 C {devices/lab_pin.sym} 5120 0 0 1 {name=l191 lab=vdd}
-T {10 units} 5260 -10 0 0 0.2 0.2 {}
+T {4 units} 5260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 200 0 0 {name=MP_DAC_SWITCH_1
 W=4
 L=0.15
@@ -1161,9 +971,9 @@ C {devices/lab_pin.sym} 5080 600 0 0 {name=l202 lab=trim2}
 C {devices/lab_pin.sym} 5120 600 0 1 {name=l203 lab=vss}
 T {bit inverter, minimum size} 5260 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 800 0 0 {name=MP_DAC_2
-W=160
+W=128
 L=3
-nf=80
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1178,7 +988,7 @@ C {devices/lab_pin.sym} 5120 770 0 1 {name=l204 lab=vdd}
 C {devices/lab_pin.sym} 5120 830 0 1 {name=l205 lab=dac2}
 C {devices/lab_pin.sym} 5080 800 0 0 {name=l206 lab=aux_ref}
 C {devices/lab_pin.sym} 5120 800 0 1 {name=l207 lab=vdd}
-T {20 units} 5260 790 0 0 0.2 0.2 {}
+T {8 units} 5260 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 1000 0 0 {name=MP_DAC_SWITCH_2
 W=4
 L=0.15
@@ -1261,9 +1071,9 @@ C {devices/lab_pin.sym} 5820 -230 0 1 {name=l224 lab=vaux}
 C {devices/lab_pin.sym} 5820 -170 0 1 {name=l225 lab=vss}
 T {37 pF, holds vaux under the auxiliary gate resistors at 10 MHz, placed over the DAC} 5980 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5820 0 0 0 {name=MP_CAS
-W=64
+W=128
 L=3
-nf=32
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1278,11 +1088,11 @@ C {devices/lab_pin.sym} 5840 -30 0 1 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 5840 30 0 1 {name=l227 lab=vcas_aux}
 C {devices/lab_pin.sym} 5800 0 0 0 {name=l228 lab=aux_ref}
 C {devices/lab_pin.sym} 5840 0 0 1 {name=l229 lab=vdd}
-T {32 LVT units, 23 uA, four times the first cut to lower the vcas_aux impedance, off the DAC node for headroom} 5980 -10 0 0 0.2 0.2 {}
+T {64 LVT units, 23 uA, four times the first cut to lower the vcas_aux impedance, off the DAC node for headroom} 5980 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5820 200 0 0 {name=MN_REP_CAS
-W=120
+W=10
 L=0.15
-nf=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1297,11 +1107,11 @@ C {devices/lab_pin.sym} 5840 170 0 1 {name=l230 lab=vcas_aux}
 C {devices/lab_pin.sym} 5840 230 0 1 {name=l231 lab=cas_foot}
 C {devices/lab_pin.sym} 5800 200 0 0 {name=l232 lab=vcas_aux}
 C {devices/lab_pin.sym} 5840 200 0 1 {name=l233 lab=vss}
-T {48 cascode fingers, W 2.5 L 0.15, set vcas_aux low enough for MP_CAS at ss cold 1.7 V} 5980 190 0 0 0.2 0.2 {}
+T {four cascode fingers, W 2.5 L 0.15, set vcas_aux} 5980 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5820 400 0 0 {name=MN_CAS_AUX
-W=240
+W=20
 L=0.15
-nf=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1316,7 +1126,7 @@ C {devices/lab_pin.sym} 5840 370 0 1 {name=l234 lab=cas_foot}
 C {devices/lab_pin.sym} 5840 430 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 5800 400 0 0 {name=l236 lab=cas_foot}
 C {devices/lab_pin.sym} 5840 400 0 1 {name=l237 lab=vss}
-T {48 auxiliary finger copies, W 5 L 0.15, hold vcas_aux low enough for MP_CAS at ss cold 1.7 V} 5980 390 0 0 0.2 0.2 {}
+T {four auxiliary finger copies, W 5 L 0.15, drain near vaux of code 4} 5980 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5820 600 0 0 {name=MN_OFF_VCAS
 W=0.42
 L=0.15

@@ -3,6 +3,7 @@ ingavar_bias operating point, trim codes and power-down
 .include benches/package.spice
 .param vdd=1.8
 
+* board supply through the package
 vsupply supply 0 {vdd}
 xpackage supply vdd vss package_supply
 ven en_drive 0 {vdd}
@@ -88,8 +89,7 @@ let headroom_mp_out_input_mv = 1000*(abs(@m.xdut.xmp_out_input.msky130_fd_pr__pf
 let headroom_mp_out_dmgtr_mv = 1000*(abs(@m.xdut.xmp_out_dmgtr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_dmgtr.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_out_buffer_mv = 1000*(abs(@m.xdut.xmp_out_buffer.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_buffer.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_out_detector_mv = 1000*(abs(@m.xdut.xmp_out_detector.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_detector.msky130_fd_pr__pfet_01v8[vdsat]))
-let headroom_mp_vcm_mv = 1000*(abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let headroom_mn_vcm_feed_mv = 1000*(abs(@m.xdut.xmn_vcm_feed.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_vcm_feed.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_mp_vcm_mv = 1000*(abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_beta_mirror_mv = 1000*(abs(@m.xdut.xmp_beta_mirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_beta_mirror.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mn_beta_wide_mv = 1000*(abs(@m.xdut.xmn_beta_wide.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_beta_wide.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mp_aux_feed_mv = 1000*(abs(@m.xdut.xmp_aux_feed.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_aux_feed.msky130_fd_pr__pfet_01v8[vdsat]))
@@ -97,25 +97,7 @@ let headroom_mn_aux_share_mv = 1000*(abs(@m.xdut.xmn_aux_share.msky130_fd_pr__nf
 let headroom_mn_aux_vgs_mv = 1000*(abs(@m.xdut.xmn_aux_vgs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_aux_vgs.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mp_cas_mv = 1000*(abs(@m.xdut.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mn_aux_follow_mv = 1000*(abs(@m.xdut.xmn_aux_follow.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_aux_follow.msky130_fd_pr__nfet_01v8[vdsat]))
-print headroom_mn_vcm_feed_mv headroom_mp_out_input_mv headroom_mp_out_dmgtr_mv headroom_mp_out_buffer_mv headroom_mp_out_detector_mv headroom_mp_vcm_mv headroom_mp_beta_mirror_mv headroom_mn_beta_wide_mv headroom_mp_aux_feed_mv headroom_mn_aux_share_mv headroom_mn_aux_vgs_mv headroom_mn_aux_follow_mv headroom_mp_cas_mv
-
-
-* least headroom of the sources and the tail here
-let least = 1000*tail_margin
-let least = min(least, headroom_mn_vcm_feed_mv)
-let least = min(least, headroom_mp_out_input_mv)
-let least = min(least, headroom_mp_out_dmgtr_mv)
-let least = min(least, headroom_mp_out_buffer_mv)
-let least = min(least, headroom_mp_out_detector_mv)
-let least = min(least, headroom_mp_vcm_mv)
-let least = min(least, headroom_mp_beta_mirror_mv)
-let least = min(least, headroom_mn_beta_wide_mv)
-let least = min(least, headroom_mp_aux_feed_mv)
-let least = min(least, headroom_mn_aux_share_mv)
-let least = min(least, headroom_mn_aux_vgs_mv)
-let least = min(least, headroom_mn_aux_follow_mv)
-let least = min(least, headroom_mp_cas_mv)
-set least_sources = "$&least"
+print headroom_mp_out_input_mv headroom_mp_out_dmgtr_mv headroom_mp_out_buffer_mv headroom_mp_out_detector_mv headroom_mp_vcm_mv headroom_mp_beta_mirror_mv headroom_mn_beta_wide_mv headroom_mp_aux_feed_mv headroom_mn_aux_share_mv headroom_mn_aux_vgs_mv headroom_mn_aux_follow_mv headroom_mp_cas_mv
 
 * trim codes
 foreach code 0 1 2 3 4 5 6 7
@@ -134,40 +116,18 @@ foreach code 0 1 2 3 4 5 6 7
   echo "trim$code vaux_v = $&v(vaux)"
   echo "trim$code vcas_aux_v = $&v(vcas_aux)"
   echo "trim$code replica_ua = $&replica_code_ua"
-  let tail_code_ua = 1e6*i(vsense_dmgtr)
-  echo "trim$code ibias_dmgtr_ua = $&tail_code_ua"
-  if $code = 0
-    let headroom_mp_tail_dac_0_mv = 1000*(abs(@m.xdut.xmp_tail_dac_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_0.msky130_fd_pr__pfet_01v8[vdsat]))
-    let headroom_mp_tail_dac_1_mv = 1000*(abs(@m.xdut.xmp_tail_dac_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_1.msky130_fd_pr__pfet_01v8[vdsat]))
-    let headroom_mp_tail_dac_2_mv = 1000*(abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vdsat]))
-    print headroom_mp_tail_dac_0_mv headroom_mp_tail_dac_1_mv headroom_mp_tail_dac_2_mv
-    let tail_margin_code0_mv = 1000*(v(tail) - @m.xtail.msky130_fd_pr__nfet_01v8[vdsat])
-    let tail_margin_code0 = tail_margin_code0_mv/1000
-    echo "tail_margin_code0_v = $&tail_margin_code0"
-    let least_tail = min(tail_margin_code0_mv, min(headroom_mp_tail_dac_0_mv, min(headroom_mp_tail_dac_1_mv, headroom_mp_tail_dac_2_mv)))
-    set least_tail_dac = "$&least_tail"
-  end
   if $code = 4
     let headroom_mp_base_code4_mv = 1000*(abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     echo "headroom_mp_base_code4_mv = $&headroom_mp_base_code4_mv"
   end
 end
 
-* trim sources at code 7, where every one is on, and the tail DAC's at code 0
+* trim sources at code 7, where every one is on
 let headroom_mp_base_mv = 1000*(abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_0_mv = 1000*(abs(@m.xdut.xmp_dac_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_1_mv = 1000*(abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_2_mv = 1000*(abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print headroom_mp_base_mv headroom_mp_dac_0_mv headroom_mp_dac_1_mv headroom_mp_dac_2_mv
-
-* least headroom over every source at code 7
-let least = min($least_sources, $least_tail_dac)
-let least = min(least, headroom_mp_base_mv)
-let least = min(least, headroom_mp_dac_0_mv)
-let least = min(least, headroom_mp_dac_1_mv)
-let least = min(least, headroom_mp_dac_2_mv)
-let headroom_min = least/1000
-echo "headroom_min_v = $&headroom_min"
 
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
