@@ -929,6 +929,10 @@ at tt. An opening switch on the low-threshold cell mirror's sources did not chan
 Auxiliary bias replica loop
 ---------------------------
 
+The sections from here to Tail DAC with the decoupling cell describe a bias block that was built in
+commits 60adb6c to 8314444, on the package without the decoupling cell, and then taken out for the
+reason given in that last section. The bias block is the one described under Trim DAC range.
+
 A slow loop was studied that would set vaux from a scaled DC copy of the stage. Each copy has one
 main device of 1.48 um per side on a 17.41/1 tail from the DMGTR's 16/1 diode, so it runs at the
 main pair's current density, and two auxiliary fingers of 5 um per side with cascodes of 2 x 2.5 um.
@@ -1078,3 +1082,22 @@ The trim_curve bench on commit 8314444 gives -15.65 dBm at code 0 and -5.52, -5.
 -2.40, -2.75 and -6.10 dBm at codes 1 to 7 at tt, an inner peak on code 5 3.12 dB above the nearer
 end code and 13.25 dB of improvement. The gain bench on the same commit gives 19.47 to 19.93 dB over
 trim codes 1 to 7 at tt (span 0.46 dB) and 20.98 to 21.39 dB at ff_cold_highv (span 0.41 dB).
+
+Tail DAC with the decoupling cell
+---------------------------------
+
+The bias block above and the decoupling cell were first run together in the clean-clone CI run of
+commit fdca499, and signoff/ingavar.toml failed its NF row at ff_hot with 6.15 dB against 6 dB
+(6.28 dB at ff_hot_lowv). The noise bench's search chose trim code 7 at ff_hot, where the tail DAC
+leaves the DMGTR tail's diode 3.75 uA and the main pair about 0.1 mA, and F - 1 at 85 C rose to 0.84
+from the DMGTR stage and 0.65 from the buffer, against 0.59 and 0.39 at tt. The decoupling cell had
+also moved the chain's optimum. The same run's searches gave 1.06, 2.05, -0.07, -2.61 and -6.94 dBm
+at codes 1, 2, 3, 4 and 6 at tt, so the search chose code 2 where the runs without the cell chose
+code 6, and code 1 at ss_cold, against -8.44, -7.65, -6.61, -4.26 and -3.11 dBm at codes 2, 4, 5, 6
+and 7 at ff_hot. The spread of the optimum between the process corners grew, which is the tracking
+fault of the auxiliary bias itself. In that run the IIP3 row at the crossings was met.
+
+The bias block was set back to the earlier DAC and vcm_main source (commit b761af6), so the tail
+DAC, the re-centred trim DAC and the headroom changes are out of the design. A tail DAC needs a
+floor that keeps the main pair's noise at ff_hot, and the trim DAC must be centred with the
+decoupling cell in place, once the auxiliary bias follows the process.
