@@ -209,33 +209,32 @@ the crossings are in the sign-off report.
        overdrive, so the search ends on trim code 7 nearly everywhere and the improvement is 7.1 dB at
        ff_cold_highv.
      - high
-     - Partly fixed. The trim DAC is centred on the chain's optimum with the package in place, and a
-       tail DAC trades main-pair current for auxiliary current along the line of constant gain, where
-       the chain's IIP3 peaks. A replica loop that nulls the third-order difference of a scaled copy
-       of the stage was studied at DC and not built, because the replica's mismatch removed its null
-       in four of six draws at tt (design notes, Auxiliary bias replica loop).
-     - iip3 at every corner, crossing and mismatch sample, which prints the code that the search
-       holds, and trim_curve at every corner and crossing (make crossings). The search still ends on
-       code 7 at ss_hot_lowv, ff_cold_highv and ff_hot_lowv, which stands in signoff/pending as
+     - Not fixed. A replica loop that nulls the third-order difference of a scaled copy of the stage
+       was studied at DC and not built, because the replica's mismatch removed its null in four of six
+       draws at tt. A trim DAC centred on the chain's optimum with a complementary tail DAC was built
+       and taken out again (design notes, Auxiliary bias replica loop to Tail DAC with the decoupling
+       cell).
+     - iip3 at every corner, crossing and mismatch sample prints the code that the search holds, and
+       trim_curve runs at every corner and crossing (make crossings). In signoff/pending as
        trim_peak.
    * - DR21
      - The auxiliary pair gives about 41 % of the stage's gm, so trim codes 1 to 7 raise the gain at
        code 0 by 2.05 to 2.27 dB.
      - high
-     - A tail DAC in the bias block, complementary to the trim DAC, feeds the DMGTR tail's diode 3.75 uA
-       plus 4.5, 9 and 18 uA for each trim bit that is low, and 35.25 uA at code 0. The drawn core is
-       unchanged.
-     - gain at every corner and crossing prints the gain at code 0 for every trim code and its span
-       (gain_trim_span_db). The gain bench on commit f454a81 gives 0.46 dB at tt and 0.41 dB at
-       ff_cold_highv.
+     - Not fixed. A tail DAC in the bias block that fed the DMGTR tail's diode 3.75 uA plus 4.5, 9 and
+       18 uA for each low trim bit held the gain within 0.46 dB at tt, but at trim code 7 it starved
+       the main pair, and the chain's NF at ff_hot reached 6.15 dB against the 6 dB limit in the
+       clean-clone CI run of commit fdca499, so it was taken out.
+     - gain at every corner and crossing now prints the gain at code 0 for every trim code and its
+       span (gain_trim_span_db). In signoff/pending as gain_over_trim.
    * - DR22
      - The vcm_main source has 15 mV of headroom at ss_hot_lowv.
      - high
-     - MP_VCM is a low-threshold PMOS fed from its own low-threshold diode, R_VCM is 15.8 squares in
-       place of 19.6, and the cascode reference stack has twelve times its fingers.
-     - bias_op at every corner and crossing prints the headroom of every bias source and the least of
-       them, which the bias_headroom row holds to 0.15 V in both models configurations. bias_op on
-       commit 8314444 gives 0.182 V at ss_hot_lowv (MP_VCM) and at least 0.191 V elsewhere.
+     - Not fixed. A low-threshold MP_VCM from its own low-threshold diode with a shorter R_VCM gave
+       0.182 V at ss_hot_lowv (bias_op on commit 8314444), and went out with the bias block of DR20
+       and DR21.
+     - bias_op at every corner and crossing (make crossings) prints the headroom of every bias
+       source. In signoff/pending as bias_headroom.
    * - DR23
      - Every bench drove vdd from an ideal source and the IP had no decoupling. With the package the
        chain's IIP3 at tt fell from +0.34 to -5.47 dBm.

@@ -21,7 +21,7 @@ gain of code 12.
 | out_p, out_n | output | Differential output to the mixer, 1 pF per side. DC level about 0.79 V at tt. |
 | det | analog output | Detector voltage, valid in test mode. Load up to 2 pF and down to 1 Mohm. Pulled to vss outside test mode. |
 | gain[3:0] | input | Gain code. |
-| trim[2:0] | input | Auxiliary-bias trim. Code 0 turns the auxiliary pair off. Codes 1 to 7 raise its current in equal steps and take the main pair's tail current down in equal steps, so the gain holds. |
+| trim[2:0] | input | Auxiliary-bias trim. Code 0 turns the auxiliary pair off, codes 1 to 7 raise its current in equal steps. |
 | en | input | Enable. Low powers every block down and resets the sequencer. |
 | test | input | Test mode. The sequencer then sets the code and the detector is on. |
 | strobe | input | Tester strobe, one rising edge per 200 ns in test mode. |
