@@ -52,12 +52,13 @@ datasheet gives the supply impedance that the part needs.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 53ee4bb, started on
+The figures below come from the run of `.ci/run` on a clean clone of commit b761af6, started on
 23 December 2026, which exited 0. `signoff/ingavar.toml` ends SIGNOFF PASS with all 28 rows and
 both planted faults caught, `signoff/ingavar_dmgtr.toml` ends SIGNOFF PASS, and
 `signoff/ingavar_crossings.toml` ends SIGNOFF OPEN with its IIP3 and NF rows on the pending list.
-The later commits change only documents. The DMGTR core is simulated from the project's extraction
-of its layout, capacitance only, and every other block from its schematic. The corners are tt (1.8 V,
+The later commits change only documents, records and the record scripts. Every bench runs with the
+package and the decoupling cell. The DMGTR core is simulated from the project's extraction of its
+layout, capacitance only, and every other block from its schematic. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C,
 resistors and capacitors low). The crossings are ss_hot_lowv (ss, 1.7 V, 85 C, passives low),
 ff_cold_highv (ff, 1.9 V, -40 C, passives high), ff_hot_lowv (ff, 1.7 V, 85 C, passives high) and
@@ -68,54 +69,64 @@ worst figure with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | ss_hot_lowv | ff_cold_highv | ff_hot_lowv | tt_cold_lowv | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| maximum voltage gain, code 0, 433.92 MHz (dB) | at least 15 | 17.63 | 16.84 | 17.07 | 16.4 of 20 | 16.6 | 19.82 | 16.26 | 17.37 | met |
-| smallest adjacent gain step, codes 0 to 12 (dB) | at least 1.5 | 1.847 | 1.767 | 1.888 | 1.82 of 20 | 1.789 | 1.893 | 1.774 | 1.842 | met |
-| largest adjacent gain step, codes 0 to 12 (dB) | at most 2.5 | 2.006 | 2.004 | 2.004 | 2.023 of 20 | 1.997 | 2.019 | 2.013 | 2.001 | met |
-| codes 13 to 15 against code 12, largest difference (dB) | at most 0.05 | 0 | 0 | 0 |  |  |  |  |  | met |
-| IIP3 at code 0, auxiliary pair on, referred to 50 ohm (dBm) | at least -12 | 0.3419 | -3.287 | -2.201 | -3.572 of 5 | 0.4006 | -12.16 | -7.799 | -4.509 | missed at ff_cold_highv |
-| IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 15.02 | 13.36 | 9.384 | 11.36 of 5 | 11.64 | 7.079 | 6.638 | 11.53 | met |
-| DMGTR improvement, stretch goal (dB) | at least 12 | 15.02 |  |  |  |  |  |  |  | stretch, met |
-| noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 5.08 | 4.911 | 5.682 |  | 6.48 | 4.025 | 5.786 | 4.822 | missed at ss_hot_lowv |
-| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.458 | 4.651 | 4.402 | 4.576 of 5 |  |  |  |  | met |
+| maximum voltage gain, code 0, 433.92 MHz (dB) | at least 15 | 17.67 | 16.89 | 17.1 | 16.44 of 20 | 16.65 | 19.87 | 16.31 | 17.42 | met |
+| smallest adjacent gain step, codes 0 to 12 (dB) | at least 1.5 | 1.846 | 1.766 | 1.887 | 1.819 of 20 | 1.787 | 1.893 | 1.773 | 1.841 | met |
+| largest adjacent gain step, codes 0 to 12 (dB) | at most 2.5 | 2.006 | 2.003 | 2.003 | 2.023 of 20 | 1.997 | 2.019 | 2.013 | 2.001 | met |
+| codes 13 to 15 against code 12, largest difference (dB) | at most 0.05 | 5.495e-05 | 0 | 0 |  |  |  |  |  | met |
+| IIP3 at code 0, auxiliary pair on, referred to 50 ohm (dBm) | at least -12 | -0.4803 | -4.038 | -2.246 | -3.911 of 5 | 0.6286 | -12.27 | -7.821 | -4.999 | missed at ff_cold_highv |
+| IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 14.22 | 12.64 | 9.344 | 11.05 of 5 | 11.9 | 6.986 | 6.637 | 11.07 | met |
+| DMGTR improvement, stretch goal (dB) | at least 12 | 14.22 |  |  |  |  |  |  |  | stretch, met |
+| noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 5.056 | 4.878 | 5.671 |  | 6.456 | 4.008 | 5.766 | 4.794 | missed at ss_hot_lowv |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.465 | 4.663 | 4.372 | 4.577 of 5 |  |  |  |  | met |
 | adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
 | test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
-| whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 18.76 | 16.29 | 18.09 |  |  |  |  |  | met |
+| whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 18.81 | 16.32 | 18.12 |  |  |  |  |  | met |
 | whole circuit, every code and mode change, faults | at most 0 | 0 |  |  |  |  |  |  |  | met |
-| bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9416 | 1.395 | 0.6471 |  |  |  |  |  | met |
-| supply power, worse of normal and test mode (mW) | at most 18 | 17.76 |  |  |  |  |  |  |  | met |
-| input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -11.7 |  |  |  |  |  |  |  | stretch, met |
-| model against transistors, gain per code, largest error (dB) | at most 0.5 | 0.0087 | 0.013 | 0.0014 |  |  |  |  |  | met |
+| bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9433 | 1.396 | 0.6495 |  |  |  |  |  | met |
+| supply power, worse of normal and test mode (mW) | at most 18 | 17.66 |  |  |  |  |  |  |  | met |
+| input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -12.32 |  |  |  |  |  |  |  | stretch, met |
+| model against transistors, gain per code, largest error (dB) | at most 0.5 | 0.0013 | 0.0064 | 0.0155 |  |  |  |  |  | met |
 | sequencer self-checking bench, failures | at most 0 | 0 |  |  |  |  |  |  |  | met |
 | outputs unknown after reset | at most 0 | 0 |  |  |  |  |  |  |  | met |
 | routed logic, DRC and router violations | at most 0 | 0 |  |  |  |  |  |  |  | met |
 | worst setup slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 116.7 |  |  |  |  |  |  |  | met |
 | worst hold slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 0.2297 |  |  |  |  |  |  |  | met |
 | DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 15.23 |  |  |  |  |  |  |  | met |
-| input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 69.49 | 54.74 | 99.45 |  | 51.79 | 99.69 | 94.76 | 67.7 | met |
-| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 17.63 | 16.84 | 17.07 |  |  |  |  |  | met |
+| input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 68.97 | 54.42 | 98.52 |  | 51.53 | 98.54 | 94.02 | 67.24 | met |
+| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 17.67 | 16.89 | 17.1 |  |  |  |  |  | met |
 
 The last row is the locked row of the drawn core, run by `signoff/ingavar_dmgtr.toml`, which
 signs off (SIGNOFF PASS) with no error in Magic's rules or the kit's KLayout deck, an LVS match and
-both its planted faults caught. The core measures 1.0766e5 um2. `make extracted_iip3` on commit 4a10ef4,
-whose circuit is that of the run above, gives an IIP3 of -3.10 dBm and a DMGTR improvement of 13.54 dB at ss_cold with trim code 7 (`doc/extracted_iip3.txt`).
+both its planted faults caught. The core measures 1.0766e5 um2. Its extraction is capacitance only,
+so no row here sees the core's wiring resistance, which stands in `signoff/pending`.
+
+Every figure that the gain, iip3 and noise benches printed in that run, at every corner, crossing
+and sample, is in `doc/run_figures.txt` (`make run_record`): the gain at code 0 for each trim code,
+the trim code that each search held and the NF at 27 and 85 C. The trim search chose code 7 at every
+corner, sample and crossing but ss_hot_lowv, where it chose code 1, and trim codes 1 to 7 raise the
+gain at code 0 by 1.80 to 2.27 dB, so the auxiliary bias does not yet follow the main pair. Each
+block's shortest bench and the benches of the balance, headroom, even-order and trim targets at every
+corner and crossing are in `doc/crossings.txt`, and the block benches at tt in
+`doc/block_benches_tt.txt`.
 
 The model row compares the Verilog-A model, with every parameter measured from block benches at
 the corner, against the chain on the gain of codes 0 to 12 at trim code 7. Its planted fault wires
-the ladder lines into the DMGTR stage in reverse order in the chain, and gives a gain error of
-12.9 dB at tt. The sequencer's planted fault, which stops it one code early, is caught by the
-sequencer bench. `make dynamic_range` on commit c289ac3 (`doc/dynamic_range.txt`) gives the model's
-dynamic range in a 200 kHz channel as 108.6 dB at code 0 and 95.3 dB at code 12 at tt, and 89.9 dB at
-code 12 at ff_hot, the least.
+the ladder lines into the DMGTR stage in reverse order in the chain. The sequencer's planted fault,
+which stops it one code early, is caught by the sequencer bench.
 
 The IIP3 at ff_cold_highv and the NF at ss_hot_lowv miss their limits and stand in
-`signoff/pending` with three recorded designs each in `doc/design_notes.rst`. The trim search chose code 7 at every corner, sample and crossing but
-ss_hot_lowv, where it chose code 1, so the trim range does not yet centre the chain's optimum. The
-project's own margins (IIP3 of -9 dBm, 10 dB of improvement, NF of 5.5 dB at 85 C, 17 dB of gain,
-2 dB of gain spread) are missed where `signoff/pending` says. Each block's shortest bench at the
-four crossings is in `doc/crossings.txt` (commit 7b104ab, the circuit above without the input
-stage's off switch on its CS gate), and the block benches at tt are in
-`doc/block_benches_tt.txt` (commit 4a10ef4). The design review
-table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
+`signoff/pending` with the designs recorded in `doc/design_notes.rst`. Three revisions were built
+and run for this release and are recorded there with their figures. An input stage biased from a
+constant-gm cell of the CG's own device met the balance budget at two of seven cases and raised the
+NF at ss_hot_lowv to 7.12 dB, and was taken out. A trim DAC re-centred on the chain's optimum with a
+complementary tail DAC met the IIP3 row at every crossing (-7.73 dBm at ff_cold_highv), but with the
+decoupling cell in place its search chose trim code 7 at ff_hot, where the tail DAC starves the main
+pair, and the clean-clone CI run of commit fdca499 failed the NF row there with 6.15 dB, so the bias
+block was set back. The decoupling cell stays. The project's own margins (IIP3 of -9 dBm, 10 dB of
+improvement, NF of 5.5 dB at 85 C, 17 dB of gain, 2 dB of gain spread, 0.5 dB of gain over trim,
+balance, bias headroom and the package's cost in IIP3) are missed where `signoff/pending` says. The
+design review table is `doc/design_review.rst`, and the failures met on the way are in
+`doc/design_notes.rst`.
 
 ## DMGTR core layout
 
@@ -128,7 +139,10 @@ interdigitated with dummies, and the loads and ladder halves in one row of 5.73 
 strips with dummy strips at both ends, above the twelve switches in their n-well ring. It has no
 error in Magic's full rules or in the kit's KLayout deck, and it matches the schematic in LVS. The
 extracted mid nodes carry 1.62 pF each (dmgtr_mid_cap at tt on commit 4a10ef4) against the 1 pF of the plan's gain budget, because the off
-switches couple the two ladder halves, and this stands in `signoff/pending`.
+switches couple the two ladder halves, and this stands in `signoff/pending`. The core's wiring is not yet
+drawn for the currents and resistances it carries: a resistance extraction of it, made in the third
+design review, gave gain steps falling from 1.48 dB at code 1 to 0.21 dB at code 12, and the core is
+to be redrawn to the wiring rules of `doc/design_review.rst` (DR24 to DR28).
 
 The chain benches simulate the project's own extraction of the core, capacitance only, from
 `layout/extract.tcl`. `layout/merge_fingers.py` then merges the fingers of each transistor into one
@@ -156,6 +170,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 `make layout` draws the DMGTR core in Magic into `build/layout/` and extracts it into `build/extract/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
 `make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
 `make model` compiles the behavioural model into `build/model/ingavar.osdi`.
+`make run_record` writes every figure that the gain, iip3 and noise benches printed in the last `make test` into `doc/run_figures.txt`.
 `make dynamic_range` runs the model bench at the three corners and then the model at every code, and writes `doc/dynamic_range.txt`.
 `make plots` draws the datasheet's curves into `doc/` from the records there.
 `.ci/run` installs the Debian packages it needs and calls `make test`, whose set-up installs the Python packages.
@@ -196,30 +211,29 @@ violations and its worst setup and hold slack at the slow and fast corners with 
 ## CI time
 
 CI runs on 8 cores, one ngspice thread per run, with the three configurations side by side. The run
-of commit 53ee4bb above took 3041 s in all. The spec checks took 2833 s (`signoff/ingavar.toml`),
-948 s (`signoff/ingavar_crossings.toml`) and 267 s (`signoff/ingavar_dmgtr.toml`). The
-planted faults of `signoff/ingavar.toml` took 184 s after its spec check, since the sequencer fault now
-aims at the sequencer bench and no longer reruns testmode. ngspice's own count of analysis time,
+of commit b761af6 above took 2003 s in all. The spec checks took 1856 s (`signoff/ingavar.toml`),
+557 s (`signoff/ingavar_crossings.toml`) and 250 s (`signoff/ingavar_dmgtr.toml`), and the planted
+faults of `signoff/ingavar.toml` 130 s after its spec check. ngspice's own count of analysis time,
 summed over the runs of each bench, was as below. It counts elapsed time, so it grows when more runs
 than cores share the machine, as they did here.
 
 | Bench | Runs | Analysis time (min) |
 |---|---|---|
-| testmode | 8 | 129.7 |
-| iip3, corners and samples | 50 ngspice runs for 8 cases | 81.2 |
-| iip3, crossings | 28 ngspice runs for 4 cases | 59.7 |
-| gain, corners and samples | 23 | 59.5 |
-| gain, crossings and the drawn core's configuration | 7 | 18.4 |
-| noise, corners and crossings | 52 ngspice runs for 7 cases | 60.1 |
-| function | 3 | 13.6 |
-| function_long | 1 | 11.5 |
-| model | 6 of 36 ngspice runs that report a time | 3.0 |
-| logic_bench | 1 | 0.9 |
-| startup, power, s11, dmgtr_iip3 | 6 | 2.7 |
-| total | | 440.3 |
+| testmode | 8 | 82.3 |
+| gain, corners and samples | 23 | 68.3 |
+| gain, crossings and the drawn core's configuration | 7 | 19.5 |
+| iip3, corners and samples | 50 ngspice runs for 8 cases | 31.8 |
+| iip3, crossings | 28 ngspice runs for 4 cases | 33.5 |
+| noise, corners and crossings | 52 ngspice runs for 7 cases | 32.8 |
+| function | 3 | 8.9 |
+| function_long | 1 | 7.0 |
+| startup | 3 | 2.1 |
+| model | 6 of 36 ngspice runs that report a time | 1.7 |
+| logic_bench | 1 | 1.0 |
+| power, s11, dmgtr_iip3 | 3 | 0.3 |
+| total | | 289.3 |
 
 The input_loop runs and 30 of the model bench's runs (its operating point, AC and noise decks)
-print no analysis time and are not in the total. The model bench took about 3 minutes a corner
-when run alone, the flow about 2 minutes and the reset test 1 s. The wall time is over the plan's
-budget, which stands in `signoff/pending`. `.ci/run` prints each configuration's bench times and its
-own wall time on every run.
+print no analysis time and are not in the total. The wall time is over the specification's aim of
+30 minutes, which stands in `signoff/pending`. `.ci/run` prints each configuration's bench times and
+its own wall time on every run.
