@@ -58,7 +58,7 @@ The auxiliary pair draws a common-mode current at the tones' difference frequenc
 10 MHz in the two-tone test), and the supply's impedance there sets how much of it returns to the
 auxiliary gates. The part needs a supply impedance of at most 0.3 ohm at 10 MHz, where it loses
 0.34 dB of IIP3 at tt against an ideal supply. With the specified 0.5 ohm regulator it loses
-0.87 dB at tt. From 433.92 MHz up its own decoupling holds the rails, and up to 10 nH in the vdd lead
+0.87 dB at tt (iip3 runs at tt on commit 36bf495, whose circuit is that of the Results). From 433.92 MHz up its own decoupling holds the rails, and up to 10 nH in the vdd lead
 cost no IIP3 in the runs made.
 
 ## Test mode
@@ -93,42 +93,44 @@ crossings configuration runs it, and over fixed-seed mismatch samples at tt wher
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and
 ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The crossings are ss_hot_lowv, ff_cold_highv,
 ff_hot_lowv and tt_cold_lowv. The chain is simulated with the DMGTR core extracted from its layout,
-capacitance only, and every other block from its schematic. Worst is the worst figure over all of
+capacitance only, and every other block from its schematic. Every bench feeds the IP through the
+package given under Supply. Worst is the worst figure over all of
 these, and Where says where it was found.
 
-Figures from the run of `.ci/run` on a clean clone of commit 53ee4bb. The table is printed by
+Figures from the run of `.ci/run` on a clean clone of commit b761af6, with the package and the
+decoupling cell in every bench. The table is printed by
 `python3 tools/results_table.py --datasheet build/signoff RUN` from that run's values.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| maximum voltage gain, code 0, 433.92 MHz | at least 15 dB | 16.26 dB | ff_hot_lowv | chain, core extracted | CI, commit 53ee4bb | met |
-| smallest adjacent gain step, codes 0 to 12 | at least 1.5 dB | 1.767 dB | ss_cold | chain, core extracted | CI, commit 53ee4bb | met |
-| largest adjacent gain step, codes 0 to 12 | at most 2.5 dB | 2.023 dB | mismatch tt sample 1 | chain, core extracted | CI, commit 53ee4bb | met |
-| codes 13 to 15 against code 12, largest difference | at most 0.05 dB | 0 dB | tt | chain, core extracted | CI, commit 53ee4bb | met |
-| IIP3 at code 0, auxiliary pair on, referred to 50 ohm | at least -12 dBm | -12.16 dBm | ff_cold_highv | chain, core extracted | CI, commit 53ee4bb | missed at ff_cold_highv |
-| IIP3 with the auxiliary pair on, over its value with the pair off | at least 6 dB | 6.638 dB | ff_hot_lowv | chain, core extracted | CI, commit 53ee4bb | met |
-| DMGTR improvement, stretch goal | at least 12 dB | 15.02 dB | tt | chain, core extracted | CI, commit 53ee4bb | stretch, met |
-| noise figure at code 0, 433.92 MHz, from .noise | at most 6 dB | 6.48 dB | ss_hot_lowv | chain, core extracted | CI, commit 53ee4bb | missed at ss_hot_lowv |
-| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone | at least 1 mV | 4.402 mV | ff_hot | chain, core extracted | CI, commit 53ee4bb | met |
-| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | tt | chain, core extracted | CI, commit 53ee4bb | met |
-| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | tt | chain, core extracted | CI, commit 53ee4bb | met |
-| whole circuit from power-up, transient gain at code 0 | at least 15 dB | 16.29 dB | ss_cold | chain, core extracted | CI, commit 53ee4bb | met |
-| whole circuit, every code and mode change, faults | at most 0 | 0 | tt | chain, core extracted | CI, commit 53ee4bb | met |
-| bias start-up, enable or supply ramp to every bias current within 5 percent of final | at most 5 us | 1.395 us | ss_cold | chain, core extracted | CI, commit 53ee4bb | met |
-| supply power, worse of normal and test mode | at most 18 mW | 17.76 mW | tt | chain, core extracted | CI, commit 53ee4bb | met |
-| input return loss at 433.92 MHz, stretch goal | at most -10 dB | -11.7 dB | tt | chain, core extracted | CI, commit 53ee4bb | stretch, met |
-| model against transistors, gain per code, largest error | at most 0.5 dB | 0.013 dB | ss_cold | model against the chain, core extracted | CI, commit 53ee4bb | met |
-| sequencer self-checking bench, failures | at most 0 | 0 | tt | model with the RTL in Icarus | CI, commit 53ee4bb | met |
-| outputs unknown after reset | at most 0 | 0 | tt | RTL in Icarus | CI, commit 53ee4bb | met |
-| routed logic, DRC and router violations | at most 0 | 0 | tt | routed standard cells | CI, commit 53ee4bb | met |
-| worst setup slack, slow and fast corners, 5 percent derate | at least 0 ns | 116.7 ns | tt | routed standard cells | CI, commit 53ee4bb | met |
-| worst hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.2297 ns | tt | routed standard cells | CI, commit 53ee4bb | met |
-| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off | at least 6 dB | 15.23 dB | tt | DMGTR block, core extracted | CI, commit 53ee4bb | met |
-| input stage drain loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 51.79 deg | ss_hot_lowv | input stage schematic | CI, commit 53ee4bb | met |
-| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted | at least 15 dB | 16.84 dB | ss_cold | chain, core extracted | CI, commit 53ee4bb | met |
+| maximum voltage gain, code 0, 433.92 MHz | at least 15 dB | 16.31 dB | ff_hot_lowv | chain, core extracted | CI, commit b761af6 | met |
+| smallest adjacent gain step, codes 0 to 12 | at least 1.5 dB | 1.766 dB | ss_cold | chain, core extracted | CI, commit b761af6 | met |
+| largest adjacent gain step, codes 0 to 12 | at most 2.5 dB | 2.023 dB | mismatch tt sample 1 | chain, core extracted | CI, commit b761af6 | met |
+| codes 13 to 15 against code 12, largest difference | at most 0.05 dB | 5.495e-05 dB | tt | chain, core extracted | CI, commit b761af6 | met |
+| IIP3 at code 0, auxiliary pair on, referred to 50 ohm | at least -12 dBm | -12.27 dBm | ff_cold_highv | chain, core extracted | CI, commit b761af6 | missed at ff_cold_highv |
+| IIP3 with the auxiliary pair on, over its value with the pair off | at least 6 dB | 6.637 dB | ff_hot_lowv | chain, core extracted | CI, commit b761af6 | met |
+| DMGTR improvement, stretch goal | at least 12 dB | 14.22 dB | tt | chain, core extracted | CI, commit b761af6 | stretch, met |
+| noise figure at code 0, 433.92 MHz, from .noise | at most 6 dB | 6.456 dB | ss_hot_lowv | chain, core extracted | CI, commit b761af6 | missed at ss_hot_lowv |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone | at least 1 mV | 4.372 mV | ff_hot | chain, core extracted | CI, commit b761af6 | met |
+| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | tt | chain, core extracted | CI, commit b761af6 | met |
+| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | tt | chain, core extracted | CI, commit b761af6 | met |
+| whole circuit from power-up, transient gain at code 0 | at least 15 dB | 16.32 dB | ss_cold | chain, core extracted | CI, commit b761af6 | met |
+| whole circuit, every code and mode change, faults | at most 0 | 0 | tt | chain, core extracted | CI, commit b761af6 | met |
+| bias start-up, enable or supply ramp to every bias current within 5 percent of final | at most 5 us | 1.396 us | ss_cold | chain, core extracted | CI, commit b761af6 | met |
+| supply power, worse of normal and test mode | at most 18 mW | 17.66 mW | tt | chain, core extracted | CI, commit b761af6 | met |
+| input return loss at 433.92 MHz, stretch goal | at most -10 dB | -12.32 dB | tt | chain, core extracted | CI, commit b761af6 | stretch, met |
+| model against transistors, gain per code, largest error | at most 0.5 dB | 0.0155 dB | ff_hot | model against the chain, core extracted | CI, commit b761af6 | met |
+| sequencer self-checking bench, failures | at most 0 | 0 | tt | model with the RTL in Icarus | CI, commit b761af6 | met |
+| outputs unknown after reset | at most 0 | 0 | tt | RTL in Icarus | CI, commit b761af6 | met |
+| routed logic, DRC and router violations | at most 0 | 0 | tt | routed standard cells | CI, commit b761af6 | met |
+| worst setup slack, slow and fast corners, 5 percent derate | at least 0 ns | 116.7 ns | tt | routed standard cells | CI, commit b761af6 | met |
+| worst hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.2297 ns | tt | routed standard cells | CI, commit b761af6 | met |
+| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off | at least 6 dB | 15.23 dB | tt | DMGTR block, core extracted | CI, commit b761af6 | met |
+| input stage drain loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 51.53 deg | ss_hot_lowv | input stage schematic | CI, commit b761af6 | met |
+| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted | at least 15 dB | 16.89 dB | ss_cold | chain, core extracted | CI, commit b761af6 | met |
 
 The two missed rows, IIP3 at ff_cold_highv and NF at ss_hot_lowv, stand in `signoff/pending` with
-three recorded designs each. The model meets the chain within 0.013 dB of gain at every code and
+three recorded designs each. The model meets the chain within 0.016 dB of gain at every code and
 corner. Beside it the model bench gives the model's NF, IIP3 and detector gain against the chain's
 (`doc/dynamic_range.txt`): NF within 0.04 dB, detector gain within 1.4 %, and IIP3 1.3 dB high at
 tt, 1.4 dB high at ss_cold and 0.2 dB low at ff_hot. The model's compression does not change with
