@@ -35,14 +35,15 @@ The digital pins are 1.8 V CMOS. The operating temperature is -40 to 85 C.
 With en high and test low the gain pins set the code. The decoder turns on one more ladder segment
 for each code, so the gain falls monotonically from code 0 to code 12. The trim code is chosen once
 at 1.8 V and 27 C, where it gives the highest IIP3 at code 0, and is then held. The chain chooses
-code 7 at tt.
+code 7 at tt (iip3, Results run).
 
 Typical gain per code at tt with trim code 7, from the chain run of the model bench in
-`doc/dynamic_range.txt` (`make dynamic_range` on commit c289ac3, DMGTR core extracted):
+`doc/dynamic_range.txt` (`make dynamic_range` on commit 76ba50c, whose circuit is that of the
+Results, DMGTR core extracted, package in place):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Gain (dB) | 19.71 | 17.86 | 15.95 | 14.01 | 12.04 | 10.05 | 8.06 | 6.07 | 4.07 | 2.07 | 0.07 | -1.94 | -3.94 |
+| Gain (dB) | 19.75 | 17.91 | 16.00 | 14.06 | 12.09 | 10.10 | 8.11 | 6.12 | 4.12 | 2.12 | 0.12 | -1.88 | -3.88 |
 
 With en low every current is off, the outputs and det are low, and the supply current is below 1 uA.
 
@@ -132,8 +133,10 @@ decoupling cell in every bench. The table is printed by
 The two missed rows, IIP3 at ff_cold_highv and NF at ss_hot_lowv, stand in `signoff/pending` with
 three recorded designs each. The model meets the chain within 0.016 dB of gain at every code and
 corner. Beside it the model bench gives the model's NF, IIP3 and detector gain against the chain's
-(`doc/dynamic_range.txt`): NF within 0.04 dB, detector gain within 1.4 %, and IIP3 1.3 dB high at
-tt, 1.4 dB high at ss_cold and 0.2 dB low at ff_hot. The model's compression does not change with
+(`doc/dynamic_range.txt`, commit 76ba50c): NF within 0.08 dB, detector gain within 1.8 %, and IIP3
+1.7 dB high at tt, 1.9 dB high at ss_cold and 0.1 dB low at ff_hot. The model's DMGTR parameters come
+from a block deck whose inputs do not follow vdd, so the supply's 10 MHz path to the auxiliary gates
+is not in them. The model's compression does not change with
 the code, so its 1 dB compression point is the same at every code.
 
 ## Typical curves
