@@ -113,7 +113,7 @@ blocks: all
 CROSSING_BENCHES := testmode startup margins input_ac input_even input_loop dmgtr_gain bias_op detector_gain trim_curve
 
 crossings: all
-	BENCHES="$(CROSSING_BENCHES)" sh benches/crossings.sh "$(COMMIT)" > doc/crossings.txt
+	BENCHES="$(CROSSING_BENCHES)" RESUME="$(RESUME)" sh benches/crossings.sh "$(COMMIT)" > doc/crossings.txt
 
 # the model's card measured afresh at every corner, then its dynamic range per code; three runs side by side
 MODEL_RUNS := build/signoff/ingavar.sim.model/spec/model

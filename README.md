@@ -166,7 +166,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make test` | the same build, then the measurement tests under pytest and `signoff run` on every configuration in `signoff/`, then prints the analysis time of each bench and the pending list |
 
 `make blocks` runs the block benches at the typical corner and writes `doc/block_benches_tt.txt`.
-`make crossings` runs each block's shortest bench and the benches of the balance, headroom, even-order and trim targets once at every corner and crossing, side by side, and writes `doc/crossings.txt`.
+`make crossings` runs each block's shortest bench and the benches of the balance, headroom, even-order and trim targets once at every corner and crossing, side by side, and writes `doc/crossings.txt`; with `RESUME=1` it keeps the cases that already gave figures in `build/crossings/` and runs only the others.
 `make layout` draws the DMGTR core in Magic into `build/layout/` and extracts it into `build/extract/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
 `make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
 `make model` compiles the behavioural model into `build/model/ingavar.osdi`.
