@@ -242,12 +242,13 @@ the crossings are in the sign-off report.
      - The board carries the package (1 nH in rf_in and vdd, 0.5 nH in vss, 0.5 ohm of regulator, 0.3 pF
        on every pin), and a decoupling cell of MIM plates over NMOS gate capacitance, damped by a
        res_high_po array, gives 736 pF between vdd and vss at tt.
-     - Every chain bench, the input, bias and detector block benches and the model bench's transistor
+     - Every chain bench, the input block benches, bias_op, detector_gain and the model bench's transistor
        decks run with the package. supply_impedance gives 0.51, 0.87 and 0.59 ohm at 10, 433.92 and
        870 MHz at tt. With the cell the package still costs 0.87 dB of IIP3 at tt against the 0.5 dB
        budget (iip3 on commit 36bf495 against a scratch board with an ideal supply), through the
        regulator's 10 MHz ripple at the auxiliary gates, which stands in signoff/pending as
-       supply_rejection.
+       supply_rejection. The bias start-up and DMGTR block benches still run from an ideal supply
+       (package_block_benches).
    * - DR24
      - The two mid buses are 0.6 um metal4 lines about 430 um long (34 ohm) against 24.9 ohm for the
        half of segment 11, with one cut per via level on every strip head. A resistance extraction of
