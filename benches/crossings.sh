@@ -29,7 +29,9 @@ CASES="tt ss_cold ff_hot ss_hot_lowv ff_cold_highv ff_hot_lowv tt_cold_lowv"
 
 # called again by itself for each run
 if [ "$1" = "--run" ]; then
-    record "$2" "$3" > build/crossings/$2.$3.txt
+    # written aside first, so a run that is stopped leaves no record to resume from
+    record "$2" "$3" > build/crossings/$2.$3.part
+    mv build/crossings/$2.$3.part build/crossings/$2.$3.txt
     exit 0
 fi
 

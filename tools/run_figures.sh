@@ -10,7 +10,7 @@ for bench in "$@"; do
     for folder in "$run/spec/$bench"/*/; do
         case=$(basename "$folder")
         logs=$(ls "$folder"run.log "$folder"post.log "$folder"command.log 2>/dev/null)
-        figures=$(cat $logs /dev/null | grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$'  | awk '{ printf "%s=%.5g\n", $1, $3 }' | paste -sd ' ' -)
+        figures=$(cat $logs /dev/null | grep -E '^[a-z][a-z0-9_]* *= *[-+0-9.eE]+$' | awk -F'=' '{ gsub(/ /, ""); printf "%s=%.5g\n", $1, $2 }' | paste -sd ' ' -)
         [ -n "$figures" ] || { echo "$bench $case: no figures in $folder" >&2; status=1; continue; }
         echo "$bench $case: $figures"
     done
