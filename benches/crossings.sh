@@ -42,7 +42,7 @@ echo "Each block's shortest bench and the benches of the bias and balance target
 mkdir -p build/crossings
 for bench in $BENCHES; do
     for corner in $CASES; do
-        grep -qs "^$bench $corner: [a-z]" build/crossings/$bench.$corner.txt || echo "$bench $corner"
+        grep -qs "^$bench $corner: [a-z_0-9]*=" build/crossings/$bench.$corner.txt || echo "$bench $corner"
     done
 done | xargs -r -P "${JOBS:-6}" -L 1 sh "$0" --run
 
