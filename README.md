@@ -107,7 +107,11 @@ corner, sample and crossing but ss_hot_lowv, where it chose code 1, and trim cod
 gain at code 0 by 1.80 to 2.27 dB, so the auxiliary bias does not yet follow the main pair. Each
 block's shortest bench and the benches of the balance, headroom, even-order and trim targets at every
 corner and crossing are in `doc/crossings.txt`, and the block benches at tt in
-`doc/block_benches_tt.txt`.
+`doc/block_benches_tt.txt`. Both were made after that run on later commits whose circuit is the
+same, the crossings record over three resumed calls of `make crossings`. With the package the
+common part of the input stage's second-order products is at most -47.5 dBc at every corner,
+crossing and temperature (input_even), inside the -46 dBc budget, and the balance meets its budget
+nowhere (input_ac).
 
 The model row compares the Verilog-A model, with every parameter measured from block benches at
 the corner, against the chain on the gain of codes 0 to 12 at trim code 7. Its planted fault wires
