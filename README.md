@@ -56,7 +56,7 @@ The figures below come from the run of `.ci/run` on a clean clone of commit b761
 23 December 2026, which exited 0. `signoff/ingavar.toml` ends SIGNOFF PASS with all 28 rows and
 both planted faults caught, `signoff/ingavar_dmgtr.toml` ends SIGNOFF PASS, and
 `signoff/ingavar_crossings.toml` ends SIGNOFF OPEN with its IIP3 and NF rows on the pending list.
-The later commits change only documents, records and the record scripts. Every bench runs with the
+The later commits change only documents, records, the record scripts and their make targets. Every bench runs with the
 package and the decoupling cell. The DMGTR core is simulated from the project's extraction of its
 layout, capacitance only, and every other block from its schematic. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C,
