@@ -6,7 +6,7 @@ S {}
 E {}
 T {enable inverter, minimum size} -400 -460 0 0 0.2 0.2 {}
 T {bias diode, two 4 um fingers at 50 uA} -400 -40 0 0 0.2 0.2 {}
-T {followers, 16 x 4 um at 0.9 mA, wide for gm since their noise reaches the output directly} 0 -460 0 0 0.2 0.2 {}
+T {followers, 48 x 4 um at 0.9 mA, wide for gm since their noise reaches the output directly} 0 -460 0 0 0.2 0.2 {}
 T {headers open the follower drains with en low} 0 -420 0 0 0.2 0.2 {}
 T {sinks, 36 fingers of the bias diode, 0.9 mA each, 0.14 V saturation} 0 80 0 0 0.2 0.2 {}
 T {pull-downs hold the outputs low when off} 400 80 0 0 0.2 0.2 {}
@@ -91,9 +91,9 @@ C {devices/lab_pin.sym} 80 -360 0 0 {name=l14 lab=en_b}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l15 lab=drain_p}
 C {devices/lab_pin.sym} 120 -360 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=M5
-W=64
+W=192
 L=0.15
-nf=16
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,9 +145,9 @@ C {devices/lab_pin.sym} 280 -360 0 0 {name=l26 lab=en_b}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l27 lab=drain_n}
 C {devices/lab_pin.sym} 320 -360 0 0 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M8
-W=64
+W=192
 L=0.15
-nf=16
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -568,9 +568,9 @@ T {CS, PMOS quarter
 repeated, as one 240-finger
 device finds no model bin} 3060 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mcsn
-W=80
+W=160
 L=0.15
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -586,9 +586,9 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=lMcsng lab=cs_gn}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=lMcsns lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=lMcsnb lab=vss}
 T {CS, NMOS in current reuse
-80 um near strong inversion adds
-about 22 mS with a small second-order term,
-so the wide PMOS still sets the null} 1860 210 0 0 0.2 0.2 {}
+160 um at the same current for gm
+per noise, its channel noise led F - 1
+hot, the wide PMOS still sets the null} 1860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 300 0 0 {name=Ccn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 270 0 1 {name=lCcnt lab=cs_gn}
 C {devices/lab_pin.sym} 1550 330 0 1 {name=lCcnb lab=rf_in}

@@ -36,6 +36,10 @@ foreach trim 0 1 2 3 4 5 6 7
   echo iip3_trim{$trim}_dbm = $&iip3
   set iip3_now = "$&iip3"
 
+  * tone gain over the matched port amplitude, half the 20 mV EMF
+  let gain = db(tone_low/0.01)
+  echo gain_trim{$trim}_db = $&gain
+
   setplot const
   destroy all
   let iip3_trim$trim = $iip3_now
