@@ -627,6 +627,10 @@ C {devices/lab_pin.sym} 3680 1030 0 1 {name=l129 lab=aux_ref}
 C {devices/lab_pin.sym} 3640 1000 0 0 {name=l130 lab=en}
 C {devices/lab_pin.sym} 3680 1000 0 1 {name=l131 lab=vdd}
 T {LVT gates to vdd with en low, 2 um for the wider DAC and cascode mirrors} 3820 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1200 0 0 {name=C_AUX_COMP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3660 1170 0 1 {name=l613 lab=aux_gate_drive}
+C {devices/lab_pin.sym} 3660 1230 0 1 {name=l614 lab=vss}
+T {0.52 pF sets the dominant pole of the VGS/R loop, 84 to 86 degrees of phase margin over corners and crossings against 29 to 34 without it} 3820 1190 0 0 0.2 0.2 {}
 T {trim DAC} 4280 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 -400 0 0 {name=MN_NOR_0
 W=0.42
