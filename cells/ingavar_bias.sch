@@ -413,9 +413,9 @@ C {devices/lab_pin.sym} 2240 1000 0 1 {name=l83 lab=vss}
 T {pin low with en low} 2380 990 0 0 0.2 0.2 {}
 T {main-pair gate bias} 2840 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 -400 0 0 {name=MP_VCM
-W=86.16
+W=344.64
 L=1
-nf=16
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -428,9 +428,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2960 -430 0 1 {name=l84 lab=vdd}
 C {devices/lab_pin.sym} 2960 -370 0 1 {name=l85 lab=vcm_main}
-C {devices/lab_pin.sym} 2920 -400 0 0 {name=l86 lab=vbp}
+C {devices/lab_pin.sym} 2920 -400 0 0 {name=l86 lab=vcm_gate}
 C {devices/lab_pin.sym} 2960 -400 0 1 {name=l87 lab=vdd}
-T {7.18 PMOS units, 91.6 uA main-finger current (W sets it)} 3100 -410 0 0 0.2 0.2 {}
+T {7.18 times its diode, 91.6 uA main-finger current (W sets it), 0.26 uA/um for 0.15 V of headroom at ss hot 1.7 V} 3100 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 -200 0 0 {name=MN_VCM_REPLICA
 W=5
 L=0.15
@@ -452,14 +452,14 @@ C {devices/lab_pin.sym} 2960 -200 0 1 {name=l91 lab=vss}
 T {one main-pair finger, W 5 L 0.15 as in the DMGTR} 3100 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2940 0 0 0 {name=R_VCM
 W=1.41
-L=19.6
+L=16
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2940 -30 0 1 {name=l92 lab=vcm_src}
 C {devices/lab_pin.sym} 2940 30 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l94 lab=vss}
-T {0.44 V at the tail node, vcm_main 1.30 V (L sets it)} 3100 -10 0 0 0.2 0.2 {}
+T {0.39 V at the tail node, vcm_main 1.23 V (L sets it), low for the headroom of MP_VCM} 3100 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 200 0 0 {name=MN_OFF_VCM
 W=0.42
 L=0.15
@@ -483,6 +483,63 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 400 0 0 {name=C_VCM model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2940 370 0 1 {name=l99 lab=vcm_main}
 C {devices/lab_pin.sym} 2940 430 0 1 {name=l100 lab=vss}
 T {0.8 pF RF decoupling} 3100 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 600 0 0 {name=MP_VCM_DIODE
+W=48
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 570 0 1 {name=l601 lab=vdd}
+C {devices/lab_pin.sym} 2960 630 0 1 {name=l602 lab=vcm_gate}
+C {devices/lab_pin.sym} 2920 600 0 0 {name=l603 lab=vcm_gate}
+C {devices/lab_pin.sym} 2960 600 0 1 {name=l604 lab=vdd}
+T {eight 6 um units at 0.26 uA/um, a quarter of the beta unit density, for a low saturation voltage in MP_VCM} 3100 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 800 0 0 {name=MN_VCM_FEED
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 770 0 1 {name=l605 lab=vcm_gate}
+C {devices/lab_pin.sym} 2960 830 0 1 {name=l606 lab=vss}
+C {devices/lab_pin.sym} 2920 800 0 0 {name=l607 lab=vbn}
+C {devices/lab_pin.sym} 2960 800 0 1 {name=l608 lab=vss}
+T {beta unit copy, 12.6 uA} 3100 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1000 0 0 {name=MP_OFF_VCM_GATE
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 970 0 1 {name=l609 lab=vdd}
+C {devices/lab_pin.sym} 2960 1030 0 1 {name=l610 lab=vcm_gate}
+C {devices/lab_pin.sym} 2920 1000 0 0 {name=l611 lab=en}
+C {devices/lab_pin.sym} 2960 1000 0 1 {name=l612 lab=vdd}
+T {MP_VCM gate to vdd with en low} 3100 990 0 0 0.2 0.2 {}
 T {auxiliary reference} 3560 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 -400 0 0 {name=MP_AUX_FEED
 W=1
@@ -1094,9 +1151,9 @@ C {devices/lab_pin.sym} 5800 0 0 0 {name=l228 lab=aux_ref}
 C {devices/lab_pin.sym} 5840 0 0 1 {name=l229 lab=vdd}
 T {64 LVT units, 23 uA, four times the first cut to lower the vcas_aux impedance, off the DAC node for headroom} 5980 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5820 200 0 0 {name=MN_REP_CAS
-W=10
+W=60
 L=0.15
-nf=4
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1111,11 +1168,11 @@ C {devices/lab_pin.sym} 5840 170 0 1 {name=l230 lab=vcas_aux}
 C {devices/lab_pin.sym} 5840 230 0 1 {name=l231 lab=cas_foot}
 C {devices/lab_pin.sym} 5800 200 0 0 {name=l232 lab=vcas_aux}
 C {devices/lab_pin.sym} 5840 200 0 1 {name=l233 lab=vss}
-T {four cascode fingers, W 2.5 L 0.15, set vcas_aux} 5980 190 0 0 0.2 0.2 {}
+T {24 cascode fingers, W 2.5 L 0.15, set vcas_aux low enough for MP_CAS at ss cold 1.7 V} 5980 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5820 400 0 0 {name=MN_CAS_AUX
-W=20
+W=120
 L=0.15
-nf=4
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1130,7 +1187,7 @@ C {devices/lab_pin.sym} 5840 370 0 1 {name=l234 lab=cas_foot}
 C {devices/lab_pin.sym} 5840 430 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 5800 400 0 0 {name=l236 lab=cas_foot}
 C {devices/lab_pin.sym} 5840 400 0 1 {name=l237 lab=vss}
-T {four auxiliary finger copies, W 5 L 0.15, drain near vaux of code 4} 5980 390 0 0 0.2 0.2 {}
+T {24 auxiliary finger copies, W 5 L 0.15, at a sixth of the auxiliary density, so the auxiliary drains sit 0.14 V under vaux at tt} 5980 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5820 600 0 0 {name=MN_OFF_VCAS
 W=0.42
 L=0.15

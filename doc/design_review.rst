@@ -230,11 +230,13 @@ the crossings are in the sign-off report.
    * - DR22
      - The vcm_main source has 15 mV of headroom at ss_hot_lowv.
      - high
-     - Not fixed. A low-threshold MP_VCM from its own low-threshold diode with a shorter R_VCM gave
-       0.182 V at ss_hot_lowv (bias_op on commit 8314444), and went out with the bias block of DR20
-       and DR21.
-     - bias_op at every corner and crossing (make crossings) prints the headroom of every bias
-       source. In signoff/pending as bias_headroom.
+     - MP_VCM is fed from its own standard-VT diode at a quarter of the beta unit's density, R_VCM is
+       16 squares, and the cascode replica stack has 24 fingers a device, so vcas_aux sits 0.13 to
+       0.20 V lower and MP_CAS holds its margin at ss_cold too.
+     - bias_op prints the headroom of every bias source and the DMGTR tail and the least of them, held
+       to 0.15 V by the bias_headroom row at every corner and crossing. It gives 179.5 mV at ss_cold
+       (MP_CAS), 188.9 mV at ss_hot_lowv (MP_VCM) and 197 to 299 mV elsewhere (design notes, Bias
+       source headroom at the corners).
    * - DR23
      - Every bench drove vdd from an ideal source and the IP had no decoupling. With the package the
        chain's IIP3 at tt fell from +0.34 to -5.47 dBm.

@@ -33,6 +33,10 @@ xmain_p mid vcm_main tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad='int((
 xmain_n mid vcm_main tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vmid mid vss {vdd-0.114}
 
+* one auxiliary device of the DMGTR and its cascode at DC
+xaux_device aux_drain vaux vss vss sky130_fd_pr__nfet_01v8 W=270 L=0.15 nf=54 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xaux_cascode mid vcas_aux aux_drain vss sky130_fd_pr__nfet_01v8 W=135 L=0.15 nf=54 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+
 * gate loads of the DMGTR pairs and cascodes
 xload_vaux vaux vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 xload_vcas vcas_aux vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
@@ -59,6 +63,9 @@ let tail_ma = 1e3*@m.xtail.msky130_fd_pr__nfet_01v8[id]
 let tail_margin = v(tail) - @m.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 let main_finger_ua = 1e6*@m.xmain_p.msky130_fd_pr__nfet_01v8[id]/8
 let vcm_source = v(xdut.vcm_src)
+let aux_device_ua = 1e6*@m.xaux_device.msky130_fd_pr__nfet_01v8[id]
+let aux_finger_ua = aux_device_ua/54
+let cascode_foot = v(xdut.cas_foot)
 let kick = v(xdut.kick)
 echo "supply_ua = $&supply_ua"
 echo "ibias_input_ua = $&ibias_input_ua"
@@ -76,6 +83,10 @@ echo "replica_ua = $&replica_ua"
 echo "cascode_bias_ua = $&cascode_bias_ua"
 echo "vaux_v = $&v(vaux)"
 echo "vcas_aux_v = $&v(vcas_aux)"
+echo "cascode_foot_v = $&cascode_foot"
+echo "aux_drain_v = $&v(aux_drain)"
+echo "aux_device_ua = $&aux_device_ua"
+echo "aux_finger_ua = $&aux_finger_ua"
 echo "tail_ma = $&tail_ma"
 echo "tail_v = $&v(tail)"
 echo "tail_margin_v = $&tail_margin"
@@ -90,6 +101,7 @@ let headroom_mp_out_dmgtr_mv = 1000*(abs(@m.xdut.xmp_out_dmgtr.msky130_fd_pr__pf
 let headroom_mp_out_buffer_mv = 1000*(abs(@m.xdut.xmp_out_buffer.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_buffer.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_out_detector_mv = 1000*(abs(@m.xdut.xmp_out_detector.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_detector.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_vcm_mv = 1000*(abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8[vdsat]))
+let headroom_mn_vcm_feed_mv = 1000*(abs(@m.xdut.xmn_vcm_feed.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_vcm_feed.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mp_beta_mirror_mv = 1000*(abs(@m.xdut.xmp_beta_mirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_beta_mirror.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mn_beta_wide_mv = 1000*(abs(@m.xdut.xmn_beta_wide.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_beta_wide.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mp_aux_feed_mv = 1000*(abs(@m.xdut.xmp_aux_feed.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_aux_feed.msky130_fd_pr__pfet_01v8[vdsat]))
@@ -97,7 +109,26 @@ let headroom_mn_aux_share_mv = 1000*(abs(@m.xdut.xmn_aux_share.msky130_fd_pr__nf
 let headroom_mn_aux_vgs_mv = 1000*(abs(@m.xdut.xmn_aux_vgs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_aux_vgs.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mp_cas_mv = 1000*(abs(@m.xdut.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mn_aux_follow_mv = 1000*(abs(@m.xdut.xmn_aux_follow.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_aux_follow.msky130_fd_pr__nfet_01v8[vdsat]))
-print headroom_mp_out_input_mv headroom_mp_out_dmgtr_mv headroom_mp_out_buffer_mv headroom_mp_out_detector_mv headroom_mp_vcm_mv headroom_mp_beta_mirror_mv headroom_mn_beta_wide_mv headroom_mp_aux_feed_mv headroom_mn_aux_share_mv headroom_mn_aux_vgs_mv headroom_mn_aux_follow_mv headroom_mp_cas_mv
+let headroom_tail_mv = 1000*tail_margin
+print headroom_mp_out_input_mv headroom_mp_out_dmgtr_mv headroom_mp_out_buffer_mv headroom_mp_out_detector_mv headroom_mp_vcm_mv headroom_mn_vcm_feed_mv headroom_mp_beta_mirror_mv headroom_mn_beta_wide_mv headroom_mp_aux_feed_mv headroom_mn_aux_share_mv headroom_mn_aux_vgs_mv headroom_mn_aux_follow_mv headroom_mp_cas_mv headroom_tail_mv
+
+* least headroom of these sources and the DMGTR tail at trim code 4
+let least = headroom_tail_mv
+let least = min(least, headroom_mp_out_input_mv)
+let least = min(least, headroom_mp_out_dmgtr_mv)
+let least = min(least, headroom_mp_out_buffer_mv)
+let least = min(least, headroom_mp_out_detector_mv)
+let least = min(least, headroom_mp_vcm_mv)
+let least = min(least, headroom_mn_vcm_feed_mv)
+let least = min(least, headroom_mp_beta_mirror_mv)
+let least = min(least, headroom_mn_beta_wide_mv)
+let least = min(least, headroom_mp_aux_feed_mv)
+let least = min(least, headroom_mn_aux_share_mv)
+let least = min(least, headroom_mn_aux_vgs_mv)
+let least = min(least, headroom_mn_aux_follow_mv)
+let least = min(least, headroom_mp_cas_mv)
+* each op opens a new plot, so the figure goes on in a variable
+set least_code4 = "$&least"
 
 * trim codes
 foreach code 0 1 2 3 4 5 6 7
@@ -116,9 +147,12 @@ foreach code 0 1 2 3 4 5 6 7
   echo "trim$code vaux_v = $&v(vaux)"
   echo "trim$code vcas_aux_v = $&v(vcas_aux)"
   echo "trim$code replica_ua = $&replica_code_ua"
+  let aux_code_ua = 1e6*@m.xaux_device.msky130_fd_pr__nfet_01v8[id]
+  echo "trim$code aux_device_ua = $&aux_code_ua"
   if $code = 4
     let headroom_mp_base_code4_mv = 1000*(abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     echo "headroom_mp_base_code4_mv = $&headroom_mp_base_code4_mv"
+    set base_code4 = "$&headroom_mp_base_code4_mv"
   end
 end
 
@@ -128,6 +162,15 @@ let headroom_mp_dac_0_mv = 1000*(abs(@m.xdut.xmp_dac_0.msky130_fd_pr__pfet_01v8_
 let headroom_mp_dac_1_mv = 1000*(abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_2_mv = 1000*(abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print headroom_mp_base_mv headroom_mp_dac_0_mv headroom_mp_dac_1_mv headroom_mp_dac_2_mv
+
+* least headroom of every source, the trim sources at codes 4 and 7
+let least = min($least_code4, $base_code4)
+let least = min(least, headroom_mp_base_mv)
+let least = min(least, headroom_mp_dac_0_mv)
+let least = min(least, headroom_mp_dac_1_mv)
+let least = min(least, headroom_mp_dac_2_mv)
+let headroom_min_mv = least
+print headroom_min_mv
 
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
