@@ -1101,3 +1101,130 @@ The bias block was set back to the earlier DAC and vcm_main source (commit b761a
 DAC, the re-centred trim DAC and the headroom changes are out of the design. A tail DAC needs a
 floor that keeps the main pair's noise at ff_hot, and the trim DAC must be centred with the
 decoupling cell in place, once the auxiliary bias follows the process.
+
+Auxiliary reference loop stability
+----------------------------------
+
+The VGS/R branch of the auxiliary reference is a feedback loop. MN_AUX_VGS senses aux_vgs and drives
+aux_gate_drive, and MN_AUX_FOLLOW returns that node onto aux_vgs as a follower into R_AUX. Only device
+capacitance sat on aux_gate_drive, so the loop's first two poles lay close together and it crossed
+unity at 75 to 118 MHz with 29 to 34 degrees of phase margin.
+
+C_AUX_COMP, a 16 um by 16 um MIM capacitor (0.52 pF at tt) from aux_gate_drive to vss, now sets the
+dominant pole. An ideal capacitor swept in a scratch copy of the loop bench gave:
+
+============  ==============================  ==============================
+Capacitor     tt                              ff_cold_highv
+============  ==============================  ==============================
+none          32.4 degrees at 101.1 MHz       29.2 degrees at 108.2 MHz
+0.25 pF       80.0 degrees at 18.7 MHz        79.9 degrees at 19.1 MHz
+0.5 pF        85.0 degrees at 10.1 MHz        84.9 degrees at 10.3 MHz
+1 pF          87.8 degrees at 5.3 MHz         87.7 degrees at 5.4 MHz
+2 pF          89.2 degrees at 2.7 MHz         89.1 degrees at 2.7 MHz
+============  ==============================  ==============================
+
+Doubling 0.5 pF to 1 pF adds less than 3 degrees, while the charge that MP_AUX_FEED (1.4 to 2.5 uA
+over the corners) must put on the node at enable grows in proportion, so 0.5 pF was taken.
+
+The stability bench, benches/blocks/bias_loop.sp, feeds the block through the package at trim
+code 4 as bias_op does, and places Tian's probe at the gate of MN_AUX_VGS. The cell's own device is
+scaled to 1e-9 of itself and a copy in the bench, its gate behind the probe, carries its current, so
+the loop stays closed at DC and the operating point is the cell's (4.006 uA of VGS/R current at tt in
+both benches). The bias_loop_phase_margin row holds the margin to 45 degrees at every corner and
+crossing. bias_loop on commits 9d8f90f and 03e068e gives:
+
+==============  ====================  ====================
+Case            Before                With C_AUX_COMP
+==============  ====================  ====================
+tt              32.4 deg, 101.1 MHz   85.2 deg, 9.7 MHz
+ss_cold         31.6 deg, 103.3 MHz   86.3 deg, 8.3 MHz
+ff_hot          32.9 deg, 103.5 MHz   83.7 deg, 12.1 MHz
+ss_hot_lowv     34.4 deg, 100.7 MHz   84.4 deg, 11.5 MHz
+ff_cold_highv   29.2 deg, 108.2 MHz   85.8 deg, 8.9 MHz
+ff_hot_lowv     34.3 deg, 74.6 MHz    85.5 deg, 6.8 MHz
+tt_cold_lowv    30.1 deg, 118.0 MHz   85.5 deg, 10.7 MHz
+==============  ====================  ====================
+
+On the circuit of commit 03e068e, which also holds the headroom changes below, the startup bench
+gives 1.003 us at tt, 0.782 us at ss_hot_lowv and 1.298 us at ff_cold_highv, against 0.943, 0.755
+and 1.179 us on commit 9d8f90f, and bias_startup at tt gives 0.797 us against 0.739 us, vaux being
+the last output to settle after enable.
+
+Bias source headroom at the corners
+-----------------------------------
+
+MP_VCM, the vcm_main source, mirrored the beta multiplier's PMOS diode at its density of 1.05 uA/um,
+where a standard PMOS needs about 0.22 V of saturation voltage at ss and 85 C. With vcm_main at
+1.46 V on 1.7 V it kept 15 mV of headroom at ss_hot_lowv. MP_CAS, the vcas_aux source, kept 44 mV at
+ss_cold, because the cascode replica stack (MN_REP_CAS over MN_CAS_AUX, four fingers each at 23 uA)
+put vcas_aux at 1.55 V on 1.7 V.
+
+MP_VCM now mirrors a diode of its own, MP_VCM_DIODE (eight 6 um fingers at L = 1 um), fed with a copy
+of the beta unit current (MN_VCM_FEED, 12.6 uA), so both run at 0.26 uA/um and MP_VCM needs about
+0.10 V at tt. MP_VCM is 344.64 um wide in 64 fingers, 7.18 times its diode as before. Both are
+standard VT. The low-threshold pair of the earlier design leaked 0.40 uA into vcm_main at ff_hot with
+en low and needed a series switch, while the standard pair at the lower density gives the margin
+alone. MP_OFF_VCM_GATE ties the mirror's gate to vdd with en low, and bias_op reads 238 nA of supply
+current with en low at ff_hot before and after. R_VCM is 16 squares long instead of 19.6. With
+both changes vcm_main falls by 0.06 to 0.08 V, and the DMGTR tail's margin with it.
+
+The cascode replica stack now has 24 fingers in each device at the same 23 uA, a sixth of the
+auxiliary density, which lowers vcas_aux by 0.13 to 0.20 V. The auxiliary drains follow vcas_aux, and
+at L = 0.15 um the auxiliary current at a given vaux falls with them. Scratch runs of bias_op, with
+signoff's .spiceinit, on netlists differing only in the stack's finger count gave:
+
+=======  ==========================  ===================================
+Fingers  MP_CAS at ss_cold (mV)      Auxiliary device at tt, code 4 (uA)
+=======  ==========================  ===================================
+4        43.9                        346.3
+8        98.1                        326.0
+12       128.9                       314.8
+16       150.2                       307.0
+24       179.5                       296.3
+32       199.8                       288.9
+48       227.8                       278.6
+=======  ==========================  ===================================
+
+24 fingers is the fewest with 30 mV over the limit at ss_cold.
+
+bias_op now prints the headroom of every bias source and of its copy of the DMGTR tail, and their
+least as headroom_min_mv in mV, taken over the sources at trim code 4 and the trim sources at codes 4
+and 7. The bias_headroom row holds it to 150 mV at every corner and crossing. It also carries one
+auxiliary device of the DMGTR and its cascode at DC, with the mid node held at vdd less 0.114 V, and
+prints that device's current at every trim code. bias_op on commits 9d8f90f and 03e068e gives:
+
+==============  =======================  =======================  ===========  ===========  ===========
+Case            Least before (mV)        Least after (mV)         MP_VCM (mV)  MP_CAS (mV)  Tail (mV)
+==============  =======================  =======================  ===========  ===========  ===========
+tt              243.6, MP_CAS            241.6, tail              474.5        411.4        241.6
+ss_cold         43.9, MP_CAS             179.5, MP_CAS            458.9        179.5        191.3
+ff_hot          305.8, MP_VCM            298.9, tail              477.6        614.8        298.9
+ss_hot_lowv     15.0, MP_VCM             188.9, MP_VCM            188.9        282.9        258.4
+ff_cold_highv   267.1, tail              217.8, tail              758.9        530.9        217.8
+ff_hot_lowv     267.0, MP_VCM            253.9, tail              415.3        487.9        253.9
+tt_cold_lowv    95.8, MP_CAS             196.6, tail              485.8        231.1        196.6
+==============  =======================  =======================  ===========  ===========  ===========
+
+The chain's own tail, read by the margins bench on the schematic at code 0, keeps 0.240 V at tt,
+0.191 V at ss_cold and 0.196 V at tt_cold_lowv, against 0.305, 0.252 and 0.257 V before.
+
+At tt the bias point moves as below (bias_op, trim code 4 unless stated):
+
+==================================  ============  ============
+Quantity                            9d8f90f       03e068e
+==================================  ============  ============
+vaux                                0.646 V       0.646 V
+vcas_aux                            1.406 V       1.238 V
+vcm_main                            1.302 V       1.226 V
+DMGTR tail                          1.479 mA      1.468 mA
+auxiliary drain                     0.649 V       0.510 V
+auxiliary device, code 1            235.3 uA      200.9 uA
+auxiliary device, code 4            346.3 uA      296.3 uA
+auxiliary device, code 7            454.3 uA      389.5 uA
+bias block supply current           406.0 uA      420.5 uA
+==================================  ============  ============
+
+The trim DAC is unchanged, so every code now gives about 0.855 of its former auxiliary current at tt
+(0.78 at ff_hot_lowv, 0.90 at ss_cold), and code 5 at tt (327.7 uA) sits near the former code 4. The
+chain's gain, IIP3 and noise and the trim search were not rerun on this circuit. The power bench at
+tt gives 17.43 mW against 17.66 mW on commit 9d8f90f.
