@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {enable inverter, minimum size} -400 -460 0 0 0.2 0.2 {}
-T {bias diode, two 4 um fingers at 50 uA} -400 -40 0 0 0.2 0.2 {}
-T {followers, 48 x 4 um at 0.9 mA, wide for gm since their noise reaches the output directly} 0 -460 0 0 0.2 0.2 {}
+T {bias diode, two 4 um fingers at 44 uA} -400 -40 0 0 0.2 0.2 {}
+T {followers, 48 x 4 um at 0.79 mA, wide for gm since their noise reaches the output directly} 0 -460 0 0 0.2 0.2 {}
 T {headers open the follower drains with en low} 0 -420 0 0 0.2 0.2 {}
-T {sinks, 36 fingers of the bias diode, 0.9 mA each, 0.14 V saturation} 0 80 0 0 0.2 0.2 {}
+T {sinks, 36 fingers of the bias diode, 0.79 mA each} 0 80 0 0 0.2 0.2 {}
 T {pull-downs hold the outputs low when off} 400 80 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -570 0 0 {name=p2 lab=vss}

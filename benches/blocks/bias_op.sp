@@ -97,7 +97,10 @@ echo "ibias_input_v = $&v(ibias_input)"
 
 * headroom of every current source, Vds minus Vdsat
 let headroom_mp_out_input_mv = 1000*(abs(@m.xdut.xmp_out_input.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_input.msky130_fd_pr__pfet_01v8[vdsat]))
-let headroom_mp_out_dmgtr_mv = 1000*(abs(@m.xdut.xmp_out_dmgtr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_dmgtr.msky130_fd_pr__pfet_01v8[vdsat]))
+let headroom_mp_tail_base_mv = 1000*(abs(@m.xdut.xmp_tail_base.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_base.msky130_fd_pr__pfet_01v8[vdsat]))
+let headroom_mp_tail_dac_0_mv = 1000*(abs(@m.xdut.xmp_tail_dac_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_0.msky130_fd_pr__pfet_01v8[vdsat]))
+let headroom_mp_tail_dac_1_mv = 1000*(abs(@m.xdut.xmp_tail_dac_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_1.msky130_fd_pr__pfet_01v8[vdsat]))
+let headroom_mp_tail_step_mv = 1000*(abs(@m.xdut.xmp_tail_step.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_step.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_out_buffer_mv = 1000*(abs(@m.xdut.xmp_out_buffer.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_buffer.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_out_detector_mv = 1000*(abs(@m.xdut.xmp_out_detector.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_out_detector.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_mp_vcm_mv = 1000*(abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_vcm.msky130_fd_pr__pfet_01v8[vdsat]))
@@ -110,12 +113,15 @@ let headroom_mn_aux_vgs_mv = 1000*(abs(@m.xdut.xmn_aux_vgs.msky130_fd_pr__nfet_0
 let headroom_mp_cas_mv = 1000*(abs(@m.xdut.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mn_aux_follow_mv = 1000*(abs(@m.xdut.xmn_aux_follow.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn_aux_follow.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_tail_mv = 1000*tail_margin
-print headroom_mp_out_input_mv headroom_mp_out_dmgtr_mv headroom_mp_out_buffer_mv headroom_mp_out_detector_mv headroom_mp_vcm_mv headroom_mn_vcm_feed_mv headroom_mp_beta_mirror_mv headroom_mn_beta_wide_mv headroom_mp_aux_feed_mv headroom_mn_aux_share_mv headroom_mn_aux_vgs_mv headroom_mn_aux_follow_mv headroom_mp_cas_mv headroom_tail_mv
+print headroom_mp_out_input_mv headroom_mp_tail_base_mv headroom_mp_tail_dac_0_mv headroom_mp_tail_dac_1_mv headroom_mp_tail_step_mv headroom_mp_out_buffer_mv headroom_mp_out_detector_mv headroom_mp_vcm_mv headroom_mn_vcm_feed_mv headroom_mp_beta_mirror_mv headroom_mn_beta_wide_mv headroom_mp_aux_feed_mv headroom_mn_aux_share_mv headroom_mn_aux_vgs_mv headroom_mn_aux_follow_mv headroom_mp_cas_mv headroom_tail_mv
 
-* least headroom of these sources and the DMGTR tail at trim code 4
+* least headroom of these sources and the DMGTR tail at trim code 4, where every tail source but bit 2's is on
 let least = headroom_tail_mv
 let least = min(least, headroom_mp_out_input_mv)
-let least = min(least, headroom_mp_out_dmgtr_mv)
+let least = min(least, headroom_mp_tail_base_mv)
+let least = min(least, headroom_mp_tail_dac_0_mv)
+let least = min(least, headroom_mp_tail_dac_1_mv)
+let least = min(least, headroom_mp_tail_step_mv)
 let least = min(least, headroom_mp_out_buffer_mv)
 let least = min(least, headroom_mp_out_detector_mv)
 let least = min(least, headroom_mp_vcm_mv)
@@ -149,6 +155,13 @@ foreach code 0 1 2 3 4 5 6 7
   echo "trim$code replica_ua = $&replica_code_ua"
   let aux_code_ua = 1e6*@m.xaux_device.msky130_fd_pr__nfet_01v8[id]
   echo "trim$code aux_device_ua = $&aux_code_ua"
+  let tail_code_ma = 1e3*@m.xtail.msky130_fd_pr__nfet_01v8[id]
+  echo "trim$code tail_ma = $&tail_code_ma"
+  if $code = 1
+    let headroom_mp_tail_dac_2_mv = 1000*(abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "headroom_mp_tail_dac_2_code1_mv = $&headroom_mp_tail_dac_2_mv"
+    set tail_dac_2_code1 = "$&headroom_mp_tail_dac_2_mv"
+  end
   if $code = 4
     let headroom_mp_base_code4_mv = 1000*(abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     echo "headroom_mp_base_code4_mv = $&headroom_mp_base_code4_mv"
@@ -163,8 +176,9 @@ let headroom_mp_dac_1_mv = 1000*(abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_
 let headroom_mp_dac_2_mv = 1000*(abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print headroom_mp_base_mv headroom_mp_dac_0_mv headroom_mp_dac_1_mv headroom_mp_dac_2_mv
 
-* least headroom of every source, the trim sources at codes 4 and 7
+* least headroom of every source, the trim sources at codes 4 and 7, the tail's bit 2 source at code 1
 let least = min($least_code4, $base_code4)
+let least = min(least, $tail_dac_2_code1)
 let least = min(least, headroom_mp_base_mv)
 let least = min(least, headroom_mp_dac_0_mv)
 let least = min(least, headroom_mp_dac_1_mv)
