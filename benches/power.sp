@@ -5,8 +5,8 @@ Ingavar supply power in normal and test mode
 .include benches/board.spice
 
 * en at 0.1 us, normal mode read from 2.5 to 3 us, test mode from 4.5 to 5 us
-* trim code 6 draws the most DMGTR current, tail and auxiliary pair together, so it bounds any part's power
-.param vdd=1.8 trim=6 edge=200p
+* trim code 1 draws the most DMGTR current, its tail at the top of the trim line, so it bounds any part's power
+.param vdd=1.8 trim=1 edge=200p
 vsupply supply 0 {vdd}
 vsource rf_src 0 dc 0
 ven en_drive 0 pwl(0 0 0.1u 0 {0.1u+edge} {vdd})

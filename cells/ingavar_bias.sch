@@ -298,9 +298,9 @@ C {devices/lab_pin.sym} 2200 -200 0 0 {name=l58 lab=en_b}
 C {devices/lab_pin.sym} 2240 -200 0 1 {name=l59 lab=vss}
 T {pin low with en low} 2380 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 0 0 0 {name=MP_TAIL_BASE
-W=19.2
+W=12
 L=1
-nf=8
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -315,11 +315,11 @@ C {devices/lab_pin.sym} 2240 -30 0 1 {name=l601 lab=vdd}
 C {devices/lab_pin.sym} 2240 30 0 1 {name=l602 lab=ibias_dmgtr}
 C {devices/lab_pin.sym} 2200 0 0 0 {name=l603 lab=vbp}
 C {devices/lab_pin.sym} 2240 0 0 1 {name=l604 lab=vdd}
-T {tail DAC base, eight 2.4 um fingers, 0.50 of the former tail (narrow fingers carry 1.22 times their width), the floor that keeps the main pair's noise at ff hot} 2380 -10 0 0 0.2 0.2 {}
+T {tail DAC base, five 2.4 um fingers, 0.31 of the former tail at code 7 (narrow fingers carry 1.22 times their width), where ff finds its null} 2380 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1200 0 0 {name=MP_TAIL_DAC_0
-W=2.4
+W=4.8
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -334,7 +334,7 @@ C {devices/lab_pin.sym} 2240 1170 0 1 {name=l605 lab=vdd}
 C {devices/lab_pin.sym} 2240 1230 0 1 {name=l606 lab=tail_dac0}
 C {devices/lab_pin.sym} 2200 1200 0 0 {name=l607 lab=vbp}
 C {devices/lab_pin.sym} 2240 1200 0 1 {name=l608 lab=vdd}
-T {one finger, 0.062 of the former tail, on while trim bit 0 is low} 2380 1190 0 0 0.2 0.2 {}
+T {two fingers, 0.124 of the former tail, on while trim bit 0 is low} 2380 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1400 0 0 {name=MP_TAIL_SWITCH_0
 W=2
 L=0.15
@@ -355,9 +355,9 @@ C {devices/lab_pin.sym} 2200 1400 0 0 {name=l611 lab=trim0}
 C {devices/lab_pin.sym} 2240 1400 0 1 {name=l612 lab=vdd}
 T {drain side switch} 2380 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1600 0 0 {name=MP_TAIL_DAC_1
-W=4.8
+W=9.6
 L=1
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 2240 1570 0 1 {name=l613 lab=vdd}
 C {devices/lab_pin.sym} 2240 1630 0 1 {name=l614 lab=tail_dac1}
 C {devices/lab_pin.sym} 2200 1600 0 0 {name=l615 lab=vbp}
 C {devices/lab_pin.sym} 2240 1600 0 1 {name=l616 lab=vdd}
-T {two fingers, on while trim bit 1 is low} 2380 1590 0 0 0.2 0.2 {}
+T {four fingers, on while trim bit 1 is low} 2380 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1800 0 0 {name=MP_TAIL_SWITCH_1
 W=2
 L=0.15
@@ -393,9 +393,9 @@ C {devices/lab_pin.sym} 2200 1800 0 0 {name=l619 lab=trim1}
 C {devices/lab_pin.sym} 2240 1800 0 1 {name=l620 lab=vdd}
 T {drain side switch} 2380 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2000 0 0 {name=MP_TAIL_DAC_2
-W=9.6
+W=19.2
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -410,7 +410,7 @@ C {devices/lab_pin.sym} 2240 1970 0 1 {name=l621 lab=vdd}
 C {devices/lab_pin.sym} 2240 2030 0 1 {name=l622 lab=tail_dac2}
 C {devices/lab_pin.sym} 2200 2000 0 0 {name=l623 lab=vbp}
 C {devices/lab_pin.sym} 2240 2000 0 1 {name=l624 lab=vdd}
-T {four fingers, on while trim bit 2 is low} 2380 1990 0 0 0.2 0.2 {}
+T {eight fingers, on while trim bit 2 is low} 2380 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2200 0 0 {name=MP_TAIL_SWITCH_2
 W=2
 L=0.15
@@ -450,9 +450,9 @@ C {devices/lab_pin.sym} 1680 2200 0 0 {name=l727 lab=trim_zero}
 C {devices/lab_pin.sym} 1720 2200 0 1 {name=l728 lab=vdd}
 T {off at code 0, so code 0 has the tail of code 4} 1860 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2400 0 0 {name=MP_TAIL_STEP
-W=14.4
+W=7.2
 L=1
-nf=6
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -467,7 +467,7 @@ C {devices/lab_pin.sym} 2240 2370 0 1 {name=l629 lab=vdd}
 C {devices/lab_pin.sym} 2240 2430 0 1 {name=l630 lab=tail_step}
 C {devices/lab_pin.sym} 2200 2400 0 0 {name=l631 lab=vbp}
 C {devices/lab_pin.sym} 2240 2400 0 1 {name=l632 lab=vdd}
-T {six fingers, off at code 7 alone, so the tail falls to its floor there and code 1 holds 1.24 of the former tail, the most that the power row allows} 2380 2390 0 0 0.2 0.2 {}
+T {three fingers, off at code 7 alone, so the tail falls to its floor there, while code 1 holds 1.24 of the former tail, the most that the power row allows} 2380 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2600 0 0 {name=MP_TAIL_STEP_SWITCH_0
 W=2
 L=0.15
@@ -1013,9 +1013,9 @@ C {devices/lab_pin.sym} 4360 600 0 0 {name=l154 lab=trim0}
 C {devices/lab_pin.sym} 4400 600 0 1 {name=l155 lab=vdd}
 T {trim code 0 detect, minimum size} 4540 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4380 800 0 0 {name=MP_BASE
-W=108
+W=94
 L=3
-nf=54
+nf=47
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1030,7 +1030,7 @@ C {devices/lab_pin.sym} 4400 770 0 1 {name=l156 lab=vdd}
 C {devices/lab_pin.sym} 4400 830 0 1 {name=l157 lab=base}
 C {devices/lab_pin.sym} 4360 800 0 0 {name=l158 lab=aux_ref}
 C {devices/lab_pin.sym} 4400 800 0 1 {name=l159 lab=vdd}
-T {6.75 units, code 4 is 20.25 units, 1.17 times the former code 4 to make up for the lower vcas_aux} 4540 790 0 0 0.2 0.2 {}
+T {5.875 units, code 1 is 10.125 units, 0.53 of the former code 4 current} 4540 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4380 1000 0 0 {name=MP_BASE_SWITCH
 W=4
 L=0.15
@@ -1089,9 +1089,9 @@ C {devices/lab_pin.sym} 4360 1400 0 0 {name=l170 lab=trim0}
 C {devices/lab_pin.sym} 4400 1400 0 1 {name=l171 lab=vss}
 T {bit inverter, minimum size} 4540 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4380 1600 0 0 {name=MP_DAC_0
-W=54
+W=68
 L=3
-nf=27
+nf=34
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1106,7 +1106,7 @@ C {devices/lab_pin.sym} 4400 1570 0 1 {name=l172 lab=vdd}
 C {devices/lab_pin.sym} 4400 1630 0 1 {name=l173 lab=dac0}
 C {devices/lab_pin.sym} 4360 1600 0 0 {name=l174 lab=aux_ref}
 C {devices/lab_pin.sym} 4400 1600 0 1 {name=l175 lab=vdd}
-T {3.375 units, a step of 1/6 of code 4, so codes 1 to 7 span 0.5 to 1.5 of it} 4540 1590 0 0 0.2 0.2 {}
+T {4.25 units, a step of 0.22 of the former code 4, so codes 1 to 7 span 0.53 to 1.87 of it} 4540 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4380 1800 0 0 {name=MP_DAC_SWITCH_0
 W=4
 L=0.15
@@ -1165,9 +1165,9 @@ C {devices/lab_pin.sym} 5080 -200 0 0 {name=l186 lab=trim1}
 C {devices/lab_pin.sym} 5120 -200 0 1 {name=l187 lab=vss}
 T {bit inverter, minimum size} 5260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 0 0 0 {name=MP_DAC_1
-W=108
+W=136
 L=3
-nf=54
+nf=68
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1182,7 +1182,7 @@ C {devices/lab_pin.sym} 5120 -30 0 1 {name=l188 lab=vdd}
 C {devices/lab_pin.sym} 5120 30 0 1 {name=l189 lab=dac1}
 C {devices/lab_pin.sym} 5080 0 0 0 {name=l190 lab=aux_ref}
 C {devices/lab_pin.sym} 5120 0 0 1 {name=l191 lab=vdd}
-T {6.75 units} 5260 -10 0 0 0.2 0.2 {}
+T {8.5 units} 5260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 200 0 0 {name=MP_DAC_SWITCH_1
 W=4
 L=0.15
@@ -1241,9 +1241,9 @@ C {devices/lab_pin.sym} 5080 600 0 0 {name=l202 lab=trim2}
 C {devices/lab_pin.sym} 5120 600 0 1 {name=l203 lab=vss}
 T {bit inverter, minimum size} 5260 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 800 0 0 {name=MP_DAC_2
-W=216
+W=272
 L=3
-nf=108
+nf=136
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1258,7 +1258,7 @@ C {devices/lab_pin.sym} 5120 770 0 1 {name=l204 lab=vdd}
 C {devices/lab_pin.sym} 5120 830 0 1 {name=l205 lab=dac2}
 C {devices/lab_pin.sym} 5080 800 0 0 {name=l206 lab=aux_ref}
 C {devices/lab_pin.sym} 5120 800 0 1 {name=l207 lab=vdd}
-T {13.5 units} 5260 790 0 0 0.2 0.2 {}
+T {17 units} 5260 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 1000 0 0 {name=MP_DAC_SWITCH_2
 W=4
 L=0.15
