@@ -164,11 +164,19 @@ mult=1}
 C {devices/lab_pin.sym} 700 120 0 1 {name=l37 lab=rep5}
 C {devices/lab_pin.sym} 700 180 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cvg model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cvg model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -330 0 1 {name=l49 lab=vg}
-C {devices/lab_pin.sym} 1300 -270 0 1 {name=l50 lab=vss}
-T {CG gate decoupling
-11 pF} 1330 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1300 -270 0 1 {name=l50 lab=vdd}
+T {CG gate decoupling, 14 pF to vdd
+rf_in and both CS gates then follow
+supply ripple at 10 MHz, which keeps
+in_n off it (in_n/vdd 2.18 to 0.68 at tt)} 1330 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -500 0 0 {name=Cvg_ground model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -530 0 1 {name=lCvggt lab=vg}
+C {devices/lab_pin.sym} 1300 -470 0 1 {name=lCvggb lab=vss}
+T {CG gate return to vss, 1.8 pF
+one unit in nine holds the balance
+phase within 3 degrees at tt} 1330 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=Mp1
 W=16
 L=1
@@ -619,12 +627,14 @@ T {drain sense
 3.9 kohm} 1330 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 600 0 0 {name=Csense model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 570 0 1 {name=lCsenset lab=cs_sense}
-C {devices/lab_pin.sym} 1550 630 0 1 {name=lCsenseb lab=vss}
+C {devices/lab_pin.sym} 1550 630 0 1 {name=lCsenseb lab=vdd}
 T {sense filter
 1.8 pF, 22 MHz
 the loop holds in_n at the NMOS
 gate-source voltage and its gain
-at 10 MHz keeps the load low there} 1580 530 0 0 0.2 0.2 {}
+at 10 MHz keeps the load low there
+to vdd, so the NMOS gate follows
+supply ripple against the PMOS} 1580 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 -600 0 0 {name=RLcs
 W=5.73
 L=3.7
