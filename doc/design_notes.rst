@@ -707,7 +707,138 @@ From these runs the part needs a supply impedance of at most 0.3 ohm at 10 MHz, 
 loses 0.34 dB of IIP3 at tt against an ideal supply. At 870 MHz its own decoupling holds the die's
 rails at 0.6 ohm, and 10 nH in the vdd lead (55 ohm at 870 MHz, the most that was run) costs nothing
 against the 1 nH bond wire alone.
-=======
+
+Supply ripple at 10 MHz and the input stage
+-------------------------------------------
+
+With the package and the decoupling cell, the chain lost 0.87 dB of IIP3 at tt against an ideal
+supply, through the 10 MHz ripple that the regulator's 0.5 ohm leaves on vdd and that the input
+stage passed on to the auxiliary gates. The CS PMOS gate cs_gp is tied to rf_in by Ccp, and rf_in
+followed vss at 10 MHz, since the CG gate decoupling Cvg went to vss. Rbp and the PMOS gate
+capacitance were too weak against Ccp there, so most of the ripple appeared as the PMOS gate-source
+voltage and in_n followed vdd by 2.18 at tt.
+
+The supply_path bench (benches/blocks/supply_path.sp) runs the chain on the board and package at
+code 0 and trim code 7, puts 1 V of AC on the board supply and divides each node, taken against the
+die's vss, by the ripple between the die's rails. It prints in_n, in_p, vaux and the common part of
+the auxiliary gates ((gate_aux_p + gate_aux_n)/2 in the DMGTR stage) at 10 MHz and 870 MHz.
+
+Every figure below is from a run of ``signoff sim`` at the case named, the new design's on commit
+1338f93 and the old stage's on a copy of commit 7a95d16, each with the DMGTR core extracted.
+
+Design
+~~~~~~
+
+Cvg now goes to vdd, eight units (14.4 pF), with one unit (1.8 pF) to vss, and Csense goes to vdd.
+At 10 MHz and tt the CG gate then follows vdd by 0.88, its source rf_in by 0.48, the PMOS gate
+through Ccp by 0.54 and the NMOS gate by 0.85, lifted by rf_in through Ccn and by Csense through the
+drain loop. The PMOS gate-source ripple falls to about half, and the NMOS device draws a ripple
+current that opposes the PMOS one. in_p and in_n now carry the ripple mostly in opposite phase, so little of it is common at
+the auxiliary gates. At 433.92 MHz the decoupling cell holds vdd to vss, so the change moves the
+chain's gain by 0.03 dB. The unit of Cvg left on vss keeps the block bench's balance phase within 3
+degrees at tt, where the block bench's supply has no decoupling cell and all nine units on vdd gave
+-3.3 degrees. No resistor, device or current is added, and the cell grows by three MIM units (2700 um2).
+
+The supply_path bench over every corner and crossing, before and after, the ripple on each node
+over the ripple between the rails:
+
+==============  =============  =============  ==============  ==============  =================
+Case            in_n 10 MHz    in_p 10 MHz    auxiliary       vaux 10 MHz     auxiliary common
+                before, now    before, now    common 10 MHz   before, now     870 MHz
+                                              before, now                     before, now
+==============  =============  =============  ==============  ==============  =================
+tt              2.18, 0.68     0.86, 0.85     0.85, 0.10      0.22, 0.03      0.66, 0.97
+ss_cold         2.41, 0.47     0.88, 0.94     1.00, 0.17      0.22, 0.04      0.88, 0.24
+ff_hot          2.06, 0.93     0.83, 0.78     0.75, 0.14      0.22, 0.04      0.30, 0.83
+ss_hot_lowv     1.83, 0.73     0.74, 0.65     0.65, 0.09      0.19, 0.03      1.18, 1.13
+ff_cold_highv   2.52, 0.77     0.88, 1.01     1.07, 0.11      0.23, 0.02      0.25, 1.51
+ff_hot_lowv     2.48, 0.79     0.85, 0.95     1.06, 0.08      0.23, 0.02      0.11, 1.07
+tt_cold_lowv    2.01, 0.58     0.87, 0.86     0.80, 0.14      0.20, 0.04      0.73, 0.36
+==============  =============  =============  ==============  ==============  =================
+
+in_n over vdd is at most 0.93 (ff_hot), inside the budget of 1. The vaux ripple falls with the
+common part, since it came back from the auxiliary gates through their bias resistors. The 870 MHz
+common part rose at four cases and fell at three. At 870 MHz the die's rails move together against
+the board's ground through the bond wires and the ripple between them is small, so in_p and in_n
+read 6 to 8 times it at every case before and after, and the iip3 bench rather than this ratio gives
+what the 870 MHz path costs.
+
+The input stage block benches at tt, before and after:
+
+=========================================  ================  ================
+Bench, figure                              Before            Now
+=========================================  ================  ================
+input_ac, stage gain                       18.86 dB          18.75 dB
+input_ac, balance                          +0.49 dB, +0.5°   +0.27 dB, -2.9°
+input_ac, s11 at the block's port          -11.89 dB         -12.44 dB
+input_noise, stage NF                      3.809 dB          3.806 dB
+input_even, worst common part              -48.1 dBc         -50.4 dBc
+input_loop, phase margin                   68.97°            69.29°
+input_loop, unity gain                     22.35 MHz         22.22 MHz
+s11, chain                                 -12.32 dB         -12.17 dB
+input_enable, rf_in settled after en       0.55 us           0.77 us
+startup, chain                             0.943 us          0.945 us
+=========================================  ================  ================
+
+The chain's s11 loses 0.15 dB, as the CG gate now sees the small RF voltage between the die's
+rails, and rf_in settles later after en since Mp2 charges nine units in place of six. input_even's
+common part is better at both frequencies and all three temperatures. The product on in_n alone at
+10 MHz rose from -61.6 to -59.5 dBc at 27 C, and the one on in_p fell.
+
+Chain results at tt
+~~~~~~~~~~~~~~~~~~~
+
+The iip3 bench (trim searched and held) was run at tt with the package and once more on a copy of
+the board whose supply source drives vdd and vss directly. The bias block is today's, so the
+figures that count are the differences between package and ideal supply.
+
+======================================  ==========  =============  ========  ==============
+Design                                  Package     Ideal supply   Package   Gain, code 0,
+                                        (dBm)       (dBm)          cost      trim code 7, AC
+======================================  ==========  =============  ========  ==============
+as before                               -0.48       +0.39          0.87 dB   19.75 dB
+Cvg and Csense to vdd (this design)     +0.13       +0.35          0.22 dB   19.73 dB
+DMGTR gate coupling corners raised      +3.40       +4.17          0.78 dB   18.72 dB
+======================================  ==========  =============  ========  ==============
+
+Every run held trim code 7. With the package the DMGTR improvement is 14.82 dB now against 14.22 dB
+before, and the mismatch samples at tt give -0.82 to +4.26 dBm on trim codes 5 to 7. The gain bench
+gives 17.65 dB at tt at the worst trim code (17.67 dB before) and 19.73 dB at trim code 7, so the
+design spends 0.02 dB of gain.
+
+The other way, studied on a copy, put three of each of the DMGTR's gate resistors in parallel (R3
+and R4 from 6.5 to 2.2 kohm, R5 and R6 from 2.5 to 0.83 kohm), which raises every gate corner three
+times with their phases kept. It cut the common part at the auxiliary gates at 10 MHz only from 0.85
+to 0.49 and left in_n at 2.20, and it raised the IIP3 by 3.9 dB with the package for 1.04 dB of gain
+(a single AC run at code 0 and trim code 7, not the gain bench). Its IIP3 rose as much with an
+ideal supply (+4.17 against +0.39 dBm), so its gain in IIP3 does not come through the supply path,
+and the package still costs 0.78 dB with it. The two changes act on different paths and could be
+combined, at the cost in gain of the raised corners.
+
+Designs tried
+~~~~~~~~~~~~~
+
+The bias path of the PMOS gate cannot be made low at 10 MHz and high at 433.92 MHz with resistors and
+capacitors, since the magnitude of such an impedance never rises with frequency. Whatever path holds
+cs_gp to vdd at 10 MHz also shunts rf_in at 433.92 MHz. Rbp at 200, 500 and 1000 ohm with an ideal
+10 nF to vdd gave in_n over vdd of 0.78, 1.48 and 1.91 at tt. Rbp of one 5.73 by 2.9 um strip with an
+ideal 100 pF to vdd gave 0.99, but its noise took the stage NF from 3.81 to 4.57 dB. Cvg to vdd alone, all
+six units, gave 0.88 at tt and 1.03 and 1.05 at ff_hot and ff_hot_lowv. Csense to vdd alone gave
+1.84 at tt. With Csense on vdd, splits of Cvg between vdd and vss gave at tt and ff_hot:
+
+==================  ================  ================  =========================
+Cvg units, vdd/vss  in_n at tt        in_n at ff_hot    input_ac balance at tt
+==================  ================  ================  =========================
+6/0                 0.58              0.85              +0.23 dB, -3.3°
+8/1                 0.68              0.93              +0.27 dB, -2.9°
+6/1                 0.74              0.98              +0.27 dB, -2.8°
+8/2                 0.79              1.02              +0.30 dB, -2.6°
+5/1                 0.78              1.02              +0.26 dB, -2.7°
+==================  ================  ================  =========================
+
+An ideal resistor of 150 to 500 ohm in series with the vdd units, which keeps the CG gate on vss at
+433.92 MHz, held the block's balance better but raised the stage NF to 3.86 to 3.99 dB.
+
 Input stage bias from a constant-gm cell
 ----------------------------------------
 
