@@ -435,9 +435,10 @@ A 1200 um PMOS drawn as one 240-finger device found no model bin, so the PMOS is
 Drain loop
 ~~~~~~~~~~
 
-No resistor goes from in_n to a rail. in_n is sensed through Rsense onto cs_sense (1.8 pF to vss),
-which drives the NMOS gate through Rbn, so the NMOS runs as a diode at low frequency and in_n sits
-at its gate-source voltage, 0.87 V at tt, with the PMOS current set by its mirror. The RF load is
+No resistor goes from in_n to a rail. in_n is sensed through Rsense onto cs_sense (1.8 pF, to vss
+in this design and to vdd since the 10 MHz supply change described further on), which drives the
+NMOS gate through Rbn, so the NMOS runs as a diode at low frequency and in_n sits at its
+gate-source voltage, 0.87 V at tt, with the PMOS current set by its mirror. The RF load is
 RLcs to cs_load, a node held by 20 pF and with no DC path but RLcs, so it carries no DC current.
 
 The loop corners lie at about 22 MHz, well above the 10 MHz product, on purpose. With the sense
