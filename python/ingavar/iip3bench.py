@@ -15,6 +15,7 @@ from . import linearity, records
 TONE_DBM = -30.0
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27.0
 FIRST_CODES = (2, 4, 6)
+STEP_UP_DB = 3.0
 ROOT = Path(__file__).resolve().parents[2]
 
 
@@ -98,7 +99,7 @@ def run(name, text, temperature):
 
 
 def search():
-    """The trim code with the highest IIP3 at 1.8 V and 27 C, coarse to fine, and every code tried."""
+    """The trim code to hold, from IIP3 at 1.8 V and 27 C coarse to fine, and every code tried."""
     tried = {}
     for code in FIRST_CODES:
         tried[code] = run(f"search{code}", deck(code, SEARCH_VDD, SEARCH_TEMP), SEARCH_TEMP)
@@ -108,7 +109,22 @@ def search():
         if 1 <= code <= 7 and code not in tried:
             tried[code] = run(f"search{code}", deck(code, SEARCH_VDD, SEARCH_TEMP), SEARCH_TEMP)
             print(f"search: trim {code} gives {tried[code]:.2f} dBm")
-    return max(tried, key=tried.get), tried
+    return held_code(tried), tried
+
+
+def held_code(tried):
+    """The best code tried, or the code above it where that gives up at most STEP_UP_DB of IIP3.
+
+    One code more auxiliary current raises the gain and lowers the noise figure, which the parts
+    that peak at the bottom of the trim line need more than their IIP3 margin.
+    """
+    if not tried:
+        raise RuntimeError("the trim search tried no code")
+    best = max(tried, key=tried.get)
+    above = best + 1
+    if above in tried and tried[above] >= tried[best] - STEP_UP_DB:
+        return above
+    return best
 
 
 def at_search_conditions():
