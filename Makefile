@@ -110,7 +110,7 @@ blocks: all
 	sh benches/blocks/record.sh "$(COMMIT)" > doc/block_benches_tt.txt
 
 # each block's shortest bench and the bias and balance benches at every corner and crossing, recorded for the design review
-CROSSING_BENCHES := testmode startup margins input_ac input_even input_loop dmgtr_gain bias_op detector_gain trim_curve
+CROSSING_BENCHES := testmode startup margins input_ac input_even input_loop supply_path dmgtr_gain bias_op bias_loop detector_gain trim_curve
 
 crossings: all
 	BENCHES="$(CROSSING_BENCHES)" RESUME="$(RESUME)" sh benches/crossings.sh "$(COMMIT)" > doc/crossings.txt
