@@ -298,9 +298,9 @@ C {devices/lab_pin.sym} 2200 -200 0 0 {name=l58 lab=en_b}
 C {devices/lab_pin.sym} 2240 -200 0 1 {name=l59 lab=vss}
 T {pin low with en low} 2380 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 0 0 0 {name=MP_TAIL_BASE
-W=14.4
+W=12
 L=1
-nf=6
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 2240 -30 0 1 {name=l601 lab=vdd}
 C {devices/lab_pin.sym} 2240 30 0 1 {name=l602 lab=ibias_dmgtr}
 C {devices/lab_pin.sym} 2200 0 0 0 {name=l603 lab=vbp}
 C {devices/lab_pin.sym} 2240 0 0 1 {name=l604 lab=vdd}
-T {tail DAC base, six 2.4 um fingers, 0.37 of the former tail at code 7 (narrow fingers carry 1.22 times their width), where ff finds its null with NF held at ff hot} 2380 -10 0 0 0.2 0.2 {}
+T {tail DAC base, five 2.4 um fingers, 0.31 of the former tail at code 7 (narrow fingers carry 1.22 times their width), where ff finds its null} 2380 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1200 0 0 {name=MP_TAIL_DAC_0
 W=4.8
 L=1
@@ -467,7 +467,7 @@ C {devices/lab_pin.sym} 2240 2370 0 1 {name=l629 lab=vdd}
 C {devices/lab_pin.sym} 2240 2430 0 1 {name=l630 lab=tail_step}
 C {devices/lab_pin.sym} 2200 2400 0 0 {name=l631 lab=vbp}
 C {devices/lab_pin.sym} 2240 2400 0 1 {name=l632 lab=vdd}
-T {three fingers, off at code 7 alone, so the tail falls to its floor there, while code 1 holds 1.30 of the former tail} 2380 2390 0 0 0.2 0.2 {}
+T {three fingers, off at code 7 alone, so the tail falls to its floor there, while code 1 holds 1.24 of the former tail} 2380 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2600 0 0 {name=MP_TAIL_STEP_SWITCH_0
 W=2
 L=0.15
