@@ -1360,3 +1360,166 @@ The trim DAC is unchanged, so every code now gives about 0.855 of its former aux
 (0.78 at ff_hot_lowv, 0.90 at ss_cold), and code 5 at tt (327.7 uA) sits near the former code 4. The
 chain's gain, IIP3 and noise and the trim search were not rerun on this circuit. The power bench at
 tt gives 17.43 mW against 17.66 mW on commit 9d8f90f.
+
+Trim line of auxiliary and tail current
+---------------------------------------
+
+The trim code now sets the auxiliary current and the DMGTR tail together, along a line from much
+tail and little auxiliary current at code 1 to little tail and much auxiliary current at code 7. At
+a fixed process the former reference already followed temperature and supply, but across the process
+and resistor corners the IIP3 optimum spread 3.6 to 1 in auxiliary current, and at ff it appeared
+only with the tail lowered, since the main pair there is near weak inversion.
+
+Design
+~~~~~~
+
+The trim DAC keeps its structure of LVT mirror units off aux_ref into the replica, with a base of
+94 um and bits of 68, 136 and 272 um, so the replica current rises by equal steps from code 1 to
+code 7. The tail source MP_OUT_DMGTR is replaced by a tail DAC of PMOS mirror units off vbp in
+2.4 um fingers, each on the DMGTR tail's diode through a switch of its own:
+
+============================  ========  =========================================
+Source                        Fingers   On
+============================  ========  =========================================
+MP_TAIL_BASE                  5         always
+MP_TAIL_DAC_0, _1, _2         2, 4, 8   while trim bit 0, 1 or 2 is low
+MP_TAIL_STEP                  3         at every code but 7
+============================  ========  =========================================
+
+The step's three switches in parallel, one gated by each trim bit, keep it on unless all three bits
+are high, so the tail falls to its floor at code 7 alone, where the ff corners find their null. A
+switch gated by trim_zero in series with bit 2's source turns it off at code 0, so code 0 turns the
+auxiliary pair off with the tail of code 4. The narrow fingers carry 1.22 times their width's share
+of the 6 um fingers of the beta multiplier's diode, which the finger counts take in.
+
+bias_op at tt on commit e09bbd1, with the auxiliary device being the bench's DC copy of one DMGTR
+auxiliary device, and the ratios taken against the tail of 1.468 mA and the auxiliary device's
+346.3 uA at code 4 of commit 9d8f90f:
+
+====  ===============  ===========  ==============  ===========
+Code  Auxiliary (uA)   Ratio        Tail (mA)       Ratio
+====  ===============  ===========  ==============  ===========
+0     0                0            1.261           0.86
+1     182.8            0.53         1.784           1.22
+2     251.1            0.73         1.608           1.10
+3     318.1            0.92         1.431           0.97
+4     382.7            1.11         1.260           0.86
+5     447.7            1.29         1.082           0.74
+6     511.7            1.48         0.905           0.62
+7     575.4            1.66         0.457           0.31
+====  ===============  ===========  ==============  ===========
+
+The power bench at tt on the same circuit gives 17.31 mW at code 1, 17.25 at code 2, 17.13 at code 4,
+16.98 at code 6 and 16.41 mW at code 7, so it now runs at code 1, where the tail is highest.
+
+The search holds the best code tried, or the code above it where that gives up at most 3 dB of
+IIP3. Parts that peak at the bottom of the line (ss with resistors low) need the gain and noise
+figure of one step more auxiliary current more than their IIP3 margin. The datasheet gives it as the
+tester's procedure.
+
+Lines tried
+~~~~~~~~~~~
+
+The first line was set from the ratios of the reviewed optimum, auxiliary current 0.5 to 1.5 and
+tail 1.3 to 0.45, with the tail's fingers counted as if they carried their width's share. They
+carried 1.22 times it, so the tail ran from 1.57 at code 1 to 0.56 at code 7. On a working copy of
+that line, before the buffer and CS changes below, trim_curve gave an IIP3 still rising at code 7 at
+tt (+0.03 dBm, -0.18 dBm at code 6) and -10.10 dBm at code 7 at ff_cold_highv. With code 0 at the
+tail's maximum of 1.4 of the former, the improvement over code 0 at ss_hot_lowv was only 5.07 dB
+(-2.85 against -7.92 dBm), which is why code 0 now takes the tail of code 4. The noise bench gave
+6.34 dB at ss_hot_lowv on code 1, 6.02 dB at ff_hot_lowv and 5.94 dB at ff_hot. On commit a3eb670
+(buffer and CS device changed) the iip3 bench gave +0.29 dBm at tt, -10.39 dBm at ff_cold_highv and
+-3.46 dBm at ss_hot_lowv, and NF there read 5.88 dB, but the power bench then read 18.69 mW at code 1
+on the bias block's lower vcas_aux, against the 18 mW limit.
+
+The line cut to the power row (commit f95253e: tail 1.22 to 0.50, auxiliary 0.53 to 1.44) met IIP3
+everywhere run but missed the improvement at ff_hot_lowv and held ff_hot on the edge:
+
+==============  ======  ===========  ===========  ==========
+Case            Code    IIP3 (dBm)   Improvement  NF (dB)
+==============  ======  ===========  ===========  ==========
+tt              7       +1.21        16.23 dB
+ff_hot          6       -6.11        6.02 dB
+ss_hot_lowv     1       +1.21        13.12 dB     6.04
+ff_cold_highv   7       -11.76       7.58 dB
+ff_hot_lowv     7       -9.51        5.29 dB
+==============  ======  ===========  ===========  ==========
+
+Code 7 was then scaled in a scratch copy of that circuit, the DAC by ka and the tail by kt at
+constant finger count (so the scaled tail fingers were narrower and carried somewhat more than kt):
+
+===========  ======================  ======================  =====================
+ka, kt       ff_cold_highv (dBm)     ff_hot_lowv (dBm)       ff_hot_lowv NF (dB)
+===========  ======================  ======================  =====================
+1.0, 1.0     -11.76                  -9.51                   5.79
+1.0, 0.8     -10.81                  -9.14                   5.89
+1.0, 0.6     -9.45                   -8.56                   6.00
+1.3, 1.0     -12.42                  -9.08
+1.3, 0.8     -11.69                  -8.68                   5.66
+1.3, 0.6     -10.75                  -8.06                   5.75
+0.8, 0.8     -10.28                  -9.61
+0.8, 0.6     -8.50                   -9.07
+===========  ======================  ======================  =====================
+
+A lower tail gives ff_cold_highv its null, and more auxiliary current at ff_hot_lowv both raises its
+improvement and lowers its NF, so code 7 went to about 1.3 times the auxiliary current and 0.6 times
+the tail of that line, and the codes below were spread evenly to code 1, whose tail the power row
+bounds. On that line without the step-up rule (commit 1036556) tt held code 6 with an inner peak, and
+ss_hot_lowv held code 1 with NF 6.05 dB (6.05, 5.92 and 5.82 dB at codes 1, 2 and 3 in scratch runs of
+the noise deck), which the step-up rule answers.
+
+A floor of six fingers in place of five (commit b62b290) lowered NF at ff_hot_lowv from 5.94 to
+5.83 dB but moved the tt search to code 7 (-2.10 dBm at code 6 and -3.15 dBm at code 7) and the ff_hot
+search to code 4, where the improvement fell to 6.28 dB, so the floor stays at five.
+
+Noise
+~~~~~
+
+The lower tail at the top of the line costs the DMGTR stage gain, and the buffer's and the DMGTR's
+noise then weigh more. The followers of the buffer are now 192 um (48 fingers of 4 um) in place of
+64 um, so their gm is higher at a given current, and the buffer's bias is 3.5 units in place of 4, 0.79
+mA a follower, which pays for part of the tail at code 1. The CS NMOS device of the input stage is
+160 um in 32 fingers in place of 80 um at the same current. Scratch runs of the noise deck at 85 C on
+a working copy of the first line gave:
+
+=========================================  ===============  ===============
+Change                                     ss_hot_lowv      ff_hot_lowv
+                                           code 1           code 7
+=========================================  ===============  ===============
+none                                       6.34 dB          6.02 dB
+followers 192 um                           6.12 dB          5.78 dB
+followers 320 um                           6.07 dB          5.74 dB
+followers 192 um and CS NMOS 160 um        5.88 dB
+=========================================  ===============  ===============
+
+A CS NMOS of 240 um gave a further 0.05 dB at ss_hot_lowv and 0.09 dB at ff_hot_lowv on commit
+efcb9de but was not taken, because the wider device already moves the input stage's balance and its
+870 MHz second-order products. With the 160 um device, before the supply-path change of the input
+stage, input_ac gave a balance of -0.34 dB at tt, +0.69 dB at ff_hot, +0.79 dB at ff_cold_highv and
+-0.57 dB at ss_hot_lowv (against +0.49, +1.54, +1.65 and +0.27 dB), and input_even gave a common
+part at 870 MHz of -44.8 dBc at tt and -44.6 dBc at ss_hot_lowv, against the -46 dBc budget.
+
+Results
+~~~~~~~
+
+The iip3 and noise benches on commit efcb9de, whose circuit is that of commit e09bbd1, with the core
+extracted and no mismatch:
+
+==============  ======  ===========  ===========  ==========  ==========
+Case            Code    IIP3 (dBm)   Improvement  NF (dB)     NF 85 C
+==============  ======  ===========  ===========  ==========  ==========
+tt              6       -1.06        14.71 dB     4.76        5.31
+ss_cold         6       -5.56        11.76 dB     4.51        5.59
+ff_hot          7       -6.08        6.97 dB      5.67        5.67
+ss_hot_lowv     2       -2.18        10.71 dB     5.92        5.92
+ff_cold_highv   7       -8.76        10.99 dB     3.78        5.53
+ff_hot_lowv     7       -7.24        8.23 dB      5.94        5.94
+tt_cold_lowv    6       -6.55        10.31 dB     4.41        5.52
+==============  ======  ===========  ===========  ==========  ==========
+
+Every IIP3, improvement and NF row of the specification is met at every corner and crossing, with
+0.06 dB of NF margin at ff_hot_lowv and 0.08 dB at ss_hot_lowv. trim_curve at tt on the same commit
+gives -7.92 dBm at code 1, -0.65 dBm at code 6 and -5.86 dBm at code 7, an inner peak 5.21 dB above
+the nearer end code, with a tone gain of 18.03 to 19.38 dB over codes 1 to 7. The ff cases hold code 7
+and ss_hot_lowv code 2, the improvement at ff_hot and ff_hot_lowv stays under 10 dB, and NF at 85 C
+is over 5.5 dB at five cases, so those targets stay open.
