@@ -8,7 +8,8 @@ it, and what that run gave. Runs marked tt are at 1.8 V and 27 C on typical devi
 DR9 and R2 were run on the schematic before the DMGTR core was drawn. Rows DR10 to DR17 come from
 block benches and from chain runs with the drawn core extracted. Rows DR19 to DR28 come from a third review
 of the built circuit and its drawn core, DR19 to DR23 of the circuit and DR24 to DR28 of the core's
-wiring, which the core's next drawing is to fix. Each block's shortest bench at every corner and
+wiring, which the core's next drawing is to fix. Rows DR29 to DR33 come from a fourth review that
+measured where the trim must move the bias. Each block's shortest bench at every corner and
 crossing is recorded in doc/crossings.txt. Runs at the locked corners and at
 the crossings are in the sign-off report.
 
@@ -209,24 +210,24 @@ the crossings are in the sign-off report.
        overdrive, so the search ends on trim code 7 nearly everywhere and the improvement is 7.1 dB at
        ff_cold_highv.
      - high
-     - Not fixed. A replica loop that nulls the third-order difference of a scaled copy of the stage
-       was studied at DC and not built, because the replica's mismatch removed its null in four of six
-       draws at tt. A trim DAC centred on the chain's optimum with a complementary tail DAC was built
-       and taken out again (design notes, Auxiliary bias replica loop to Tail DAC with the decoupling
-       cell).
+     - The trim code moves the auxiliary current and the DMGTR tail together along a line (DR29). A
+       replica loop that nulls the third-order difference of a scaled copy of the stage was studied at
+       DC and not built, because the replica's mismatch removed its null in four of six draws at tt
+       (design notes, Auxiliary bias replica loop).
      - iip3 at every corner, crossing and mismatch sample prints the code that the search holds, and
-       trim_curve runs at every corner and crossing (make crossings). In signoff/pending as
-       trim_peak.
+       trim_curve runs at every corner and crossing (make crossings). The iip3 bench on commit
+       efcb9de holds code 6 at tt, ss_cold and tt_cold_lowv, code 2 at ss_hot_lowv and code 7 at the
+       three ff cases, and trim_curve at tt gives an inner peak at code 6, 5.21 dB above the nearer
+       end code. The ff cases still hold the end code, in signoff/pending as trim_peak.
    * - DR21
      - The auxiliary pair gives about 41 % of the stage's gm, so trim codes 1 to 7 raise the gain at
        code 0 by 2.05 to 2.27 dB.
      - high
-     - Not fixed. A tail DAC in the bias block that fed the DMGTR tail's diode 3.75 uA plus 4.5, 9 and
-       18 uA for each low trim bit held the gain within 0.46 dB at tt, but at trim code 7 it starved
-       the main pair, and the chain's NF at ff_hot reached 6.15 dB against the 6 dB limit in the
-       clean-clone CI run of commit fdca499, so it was taken out.
-     - gain at every corner and crossing now prints the gain at code 0 for every trim code and its
-       span (gain_trim_span_db). In signoff/pending as gain_over_trim.
+     - Partly fixed. The tail falls as the auxiliary current rises along the trim line (DR29), but the
+       line is set for the IIP3 optimum and the power row, not for constant gain.
+     - gain at every corner and crossing prints the gain at code 0 for every trim code and its span
+       (gain_trim_span_db). On commit e09bbd1 it gives 1.69 dB at ss_hot_lowv and 1.50 dB at
+       ff_hot_lowv, where code 7 has the least gain (15.65 dB). In signoff/pending as gain_over_trim.
    * - DR22
      - The vcm_main source has 15 mV of headroom at ss_hot_lowv.
      - high
@@ -246,11 +247,11 @@ the crossings are in the sign-off report.
        res_high_po array, gives 736 pF between vdd and vss at tt.
      - Every chain bench, the input block benches, bias_op, detector_gain and the model bench's transistor
        decks run with the package. supply_impedance gives 0.51, 0.87 and 0.59 ohm at 10, 433.92 and
-       870 MHz at tt. With the cell the package still costs 0.87 dB of IIP3 at tt against the 0.5 dB
-       budget (iip3 on commit 36bf495 against a scratch board with an ideal supply), through the
-       regulator's 10 MHz ripple at the auxiliary gates, which stands in signoff/pending as
-       supply_rejection. The bias start-up and DMGTR block benches still run from an ideal supply
-       (package_block_benches).
+       870 MHz at tt. With the cell the package cost 0.87 dB of IIP3 at tt (iip3 on commit 36bf495
+       against a scratch board with an ideal supply), through the regulator's 10 MHz ripple at the
+       auxiliary gates. With the input stage's supply path mended (DR31) it costs 0.07 dB at tt (iip3
+       on commit efcb9de, -1.06 dBm, against -0.99 dBm on a copy with an ideal supply). The bias
+       start-up and DMGTR block benches still run from an ideal supply (package_block_benches).
    * - DR24
      - The two mid buses are 0.6 um metal4 lines about 430 um long (34 ohm) against 24.9 ohm for the
        half of segment 11, with one cut per via level on every strip head. A resistance extraction of
@@ -288,3 +289,53 @@ the crossings are in the sign-off report.
      - medium
      - Not yet fixed. Mirrored channel and spine orders and equal gate buses are part of the redraw.
      - None yet. In signoff/pending as dmgtr_wiring_resistance.
+   * - DR29
+     - The trim covers temperature but not process. Across the process and resistor corners at 27 C the
+       IIP3 optimum spans 0.53 to 1.9 times the auxiliary current of code 4 against a DAC of 0.65 to
+       1.35, and at ff IIP3 is flat in auxiliary current unless the tail is lowered.
+     - high
+     - The trim code sets the auxiliary current and a tail DAC together, from 0.53 times the former
+       code 4 auxiliary current and 1.22 times its tail at code 1 to 1.66 and 0.31 at code 7, the tail
+       falling to its floor at code 7 alone. Code 0 has the tail of code 4 (design notes, Trim line of
+       auxiliary and tail current).
+     - trim_curve at every corner and crossing (make crossings) prints IIP3 and gain per code, and
+       the iip3 bench the code each search holds. On commit efcb9de IIP3 is at least -8.76 dBm
+       (ff_cold_highv) at every corner and crossing, and the improvement at least 6.97 dB (ff_hot).
+       The ff cases hold code 7 and their improvement stays under 10 dB, in signoff/pending as
+       trim_peak and linearity_margins.
+   * - DR30
+     - NF at ss_hot_lowv is the input stage's, and the search takes the DMGTR stage's current away:
+       6.46 dB on the held code 1.
+     - high
+     - The search holds the code above the best where it gives up at most 3 dB of IIP3, the buffer's
+       followers are three times wider at 0.79 mA, and the CS NMOS device is twice as wide at the same
+       current.
+     - noise at every corner and crossing prints F - 1 per block and device at 27 and 85 C. On commit
+       efcb9de it gives 5.92 dB at ss_hot_lowv on code 2 and 5.94 dB at ff_hot_lowv on code 7, the
+       highest. NF at 85 C over 5.5 dB at five cases stands in signoff/pending as nf_target.
+   * - DR31
+     - in_n follows vdd by 2.17 at 10 MHz, because the CS PMOS's gate is tied to rf_in, which followed
+       vss, and the package costs 0.87 dB of IIP3 at tt.
+     - medium
+     - The CG gate decoupling (eight units of nine) and the drain loop's sense filter return to vdd,
+       so rf_in and both CS gates follow the supply at 10 MHz. Raising the DMGTR's gate coupling
+       corners three times was run on a copy for comparison and not taken (design notes, Supply ripple
+       at 10 MHz and the input stage).
+     - supply_path at every corner and crossing: in_n over vdd at 10 MHz is 0.47 to 0.93 on commit
+       1338f93. The package's cost in IIP3 at tt fell from 0.87 to 0.22 dB on that commit and is
+       0.07 dB on commit efcb9de (iip3 against a copy with an ideal supply).
+   * - DR32
+     - The auxiliary reference's VGS/R loop has 29 to 34 degrees of phase margin, unity gain at 75 to
+       120 MHz, and no stability bench.
+     - high
+     - C_AUX_COMP, 0.52 pF of MIM from aux_gate_drive to vss.
+     - bias_loop by Tian's probe, held to 45 degrees by the bias_loop_phase_margin row at every corner
+       and crossing: 83.7 to 86.3 degrees with unity at 6.8 to 12.1 MHz on commit 03e068e. startup
+       gives 1.00 us at tt and 1.30 us at ff_cold_highv there.
+   * - DR33
+     - MP_CAS, the vcas_aux source, has 44 mV of headroom at ss_cold with vcas_aux at 1.55 V on 1.7 V.
+     - medium
+     - The cascode replica stack has 24 fingers a device at the same current, which lowers vcas_aux by
+       0.13 to 0.20 V (DR22). The trim DAC is centred on the lower auxiliary drains.
+     - bias_op and the bias_headroom row, which takes MP_CAS among every bias source: 179.5 mV at
+       ss_cold on commit 03e068e.

@@ -6,7 +6,7 @@ Ingavar supply ripple at the input stage outputs and the auxiliary gates
 .include benches/static_pins.spice
 
 * code 0 at the trim code that the search holds at tt
-.param vdd=1.8 code=0 trim=7
+.param vdd=1.8 code=0 trim=6
 vsource rf_src 0 0
 vstrobe strobe_drive 0 0
 

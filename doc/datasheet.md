@@ -21,7 +21,7 @@ gain of code 12.
 | out_p, out_n | output | Differential output to the mixer, 1 pF per side. DC level about 0.79 V at tt. |
 | det | analog output | Detector voltage, valid in test mode. Load up to 2 pF and down to 1 Mohm. Pulled to vss outside test mode. |
 | gain[3:0] | input | Gain code. |
-| trim[2:0] | input | Auxiliary-bias trim. Code 0 turns the auxiliary pair off, codes 1 to 7 raise its current in equal steps. |
+| trim[2:0] | input | Auxiliary-bias trim. Codes 1 to 7 raise the auxiliary pair's current in equal steps and lower the DMGTR tail, steeply at code 7. Code 0 turns the auxiliary pair off with the tail of code 4. |
 | en | input | Enable. Low powers every block down and resets the sequencer. |
 | test | input | Test mode. The sequencer then sets the code and the detector is on. |
 | strobe | input | Tester strobe, one rising edge per 200 ns in test mode. |
@@ -33,9 +33,23 @@ The digital pins are 1.8 V CMOS. The operating temperature is -40 to 85 C.
 ## Normal mode
 
 With en high and test low the gain pins set the code. The decoder turns on one more ladder segment
-for each code, so the gain falls monotonically from code 0 to code 12. The trim code is chosen once
-at 1.8 V and 27 C, where it gives the highest IIP3 at code 0, and is then held. The chain chooses
-code 7 at tt (iip3, Results run).
+for each code, so the gain falls monotonically from code 0 to code 12.
+
+The trim code is chosen once for each part at 1.8 V and 27 C and is then held at every supply and
+temperature. Each trim code sets the auxiliary pair's current and the DMGTR tail together (bias_op at tt,
+commit e09bbd1, the auxiliary current of one of its two devices):
+
+| Trim code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Auxiliary device current at tt (uA) | 0 | 183 | 251 | 318 | 383 | 448 | 512 | 575 |
+| DMGTR tail at tt (mA) | 1.26 | 1.78 | 1.61 | 1.43 | 1.26 | 1.08 | 0.90 | 0.46 |
+
+The tester measures IIP3 at code 0 with two -30 dBm tones at 430 and 440 MHz, at trim codes 2, 4 and
+6 and then at the two codes beside the best of them, and holds the best code measured, or the code
+above it where that code's IIP3 is at most 3 dB lower. One code more auxiliary current raises the gain
+and lowers the noise figure, which parts that peak at code 1 need more than their IIP3 margin. In
+simulation a typical part holds code 6, a part with slow devices and low resistors code 2, and fast
+parts code 7 (iip3, Results run).
 
 Typical gain per code at tt with trim code 7, from the chain run of the model bench in
 `doc/dynamic_range.txt` (`make dynamic_range` on commit 76ba50c, whose circuit is that of the
@@ -56,11 +70,14 @@ plates over NMOS gate capacitance damped by a res_high_po array, so that the die
 0.59 ohm at 10, 433.92 and 870 MHz with the package (supply_impedance at tt, commit 36bf495).
 
 The auxiliary pair draws a common-mode current at the tones' difference frequency (about 0.17 mA at
-10 MHz in the two-tone test), and the supply's impedance there sets how much of it returns to the
-auxiliary gates. The part needs a supply impedance of at most 0.3 ohm at 10 MHz, where it loses
-0.34 dB of IIP3 at tt against an ideal supply. With the specified 0.5 ohm regulator it loses
-0.87 dB at tt (iip3 runs at tt on commit 36bf495, whose circuit is that of the Results). From 433.92 MHz up its own decoupling holds the rails, and up to 10 nH in the vdd lead
-cost no IIP3 in the runs made.
+10 MHz in the two-tone test), and the supply's impedance there sets the ripple on vdd. The input
+stage refers its CG gate decoupling and its drain loop's sense filter to vdd, so in_n follows that
+ripple by at most 0.93 at 10 MHz at every corner and crossing (supply_path in `doc/crossings.txt`),
+and little of it reaches the auxiliary gates. The part needs a supply impedance of at most 0.5 ohm at
+10 MHz. With the specified 0.5 ohm regulator it loses 0.07 dB of IIP3 at tt against an ideal supply
+(iip3 at tt on commit efcb9de, -1.06 dBm, against a copy of commit 96a8520 with vdd and vss driven
+directly, -0.99 dBm, the same circuit). From 433.92 MHz up its own decoupling holds the rails, and up
+to 10 nH in the vdd lead cost no IIP3 in the runs made.
 
 ## Test mode
 
