@@ -19,12 +19,12 @@ vtrim0 trim0_drive 0 pwl(0 0 {ramp} {vdd*(trim-2*floor(trim/2))})
 vtrim1 trim1_drive 0 pwl(0 0 {ramp} {vdd*(floor(trim/2)-2*floor(trim/4))})
 vtrim2 trim2_drive 0 pwl(0 0 {ramp} {vdd*floor(trim/4)})
 
-* bias currents as the receiving diodes see them, the DMGTR's at its source in the bias block, and the drop on
+* bias currents as the receiving diodes see them, the DMGTR's at its tail DAC's base in the bias block, and the drop on
 * each DMGTR load, which carries the tail and auxiliary currents; the core is extracted, so its devices have no names here
 * reset forgets the saves, so each run saves again
 .control
 set wr_singlescale
-set currents = ( @m.xdut.xinput.xmbl.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmp_out_dmgtr.msky130_fd_pr__pfet_01v8[id]
+set currents = ( @m.xdut.xinput.xmbl.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmp_tail_base.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbuffer.xm3.msky130_fd_pr__nfet_01v8[id] )
 set records = ( $currents v(vdd)-v(xdut.mid_p) v(vdd)-v(xdut.mid_n) )
 

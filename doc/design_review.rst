@@ -204,7 +204,9 @@ the crossings are in the sign-off report.
        constant-gm cell) and then taken out, because it met the balance budget at two of seven cases
        and raised the chain's NF at ss_hot_lowv from 6.48 to 7.12 dB.
      - input_ac at every corner and crossing (make crossings), and the constant-gm design's block
-       benches on commit 6a33807. In signoff/pending as input_balance and gain_spread.
+       benches on commit 6a33807. The CS NMOS device, since doubled in width for NF (DR30), gives
+       -0.83 to +0.75 dB and up to -13.3 degrees over the corners and crossings (make crossings after
+       commit ce5ca33). In signoff/pending as input_balance and gain_spread.
    * - DR20
      - The auxiliary bias follows the tail current, but the cancellation follows the main pair's
        overdrive, so the search ends on trim code 7 nearly everywhere and the improvement is 7.1 dB at
@@ -322,7 +324,8 @@ the crossings are in the sign-off report.
        corners three times was run on a copy for comparison and not taken (design notes, Supply ripple
        at 10 MHz and the input stage).
      - supply_path at every corner and crossing: in_n over vdd at 10 MHz is 0.47 to 0.93 on commit
-       1338f93. The package's cost in IIP3 at tt fell from 0.87 to 0.22 dB on that commit and is
+       1338f93, and 0.23 to 0.58 with the trim line and the wider CS NMOS device (make crossings after
+       commit ce5ca33). The package's cost in IIP3 at tt fell from 0.87 to 0.22 dB on that commit and is
        0.07 dB on commit efcb9de (iip3 against a copy with an ideal supply).
    * - DR32
      - The auxiliary reference's VGS/R loop has 29 to 34 degrees of phase margin, unity gain at 75 to

@@ -72,7 +72,7 @@ plates over NMOS gate capacitance damped by a res_high_po array, so that the die
 The auxiliary pair draws a common-mode current at the tones' difference frequency (about 0.17 mA at
 10 MHz in the two-tone test), and the supply's impedance there sets the ripple on vdd. The input
 stage refers its CG gate decoupling and its drain loop's sense filter to vdd, so in_n follows that
-ripple by at most 0.93 at 10 MHz at every corner and crossing (supply_path in `doc/crossings.txt`),
+ripple by at most 0.58 at 10 MHz at every corner and crossing (supply_path in `doc/crossings.txt`),
 and little of it reaches the auxiliary gates. The part needs a supply impedance of at most 0.5 ohm at
 10 MHz. With the specified 0.5 ohm regulator it loses 0.07 dB of IIP3 at tt against an ideal supply
 (iip3 at tt on commit efcb9de, -1.06 dBm, against a copy of commit 96a8520 with vdd and vss driven
