@@ -1057,7 +1057,7 @@ L = 0.15 um, the old stage and the new one alike. The four 600 um PMOS devices l
 in_n with their gates at vdd, and in_n settles near 0.29 V where the off NMOS device leaks as
 much. At L = 0.16 um input_enable gives 9.8 uA at ff_hot and 7.1 uA at ff_hot_lowv, against 18 nA
 at tt. An opening switch on the low-threshold cell mirror's sources did not change it.
-=======
+
 Auxiliary bias replica loop
 ---------------------------
 
@@ -1359,7 +1359,8 @@ bias block supply current           406.0 uA      420.5 uA
 The trim DAC is unchanged, so every code now gives about 0.855 of its former auxiliary current at tt
 (0.78 at ff_hot_lowv, 0.90 at ss_cold), and code 5 at tt (327.7 uA) sits near the former code 4. The
 chain's gain, IIP3 and noise and the trim search were not rerun on this circuit. The power bench at
-tt gives 17.43 mW against 17.66 mW on commit 9d8f90f.
+tt gives 17.43 mW against 17.66 mW on commit 9d8f90f. The trim line of the section below is centred
+on these lower auxiliary drains.
 
 Trim line of auxiliary and tail current
 ---------------------------------------

@@ -9,7 +9,9 @@ transconductance of the main pair. A production tester can step every code in a 
 a detector voltage.
 
 Every block is built as transistors and holds its rows at the three locked corners and the four
-crossings between them, except those listed in `signoff/pending`. Every bench feeds the IP through
+crossings between them, except those listed in `signoff/pending`. The 3-bit trim moves the auxiliary
+pair's current and the DMGTR stage's tail together, along a line that follows the IIP3 optimum
+across the process corners, and the trim code is chosen once for each part at 1.8 V and 27 C. Every bench feeds the IP through
 its package (bond wires, pads and the regulator's output resistance), and the IP carries its own
 decoupling between vdd and vss. The DMGTR core is drawn in Magic and every chain bench simulates it
 extracted, capacitance only, so no row yet sees the core's wiring resistance. The other blocks are
