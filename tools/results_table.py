@@ -88,6 +88,8 @@ SOURCES = {
     "logic_reset": "RTL in Icarus",
     "flow": "routed standard cells",
     "input_loop": "input stage schematic",
+    "bias_loop": "bias block schematic",
+    "bias_op": "bias block schematic, DMGTR tail at DC",
     "dmgtr_iip3": "DMGTR block, core extracted",
 }
 

@@ -54,83 +54,81 @@ datasheet gives the supply impedance that the part needs.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit b761af6, started on
-23 December 2026, which exited 0. `signoff/ingavar.toml` ends SIGNOFF PASS with all 28 rows and
-both planted faults caught, `signoff/ingavar_dmgtr.toml` ends SIGNOFF PASS, and
-`signoff/ingavar_crossings.toml` ends SIGNOFF OPEN with its IIP3 and NF rows on the pending list.
-The later commits change only documents, records, the record scripts and their make targets. Every bench runs with the
-package and the decoupling cell. The DMGTR core is simulated from the project's extraction of its
-layout, capacitance only, and every other block from its schematic. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C,
-resistors and capacitors low). The crossings are ss_hot_lowv (ss, 1.7 V, 85 C, passives low),
-ff_cold_highv (ff, 1.9 V, -40 C, passives high), ff_hot_lowv (ff, 1.7 V, 85 C, passives high) and
-tt_cold_lowv (tt, 1.7 V, -40 C). Mismatch rows draw fixed-seed samples at tt. The gain rows give
-the worst over trim codes 1 to 7, and the IIP3 and noise rows use the code that the trim search
-chose at 1.8 V and 27 C on the corner's devices. The datasheet, `doc/datasheet.md`, gives each row's
-worst figure with its source.
+The figures below come from the run of `.ci/run` on a clean clone of commit fc7c29d, started on
+24 December 2026, which exited 0 after 1648 s. `signoff/ingavar.toml` ends SIGNOFF PASS with all 30
+rows and both planted faults caught, `signoff/ingavar_crossings.toml` ends SIGNOFF PASS with all 9
+rows, and `signoff/ingavar_dmgtr.toml` ends SIGNOFF PASS. Every bench runs with the package and the
+decoupling cell. The DMGTR core is simulated from the project's extraction of its layout,
+capacitance only, and every other block from its schematic. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and
+capacitors low). The crossings are ss_hot_lowv (ss, 1.7 V, 85 C, passives low), ff_cold_highv (ff,
+1.9 V, -40 C, passives high), ff_hot_lowv (ff, 1.7 V, 85 C, passives high) and tt_cold_lowv (tt,
+1.7 V, -40 C). Mismatch rows draw fixed-seed samples at tt. The gain rows give the worst over trim
+codes 1 to 7, and the IIP3 and noise rows use the code that the trim search held at 1.8 V and 27 C on
+the corner's devices. The datasheet, `doc/datasheet.md`, gives each row's worst figure with its
+source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | ss_hot_lowv | ff_cold_highv | ff_hot_lowv | tt_cold_lowv | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| maximum voltage gain, code 0, 433.92 MHz (dB) | at least 15 | 17.67 | 16.89 | 17.1 | 16.44 of 20 | 16.65 | 19.87 | 16.31 | 17.42 | met |
-| smallest adjacent gain step, codes 0 to 12 (dB) | at least 1.5 | 1.846 | 1.766 | 1.887 | 1.819 of 20 | 1.787 | 1.893 | 1.773 | 1.841 | met |
-| largest adjacent gain step, codes 0 to 12 (dB) | at most 2.5 | 2.006 | 2.003 | 2.003 | 2.023 of 20 | 1.997 | 2.019 | 2.013 | 2.001 | met |
-| codes 13 to 15 against code 12, largest difference (dB) | at most 0.05 | 5.495e-05 | 0 | 0 |  |  |  |  |  | met |
-| IIP3 at code 0, auxiliary pair on, referred to 50 ohm (dBm) | at least -12 | -0.4803 | -4.038 | -2.246 | -3.911 of 5 | 0.6286 | -12.27 | -7.821 | -4.999 | missed at ff_cold_highv |
-| IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 14.22 | 12.64 | 9.344 | 11.05 of 5 | 11.9 | 6.986 | 6.637 | 11.07 | met |
-| DMGTR improvement, stretch goal (dB) | at least 12 | 14.22 |  |  |  |  |  |  |  | stretch, met |
-| noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 5.056 | 4.878 | 5.671 |  | 6.456 | 4.008 | 5.766 | 4.794 | missed at ss_hot_lowv |
-| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.465 | 4.663 | 4.372 | 4.577 of 5 |  |  |  |  | met |
+| maximum voltage gain, code 0, 433.92 MHz (dB) | at least 15 | 18.24 | 17.68 | 16.81 | 16.93 of 20 | 17.17 | 20.34 | 15.65 | 18.14 | met |
+| smallest adjacent gain step, codes 0 to 12 (dB) | at least 1.5 | 1.833 | 1.749 | 1.876 | 1.823 of 20 | 1.783 | 1.867 | 1.751 | 1.827 | met |
+| largest adjacent gain step, codes 0 to 12 (dB) | at most 2.5 | 2.015 | 2.008 | 2.019 | 2.038 of 20 | 2.003 | 2.03 | 2.023 | 2.007 | met |
+| codes 13 to 15 against code 12, largest difference (dB) | at most 0.05 | 0 | 0 | 0 |  |  |  |  |  | met |
+| IIP3 at code 0, auxiliary pair on, referred to 50 ohm (dBm) | at least -12 | -1.064 | -5.562 | -6.078 | -0.9735 of 5 | -2.177 | -8.763 | -7.24 | -6.552 | met |
+| IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 14.71 | 11.76 | 6.968 | 14.65 of 5 | 10.71 | 10.99 | 8.227 | 10.31 | met |
+| DMGTR improvement, stretch goal (dB) | at least 12 | 14.71 |  |  |  |  |  |  |  | stretch, met |
+| noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 4.76 | 4.514 | 5.675 |  | 5.923 | 3.777 | 5.943 | 4.405 | met |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.897 | 5.419 | 4.217 | 5.38 of 5 |  |  |  |  | met |
 | adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
 | test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
-| whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 18.81 | 16.32 | 18.12 |  |  |  |  |  | met |
+| whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 19.17 | 16.48 | 18.03 |  |  |  |  |  | met |
 | whole circuit, every code and mode change, faults | at most 0 | 0 |  |  |  |  |  |  |  | met |
-| bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9433 | 1.396 | 0.6495 |  |  |  |  |  | met |
-| supply power, worse of normal and test mode (mW) | at most 18 | 17.66 |  |  |  |  |  |  |  | met |
-| input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -12.32 |  |  |  |  |  |  |  | stretch, met |
-| model against transistors, gain per code, largest error (dB) | at most 0.5 | 0.0013 | 0.0064 | 0.0155 |  |  |  |  |  | met |
+| bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9481 | 1.447 | 0.6428 |  |  |  |  |  | met |
+| supply power, worse of normal and test mode (mW) | at most 18 | 17.31 |  |  |  |  |  |  |  | met |
+| input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -11.75 |  |  |  |  |  |  |  | stretch, met |
+| model against transistors, gain per code, largest error (dB) | at most 0.5 | 0.0014 | 0.008 | 0.0121 |  |  |  |  |  | met |
 | sequencer self-checking bench, failures | at most 0 | 0 |  |  |  |  |  |  |  | met |
 | outputs unknown after reset | at most 0 | 0 |  |  |  |  |  |  |  | met |
 | routed logic, DRC and router violations | at most 0 | 0 |  |  |  |  |  |  |  | met |
 | worst setup slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 116.7 |  |  |  |  |  |  |  | met |
 | worst hold slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 0.2297 |  |  |  |  |  |  |  | met |
-| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 15.23 |  |  |  |  |  |  |  | met |
-| input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 68.97 | 54.42 | 98.52 |  | 51.53 | 98.54 | 94.02 | 67.24 | met |
-| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 17.67 | 16.89 | 17.1 |  |  |  |  |  | met |
+| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 12.74 |  |  |  |  |  |  |  | met |
+| input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 63.34 | 50.76 | 86.77 |  | 47.88 | 86.74 | 84.61 | 62.67 | met |
+| auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 85.21 | 86.28 | 83.74 |  | 84.45 | 85.75 | 85.5 | 85.51 | met |
+| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage (mV) | at least 150 | 261.2 | 179.5 | 327.6 |  | 175.1 | 223.4 | 273.6 | 206.7 | met |
+| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 18.24 | 17.68 | 16.81 |  |  |  |  |  | met |
 
 The last row is the locked row of the drawn core, run by `signoff/ingavar_dmgtr.toml`, which
-signs off (SIGNOFF PASS) with no error in Magic's rules or the kit's KLayout deck, an LVS match and
-both its planted faults caught. The core measures 1.0766e5 um2. Its extraction is capacitance only,
-so no row here sees the core's wiring resistance, which stands in `signoff/pending`.
+signs off with no error in Magic's rules or the kit's KLayout deck, an LVS match and both its planted
+faults caught. The core measures 1.0766e5 um2. Its extraction is capacitance only, so no row here sees
+the core's wiring resistance, which stands in `signoff/pending`.
 
-Every figure that the gain, iip3 and noise benches printed in that run, at every corner, crossing
-and sample, is in `doc/run_figures.txt` (`make run_record`): the gain at code 0 for each trim code,
-the trim code that each search held and the NF at 27 and 85 C. The trim search chose code 7 at every
-corner, sample and crossing but ss_hot_lowv, where it chose code 1, and trim codes 1 to 7 raise the
-gain at code 0 by 1.80 to 2.27 dB, so the auxiliary bias does not yet follow the main pair. Each
-block's shortest bench and the benches of the balance, headroom, even-order and trim targets at every
-corner and crossing are in `doc/crossings.txt`, and the block benches at tt in
-`doc/block_benches_tt.txt`. Both were made after that run on later commits whose circuit is the
-same, the crossings record over three resumed calls of `make crossings`. With the package the
-common part of the input stage's second-order products is at most -47.5 dBc at every corner,
-crossing and temperature (input_even), inside the -46 dBc budget, and the balance meets its budget
-nowhere (input_ac).
+The trim search held code 6 at tt, ss_cold, tt_cold_lowv and every mismatch sample, code 2 at
+ss_hot_lowv and code 7 at ff_hot, ff_cold_highv and ff_hot_lowv. Every figure that the gain, iip3
+and noise benches printed in that run, at every corner, crossing and sample, is in
+`doc/run_figures.txt` (`make run_record`): the gain at code 0 for each trim code, the code that each
+search held and the NF at 27 and 85 C. Each block's shortest bench and the benches of the balance,
+headroom, even-order, supply path, bias loop and trim targets at every corner and crossing are in
+`doc/crossings.txt`, made by `make crossings` over four calls on commits 96a8520 to e0d6410, whose
+circuit is that of the run above (the header names the last). The block benches at tt are in
+`doc/block_benches_tt.txt`, made on commit 0582bef, whose circuit is the same. trim_curve at tt
+there peaks at code 6, 5.21 dB above the nearer end code. With the package the supply ripple at
+10 MHz reaches in_n by at most 0.58 of vdd's (supply_path), and the package costs 0.07 dB of IIP3 at
+tt against an ideal supply.
 
 The model row compares the Verilog-A model, with every parameter measured from block benches at
 the corner, against the chain on the gain of codes 0 to 12 at trim code 7. Its planted fault wires
 the ladder lines into the DMGTR stage in reverse order in the chain. The sequencer's planted fault,
 which stops it one code early, is caught by the sequencer bench.
 
-The IIP3 at ff_cold_highv and the NF at ss_hot_lowv miss their limits and stand in
-`signoff/pending` with the designs recorded in `doc/design_notes.rst`. Three revisions were built
-and run for this release and are recorded there with their figures. An input stage biased from a
-constant-gm cell of the CG's own device met the balance budget at two of seven cases and raised the
-NF at ss_hot_lowv to 7.12 dB, and was taken out. A trim DAC re-centred on the chain's optimum with a
-complementary tail DAC met the IIP3 row at every crossing (-7.73 dBm at ff_cold_highv), but with the
-decoupling cell in place its search chose trim code 7 at ff_hot, where the tail DAC starves the main
-pair, and the clean-clone CI run of commit fdca499 failed the NF row there with 6.15 dB, so the bias
-block was set back. The decoupling cell stays. The project's own margins (IIP3 of -9 dBm, 10 dB of
-improvement, NF of 5.5 dB at 85 C, 17 dB of gain, 2 dB of gain spread, 0.5 dB of gain over trim,
-balance, bias headroom and the package's cost in IIP3) are missed where `signoff/pending` says. The
+Every row of the specification is met at every corner, crossing and sample, with thin NF margins at
+85 C (5.94 dB at ff_hot_lowv and 5.92 dB at ss_hot_lowv against 6 dB). The trim line and the noise
+changes that carry it were built over five revisions, each recorded with its figures in
+`doc/design_notes.rst` (Trim line of auxiliary and tail current). The project's own targets are
+missed where `signoff/pending` says: the ff cases hold the end code of the trim, the improvement is
+under 10 dB at ff_hot and ff_hot_lowv, NF at 85 C is over 5.5 dB at six cases, the gain spreads
+4.69 dB over the held codes and moves 1.21 dB over the trim codes at tt, the input stage's balance
+misses 0.3 dB at six cases, and its 870 MHz even-order products reach -45.27 dBc against -46 dBc. The
 design review table is `doc/design_review.rst`, and the failures met on the way are in
 `doc/design_notes.rst`.
 
@@ -217,29 +215,29 @@ violations and its worst setup and hold slack at the slow and fast corners with 
 ## CI time
 
 CI runs on 8 cores, one ngspice thread per run, with the three configurations side by side. The run
-of commit b761af6 above took 2003 s in all. The spec checks took 1856 s (`signoff/ingavar.toml`),
-557 s (`signoff/ingavar_crossings.toml`) and 250 s (`signoff/ingavar_dmgtr.toml`), and the planted
-faults of `signoff/ingavar.toml` 130 s after its spec check. ngspice's own count of analysis time,
+of commit fc7c29d above took 1648 s in all, inside the specification's aim of 30 minutes. The spec
+checks took 1487 s (`signoff/ingavar.toml`), 540 s (`signoff/ingavar_crossings.toml`) and 284 s
+(`signoff/ingavar_dmgtr.toml`), and the planted faults of `signoff/ingavar.toml` 141 s after its spec
+check. ngspice's own count of analysis time,
 summed over the runs of each bench, was as below. It counts elapsed time, so it grows when more runs
 than cores share the machine, as they did here.
 
 | Bench | Runs | Analysis time (min) |
 |---|---|---|
-| testmode | 8 | 82.3 |
-| gain, corners and samples | 23 | 68.3 |
-| gain, crossings and the drawn core's configuration | 7 | 19.5 |
-| iip3, corners and samples | 50 ngspice runs for 8 cases | 31.8 |
-| iip3, crossings | 28 ngspice runs for 4 cases | 33.5 |
-| noise, corners and crossings | 52 ngspice runs for 7 cases | 32.8 |
-| function | 3 | 8.9 |
-| function_long | 1 | 7.0 |
-| startup | 3 | 2.1 |
-| model | 6 of 36 ngspice runs that report a time | 1.7 |
-| logic_bench | 1 | 1.0 |
+| testmode | 8 | 61.4 |
+| gain, corners and samples | 23 | 49.1 |
+| gain, crossings and the drawn core's configuration | 7 | 18.7 |
+| iip3, corners and samples | 50 ngspice runs for 8 cases | 29.2 |
+| iip3, crossings | 28 ngspice runs for 4 cases | 30.1 |
+| noise, corners and crossings | 52 ngspice runs for 7 cases | 28.0 |
+| function | 3 | 6.7 |
+| function_long | 1 | 6.5 |
+| startup | 3 | 1.4 |
+| model | 6 of 36 ngspice runs that report a time | 1.5 |
+| logic_bench | 1 | 0.9 |
 | power, s11, dmgtr_iip3 | 3 | 0.3 |
-| total | | 289.3 |
+| total | | 233.7 |
 
-The input_loop runs and 30 of the model bench's runs (its operating point, AC and noise decks)
-print no analysis time and are not in the total. The wall time is over the specification's aim of
-30 minutes, which stands in `signoff/pending`. `.ci/run` prints each configuration's bench times and
-its own wall time on every run.
+The input_loop, bias_loop and bias_op runs and 30 of the model bench's runs (its operating point, AC
+and noise decks) print no analysis time and are not in the total. `.ci/run` prints each
+configuration's bench times and its own wall time on every run.

@@ -17,8 +17,8 @@ gain of code 12.
 
 | Pin | Direction | Description |
 |---|---|---|
-| rf_in | input | RF input from a 50 ohm source, AC-coupled off chip (100 pF). It sits at about 0.4 V, set on chip. |
-| out_p, out_n | output | Differential output to the mixer, 1 pF per side. DC level about 0.79 V at tt. |
+| rf_in | input | RF input from a 50 ohm source, AC-coupled off chip (100 pF). It sits at about 0.35 V at tt, set on chip. |
+| out_p, out_n | output | Differential output to the mixer, 1 pF per side. DC level about 0.90 V at tt. |
 | det | analog output | Detector voltage, valid in test mode. Load up to 2 pF and down to 1 Mohm. Pulled to vss outside test mode. |
 | gain[3:0] | input | Gain code. |
 | trim[2:0] | input | Auxiliary-bias trim. Codes 1 to 7 raise the auxiliary pair's current in equal steps and lower the DMGTR tail, steeply at code 7. Code 0 turns the auxiliary pair off with the tail of code 4. |
@@ -51,13 +51,14 @@ and lowers the noise figure, which parts that peak at code 1 need more than thei
 simulation a typical part holds code 6, a part with slow devices and low resistors code 2, and fast
 parts code 7 (iip3, Results run).
 
-Typical gain per code at tt with trim code 7, from the chain run of the model bench in
-`doc/dynamic_range.txt` (`make dynamic_range` on commit 76ba50c, whose circuit is that of the
-Results, DMGTR core extracted, package in place):
+Gain per code at tt with trim code 7, from the chain run of the model bench in
+`doc/dynamic_range.txt` (`make dynamic_range` on commit 175880b, whose circuit is that of the
+Results, DMGTR core extracted, package in place). A typical part holds code 6, where the gain at
+code 0 is 0.9 dB higher (19.45 dB in the gain bench of the Results run):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Gain (dB) | 19.75 | 17.91 | 16.00 | 14.06 | 12.09 | 10.10 | 8.11 | 6.12 | 4.12 | 2.12 | 0.12 | -1.88 | -3.88 |
+| Gain (dB) | 18.54 | 16.67 | 14.73 | 12.76 | 10.76 | 8.75 | 6.75 | 4.73 | 2.72 | 0.71 | -1.30 | -3.31 | -5.32 |
 
 With en low every current is off, the outputs and det are low, and the supply current is below 1 uA.
 
@@ -115,46 +116,47 @@ capacitance only, and every other block from its schematic. Every bench feeds th
 package given under Supply. Worst is the worst figure over all of
 these, and Where says where it was found.
 
-Figures from the run of `.ci/run` on a clean clone of commit b761af6, with the package and the
+Figures from the run of `.ci/run` on a clean clone of commit fc7c29d, with the package and the
 decoupling cell in every bench. The table is printed by
 `python3 tools/results_table.py --datasheet build/signoff RUN` from that run's values.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| maximum voltage gain, code 0, 433.92 MHz | at least 15 dB | 16.31 dB | ff_hot_lowv | chain, core extracted | CI, commit b761af6 | met |
-| smallest adjacent gain step, codes 0 to 12 | at least 1.5 dB | 1.766 dB | ss_cold | chain, core extracted | CI, commit b761af6 | met |
-| largest adjacent gain step, codes 0 to 12 | at most 2.5 dB | 2.023 dB | mismatch tt sample 1 | chain, core extracted | CI, commit b761af6 | met |
-| codes 13 to 15 against code 12, largest difference | at most 0.05 dB | 5.495e-05 dB | tt | chain, core extracted | CI, commit b761af6 | met |
-| IIP3 at code 0, auxiliary pair on, referred to 50 ohm | at least -12 dBm | -12.27 dBm | ff_cold_highv | chain, core extracted | CI, commit b761af6 | missed at ff_cold_highv |
-| IIP3 with the auxiliary pair on, over its value with the pair off | at least 6 dB | 6.637 dB | ff_hot_lowv | chain, core extracted | CI, commit b761af6 | met |
-| DMGTR improvement, stretch goal | at least 12 dB | 14.22 dB | tt | chain, core extracted | CI, commit b761af6 | stretch, met |
-| noise figure at code 0, 433.92 MHz, from .noise | at most 6 dB | 6.456 dB | ss_hot_lowv | chain, core extracted | CI, commit b761af6 | missed at ss_hot_lowv |
-| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone | at least 1 mV | 4.372 mV | ff_hot | chain, core extracted | CI, commit b761af6 | met |
-| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | tt | chain, core extracted | CI, commit b761af6 | met |
-| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | tt | chain, core extracted | CI, commit b761af6 | met |
-| whole circuit from power-up, transient gain at code 0 | at least 15 dB | 16.32 dB | ss_cold | chain, core extracted | CI, commit b761af6 | met |
-| whole circuit, every code and mode change, faults | at most 0 | 0 | tt | chain, core extracted | CI, commit b761af6 | met |
-| bias start-up, enable or supply ramp to every bias current within 5 percent of final | at most 5 us | 1.396 us | ss_cold | chain, core extracted | CI, commit b761af6 | met |
-| supply power, worse of normal and test mode | at most 18 mW | 17.66 mW | tt | chain, core extracted | CI, commit b761af6 | met |
-| input return loss at 433.92 MHz, stretch goal | at most -10 dB | -12.32 dB | tt | chain, core extracted | CI, commit b761af6 | stretch, met |
-| model against transistors, gain per code, largest error | at most 0.5 dB | 0.0155 dB | ff_hot | model against the chain, core extracted | CI, commit b761af6 | met |
-| sequencer self-checking bench, failures | at most 0 | 0 | tt | model with the RTL in Icarus | CI, commit b761af6 | met |
-| outputs unknown after reset | at most 0 | 0 | tt | RTL in Icarus | CI, commit b761af6 | met |
-| routed logic, DRC and router violations | at most 0 | 0 | tt | routed standard cells | CI, commit b761af6 | met |
-| worst setup slack, slow and fast corners, 5 percent derate | at least 0 ns | 116.7 ns | tt | routed standard cells | CI, commit b761af6 | met |
-| worst hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.2297 ns | tt | routed standard cells | CI, commit b761af6 | met |
-| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off | at least 6 dB | 15.23 dB | tt | DMGTR block, core extracted | CI, commit b761af6 | met |
-| input stage drain loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 51.53 deg | ss_hot_lowv | input stage schematic | CI, commit b761af6 | met |
-| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted | at least 15 dB | 16.89 dB | ss_cold | chain, core extracted | CI, commit b761af6 | met |
+| maximum voltage gain, code 0, 433.92 MHz | at least 15 dB | 15.65 dB | ff_hot_lowv | chain, core extracted | CI, commit fc7c29d | met |
+| smallest adjacent gain step, codes 0 to 12 | at least 1.5 dB | 1.749 dB | ss_cold | chain, core extracted | CI, commit fc7c29d | met |
+| largest adjacent gain step, codes 0 to 12 | at most 2.5 dB | 2.038 dB | mismatch tt sample 5 | chain, core extracted | CI, commit fc7c29d | met |
+| codes 13 to 15 against code 12, largest difference | at most 0.05 dB | 0 dB | tt | chain, core extracted | CI, commit fc7c29d | met |
+| IIP3 at code 0, auxiliary pair on, referred to 50 ohm | at least -12 dBm | -8.763 dBm | ff_cold_highv | chain, core extracted | CI, commit fc7c29d | met |
+| IIP3 with the auxiliary pair on, over its value with the pair off | at least 6 dB | 6.968 dB | ff_hot | chain, core extracted | CI, commit fc7c29d | met |
+| DMGTR improvement, stretch goal | at least 12 dB | 14.71 dB | tt | chain, core extracted | CI, commit fc7c29d | stretch, met |
+| noise figure at code 0, 433.92 MHz, from .noise | at most 6 dB | 5.943 dB | ff_hot_lowv | chain, core extracted | CI, commit fc7c29d | met |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone | at least 1 mV | 4.217 mV | ff_hot | chain, core extracted | CI, commit fc7c29d | met |
+| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | tt | chain, core extracted | CI, commit fc7c29d | met |
+| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | tt | chain, core extracted | CI, commit fc7c29d | met |
+| whole circuit from power-up, transient gain at code 0 | at least 15 dB | 16.48 dB | ss_cold | chain, core extracted | CI, commit fc7c29d | met |
+| whole circuit, every code and mode change, faults | at most 0 | 0 | tt | chain, core extracted | CI, commit fc7c29d | met |
+| bias start-up, enable or supply ramp to every bias current within 5 percent of final | at most 5 us | 1.447 us | ss_cold | chain, core extracted | CI, commit fc7c29d | met |
+| supply power, worse of normal and test mode | at most 18 mW | 17.31 mW | tt | chain, core extracted | CI, commit fc7c29d | met |
+| input return loss at 433.92 MHz, stretch goal | at most -10 dB | -11.75 dB | tt | chain, core extracted | CI, commit fc7c29d | stretch, met |
+| model against transistors, gain per code, largest error | at most 0.5 dB | 0.0121 dB | ff_hot | model against the chain, core extracted | CI, commit fc7c29d | met |
+| sequencer self-checking bench, failures | at most 0 | 0 | tt | model with the RTL in Icarus | CI, commit fc7c29d | met |
+| outputs unknown after reset | at most 0 | 0 | tt | RTL in Icarus | CI, commit fc7c29d | met |
+| routed logic, DRC and router violations | at most 0 | 0 | tt | routed standard cells | CI, commit fc7c29d | met |
+| worst setup slack, slow and fast corners, 5 percent derate | at least 0 ns | 116.7 ns | tt | routed standard cells | CI, commit fc7c29d | met |
+| worst hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.2297 ns | tt | routed standard cells | CI, commit fc7c29d | met |
+| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off | at least 6 dB | 12.74 dB | tt | DMGTR block, core extracted | CI, commit fc7c29d | met |
+| input stage drain loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 47.88 deg | ss_hot_lowv | input stage schematic | CI, commit fc7c29d | met |
+| auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 83.74 deg | ff_hot | bias block schematic | CI, commit fc7c29d | met |
+| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage | at least 150 mV | 175.1 mV | ss_hot_lowv | bias block schematic, DMGTR tail at DC | CI, commit fc7c29d | met |
+| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted | at least 15 dB | 16.81 dB | ff_hot | chain, core extracted | CI, commit fc7c29d | met |
 
-The two missed rows, IIP3 at ff_cold_highv and NF at ss_hot_lowv, stand in `signoff/pending` with
-three recorded designs each. The model meets the chain within 0.016 dB of gain at every code and
-corner. Beside it the model bench gives the model's NF, IIP3 and detector gain against the chain's
-(`doc/dynamic_range.txt`, commit 76ba50c): NF within 0.08 dB, detector gain within 1.8 %, and IIP3
-1.7 dB high at tt, 1.9 dB high at ss_cold and 0.1 dB low at ff_hot. The model's DMGTR parameters come
-from a block deck whose inputs do not follow vdd, so the supply's 10 MHz path to the auxiliary gates
-is not in them. The model's compression does not change with
-the code, so its 1 dB compression point is the same at every code.
+Every row is met. The NF rows hold with 0.06 dB to spare at ff_hot_lowv and 0.08 dB at ss_hot_lowv.
+The model meets the chain within 0.013 dB of gain at every code and corner. Beside it the model bench
+gives the model's NF, IIP3 and detector gain against the chain's (`doc/dynamic_range.txt`, commit
+175880b): NF within 0.08 dB, detector gain within 2.6 %, and IIP3
+1.1 dB low at tt, 1.4 dB low at ss_cold and 0.2 dB low at ff_hot, all at trim code 7. The model's DMGTR parameters come from a block deck whose inputs do not follow
+vdd, so the supply's 10 MHz path to the auxiliary gates is not in them. The model's compression does
+not change with the code, so its 1 dB compression point is the same at every code.
 
 ## Typical curves
 
@@ -168,24 +170,32 @@ the code, so its 1 dB compression point is the same at every code.
 
 ![Dynamic range per code](dynamic_range.png)
 
+The dynamic range record of commit 175880b failed at 18 of the 39 compression sweeps, 5 at tt and 13
+at ss_cold, where the model's output amplitude still moved by 0.020 to 0.028 dB between 63 and
+100 ns against the record's 0.02 dB settling check, so the P1dB and range curves have gaps there. At
+trim code 7 the model's a3 is now -62 per V^2 at tt against -9.1 before the trim line, and its input
+P1dB is -15.5 dBm at tt and -15.2 dBm at ff_hot. This stands in `signoff/pending`.
+
 ## Behavioural model
 
 `model/ingavar.va` is a continuous-time Verilog-A model of the analog chain, compiled by OpenVAF
 (`make model` writes `build/model/ingavar.osdi`). It has the chain's analog pins and takes the
 decoder's twelve active-low ladder lines and det_en as inputs, so the RTL can drive it through
-d_cosim. Its defaults are the typical corner's. The model bench measures every parameter at a corner
-from block benches and writes them as a model card.
+d_cosim. The model bench measures every parameter at a corner from block benches, at trim code 7,
+and writes them as a model card. The model's defaults are the tt card of commit 76ba50c, on the bias
+before the trim line, and the sequencer bench runs on them. The tt card of commit 175880b
+(`make dynamic_range`) reads:
 
 | Parameter | Meaning | tt |
 |---|---|---|
-| rin, cin | input resistance and capacitance at rf_in | 53.4 ohm, 3.26 pF |
-| gain0_db to gain12_db | voltage gain from rf_in to the differential output per code | 19.70 to -3.94 dB |
-| phase0_deg to phase12_deg | its phase at 433.92 MHz | -64.1 to -40.9 degrees |
-| a3 | third-order coefficient at rf_in | -9.11 per V^2 |
-| noise_density | noise voltage at rf_in with a 50 ohm source | 0.624 nV/sqrt(Hz) |
-| output_noise_density | noise voltage across the outputs that does not follow the gain | 2.30 nV/sqrt(Hz) |
-| output_level | output common mode | 0.791 V |
-| det_v0, det_k, det_pole | detector offset, gain and pole | 0.369 V, 18.8 per V, 5.10 MHz |
+| rin, cin | input resistance and capacitance at rf_in | 52.6 ohm, 3.68 pF |
+| gain0_db to gain12_db | voltage gain from rf_in to the differential output per code | 18.54 to -5.32 dB |
+| phase0_deg to phase12_deg | its phase at 433.92 MHz | -65.0 to -40.0 degrees |
+| a3 | third-order coefficient at rf_in | -62.1 per V^2 |
+| noise_density | noise voltage at rf_in with a 50 ohm source | 0.601 nV/sqrt(Hz) |
+| output_noise_density | noise voltage across the outputs that does not follow the gain | 1.85 nV/sqrt(Hz) |
+| output_level | output common mode | 0.897 V |
+| det_v0, det_k, det_pole | detector offset, gain and pole | 0.369 V, 18.8 per V, 4.97 MHz |
 
 The gain is interpolated in dB between codes, and its phase is exact at the carrier. The compression
 is a tanh whose series has the coefficient a3. The input stage's noise and the DMGTR stage's
