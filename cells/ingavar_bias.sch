@@ -467,7 +467,7 @@ C {devices/lab_pin.sym} 2240 2370 0 1 {name=l629 lab=vdd}
 C {devices/lab_pin.sym} 2240 2430 0 1 {name=l630 lab=tail_step}
 C {devices/lab_pin.sym} 2200 2400 0 0 {name=l631 lab=vbp}
 C {devices/lab_pin.sym} 2240 2400 0 1 {name=l632 lab=vdd}
-T {three fingers, off at code 7 alone, so the tail falls to its floor there, while code 1 holds 1.24 of the former tail} 2380 2390 0 0 0.2 0.2 {}
+T {three fingers, off at code 7 alone, so the tail falls to its floor there, while code 1 holds 1.22 of the former tail, the most that the power row allows} 2380 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2600 0 0 {name=MP_TAIL_STEP_SWITCH_0
 W=2
 L=0.15
@@ -1030,7 +1030,7 @@ C {devices/lab_pin.sym} 4400 770 0 1 {name=l156 lab=vdd}
 C {devices/lab_pin.sym} 4400 830 0 1 {name=l157 lab=base}
 C {devices/lab_pin.sym} 4360 800 0 0 {name=l158 lab=aux_ref}
 C {devices/lab_pin.sym} 4400 800 0 1 {name=l159 lab=vdd}
-T {5.875 units, code 1 is 10.125 units, 0.53 of the former code 4 current} 4540 790 0 0 0.2 0.2 {}
+T {5.875 units, code 1 is 10.125 units} 4540 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4380 1000 0 0 {name=MP_BASE_SWITCH
 W=4
 L=0.15
@@ -1106,7 +1106,7 @@ C {devices/lab_pin.sym} 4400 1570 0 1 {name=l172 lab=vdd}
 C {devices/lab_pin.sym} 4400 1630 0 1 {name=l173 lab=dac0}
 C {devices/lab_pin.sym} 4360 1600 0 0 {name=l174 lab=aux_ref}
 C {devices/lab_pin.sym} 4400 1600 0 1 {name=l175 lab=vdd}
-T {4.25 units, a step of 0.22 of the former code 4, so codes 1 to 7 span 0.53 to 1.87 of it} 4540 1590 0 0 0.2 0.2 {}
+T {4.25 units, equal steps from 0.53 of the former code 4 auxiliary current at code 1 to 1.66 at code 7} 4540 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4380 1800 0 0 {name=MP_DAC_SWITCH_0
 W=4
 L=0.15

@@ -170,13 +170,13 @@ C {devices/lab_pin.sym} 1300 -270 0 1 {name=l50 lab=vdd}
 T {CG gate decoupling, 14 pF to vdd
 rf_in and both CS gates then follow
 supply ripple at 10 MHz, which keeps
-in_n off it (in_n/vdd 2.18 to 0.68 at tt)} 1330 -370 0 0 0.2 0.2 {}
+in_n off it} 1330 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -500 0 0 {name=Cvg_ground model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -530 0 1 {name=lCvggt lab=vg}
 C {devices/lab_pin.sym} 1300 -470 0 1 {name=lCvggb lab=vss}
 T {CG gate return to vss, 1.8 pF
-one unit in nine holds the balance
-phase within 3 degrees at tt} 1330 -570 0 0 0.2 0.2 {}
+one unit in nine, for the balance
+phase at tt} 1330 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=Mp1
 W=16
 L=1

@@ -157,10 +157,17 @@ foreach code 0 1 2 3 4 5 6 7
   echo "trim$code aux_device_ua = $&aux_code_ua"
   let tail_code_ma = 1e3*@m.xtail.msky130_fd_pr__nfet_01v8[id]
   echo "trim$code tail_ma = $&tail_code_ma"
+  * code 1 has the most tail current, so the tail and its sources have the least margin there
   if $code = 1
-    let headroom_mp_tail_dac_2_mv = 1000*(abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_tail_dac_2.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "headroom_mp_tail_dac_2_code1_mv = $&headroom_mp_tail_dac_2_mv"
-    set tail_dac_2_code1 = "$&headroom_mp_tail_dac_2_mv"
+    let tail_code1 = 1000*(v(tail) - @m.xtail.msky130_fd_pr__nfet_01v8[vdsat])
+    let least_code1 = tail_code1
+    foreach source mp_tail_base mp_tail_dac_1 mp_tail_dac_2 mp_tail_step
+      let source_code1 = 1000*(abs(@m.xdut.x{$source}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.x{$source}.msky130_fd_pr__pfet_01v8[vdsat]))
+      echo "headroom_{$source}_code1_mv = $&source_code1"
+      let least_code1 = min(least_code1, source_code1)
+    end
+    echo "headroom_tail_code1_mv = $&tail_code1"
+    set tail_code1 = "$&least_code1"
   end
   if $code = 4
     let headroom_mp_base_code4_mv = 1000*(abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -176,9 +183,9 @@ let headroom_mp_dac_1_mv = 1000*(abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_
 let headroom_mp_dac_2_mv = 1000*(abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print headroom_mp_base_mv headroom_mp_dac_0_mv headroom_mp_dac_1_mv headroom_mp_dac_2_mv
 
-* least headroom of every source, the trim sources at codes 4 and 7, the tail's bit 2 source at code 1
+* least headroom of every source, the trim sources at codes 4 and 7, the tail and its sources at code 1
 let least = min($least_code4, $base_code4)
-let least = min(least, $tail_dac_2_code1)
+let least = min(least, $tail_code1)
 let least = min(least, headroom_mp_base_mv)
 let least = min(least, headroom_mp_dac_0_mv)
 let least = min(least, headroom_mp_dac_1_mv)
