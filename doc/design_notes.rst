@@ -1410,6 +1410,11 @@ Code  Auxiliary (uA)   Ratio        Tail (mA)       Ratio
 7     575.4            1.66         0.457           0.31
 ====  ===============  ===========  ==============  ===========
 
+At code 1 the tail carries 1.4 times its code 4 current, so bias_op also takes the tail and its
+sources there into the least headroom. The tail at code 1 then has the least of every source at
+ss_cold (165.1 mV) and tt_cold_lowv (170.5 mV), against 179.5 mV for MP_CAS at ss_cold (make crossings
+on commit 71612ca).
+
 The power bench at tt on the same circuit gives 17.31 mW at code 1, 17.25 at code 2, 17.13 at code 4,
 16.98 at code 6 and 16.41 mW at code 7, so it now runs at code 1, where the tail is highest.
 

@@ -237,9 +237,10 @@ the crossings are in the sign-off report.
        16 squares, and the cascode replica stack has 24 fingers a device, so vcas_aux sits 0.13 to
        0.20 V lower and MP_CAS holds its margin at ss_cold too.
      - bias_op prints the headroom of every bias source and the DMGTR tail and the least of them, held
-       to 0.15 V by the bias_headroom row at every corner and crossing. It gives 179.5 mV at ss_cold
-       (MP_CAS), 188.9 mV at ss_hot_lowv (MP_VCM) and 197 to 299 mV elsewhere (design notes, Bias
-       source headroom at the corners).
+       to 0.15 V by the bias_headroom row at every corner and crossing, the tail and its sources taken
+       at trim code 1 as well, where the tail current is highest. It gives 165.1 mV at ss_cold and
+       170.5 mV at tt_cold_lowv (the tail at code 1) and 175.1 to 268.9 mV elsewhere (make crossings
+       on commit 71612ca).
    * - DR23
      - Every bench drove vdd from an ideal source and the IP had no decoupling. With the package the
        chain's IIP3 at tt fell from +0.34 to -5.47 dBm.

@@ -109,8 +109,9 @@ and noise benches printed in that run, at every corner, crossing and sample, is 
 `doc/run_figures.txt` (`make run_record`): the gain at code 0 for each trim code, the code that each
 search held and the NF at 27 and 85 C. Each block's shortest bench and the benches of the balance,
 headroom, even-order, supply path, bias loop and trim targets at every corner and crossing are in
-`doc/crossings.txt`, made by `make crossings` over four calls on commits 96a8520 to e0d6410, whose
-circuit is that of the run above (the header names the last). The block benches at tt are in
+`doc/crossings.txt`, made by `make crossings` over five calls on commits 96a8520 to 71612ca, whose
+circuit is that of the run above (the header names the last, whose bias_op holds the tail at trim
+code 1 as well). The block benches at tt are in
 `doc/block_benches_tt.txt`, made on commit 0582bef, whose circuit is the same. trim_curve at tt
 there peaks at code 6, 5.21 dB above the nearer end code. With the package the supply ripple at
 10 MHz reaches in_n by at most 0.58 of vdd's (supply_path), and the package costs 0.07 dB of IIP3 at
