@@ -54,8 +54,8 @@ datasheet gives the supply impedance that the part needs.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit fc7c29d, started on
-24 December 2026, which exited 0 after 1648 s. `signoff/ingavar.toml` ends SIGNOFF PASS with all 30
+The figures below come from the run of `.ci/run` on a clean clone of commit 71612ca, started on
+24 December 2026, which exited 0 after 1611 s. `signoff/ingavar.toml` ends SIGNOFF PASS with all 30
 rows and both planted faults caught, `signoff/ingavar_crossings.toml` ends SIGNOFF PASS with all 9
 rows, and `signoff/ingavar_dmgtr.toml` ends SIGNOFF PASS. Every bench runs with the package and the
 decoupling cell. The DMGTR core is simulated from the project's extraction of its layout,
@@ -78,7 +78,7 @@ source.
 | IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 14.71 | 11.76 | 6.968 | 14.65 of 5 | 10.71 | 10.99 | 8.227 | 10.31 | met |
 | DMGTR improvement, stretch goal (dB) | at least 12 | 14.71 |  |  |  |  |  |  |  | stretch, met |
 | noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 4.76 | 4.514 | 5.675 |  | 5.923 | 3.777 | 5.943 | 4.405 | met |
-| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.897 | 5.419 | 4.217 | 5.38 of 5 |  |  |  |  | met |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.897 | 5.424 | 4.216 | 5.379 of 5 |  |  |  |  | met |
 | adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
 | test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
 | whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 19.17 | 16.48 | 18.03 |  |  |  |  |  | met |
@@ -95,7 +95,7 @@ source.
 | DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 12.74 |  |  |  |  |  |  |  | met |
 | input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 63.34 | 50.76 | 86.77 |  | 47.88 | 86.74 | 84.61 | 62.67 | met |
 | auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 85.21 | 86.28 | 83.74 |  | 84.45 | 85.75 | 85.5 | 85.51 | met |
-| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage (mV) | at least 150 | 261.2 | 179.5 | 327.6 |  | 175.1 | 223.4 | 273.6 | 206.7 | met |
+| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage (mV) | at least 150 | 214.7 | 165.1 | 268.9 |  | 175.1 | 192.1 | 224.1 | 170.5 | met |
 | maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 18.24 | 17.68 | 16.81 |  |  |  |  |  | met |
 
 The last row is the locked row of the drawn core, run by `signoff/ingavar_dmgtr.toml`, which
@@ -216,28 +216,28 @@ violations and its worst setup and hold slack at the slow and fast corners with 
 ## CI time
 
 CI runs on 8 cores, one ngspice thread per run, with the three configurations side by side. The run
-of commit fc7c29d above took 1648 s in all, inside the specification's aim of 30 minutes. The spec
-checks took 1487 s (`signoff/ingavar.toml`), 540 s (`signoff/ingavar_crossings.toml`) and 284 s
-(`signoff/ingavar_dmgtr.toml`), and the planted faults of `signoff/ingavar.toml` 141 s after its spec
+of commit 71612ca above took 1611 s in all, inside the specification's aim of 30 minutes. The spec
+checks took 1443 s (`signoff/ingavar.toml`), 570 s (`signoff/ingavar_crossings.toml`) and 328 s
+(`signoff/ingavar_dmgtr.toml`), and the planted faults of `signoff/ingavar.toml` 147 s after its spec
 check. ngspice's own count of analysis time,
 summed over the runs of each bench, was as below. It counts elapsed time, so it grows when more runs
 than cores share the machine, as they did here.
 
 | Bench | Runs | Analysis time (min) |
 |---|---|---|
-| testmode | 8 | 61.4 |
-| gain, corners and samples | 23 | 49.1 |
-| gain, crossings and the drawn core's configuration | 7 | 18.7 |
-| iip3, corners and samples | 50 ngspice runs for 8 cases | 29.2 |
-| iip3, crossings | 28 ngspice runs for 4 cases | 30.1 |
-| noise, corners and crossings | 52 ngspice runs for 7 cases | 28.0 |
-| function | 3 | 6.7 |
-| function_long | 1 | 6.5 |
-| startup | 3 | 1.4 |
-| model | 6 of 36 ngspice runs that report a time | 1.5 |
-| logic_bench | 1 | 0.9 |
+| testmode | 8 | 55.0 |
+| gain, corners and samples | 23 | 53.6 |
+| gain, crossings and the drawn core's configuration | 7 | 21.9 |
+| iip3, corners and samples | 50 ngspice runs for 8 cases | 28.2 |
+| iip3, crossings | 28 ngspice runs for 4 cases | 33.0 |
+| noise, corners and crossings | 52 ngspice runs for 7 cases | 28.8 |
+| function | 3 | 6.6 |
+| function_long | 1 | 5.9 |
+| startup | 3 | 1.1 |
+| model | 6 of 36 ngspice runs that report a time | 1.3 |
+| logic_bench | 1 | 0.7 |
 | power, s11, dmgtr_iip3 | 3 | 0.3 |
-| total | | 233.7 |
+| total | | 236.4 |
 
 The input_loop, bias_loop and bias_op runs and 30 of the model bench's runs (its operating point, AC
 and noise decks) print no analysis time and are not in the total. `.ci/run` prints each

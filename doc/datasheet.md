@@ -116,39 +116,39 @@ capacitance only, and every other block from its schematic. Every bench feeds th
 package given under Supply. Worst is the worst figure over all of
 these, and Where says where it was found.
 
-Figures from the run of `.ci/run` on a clean clone of commit fc7c29d, with the package and the
+Figures from the run of `.ci/run` on a clean clone of commit 71612ca, with the package and the
 decoupling cell in every bench. The table is printed by
 `python3 tools/results_table.py --datasheet build/signoff RUN` from that run's values.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| maximum voltage gain, code 0, 433.92 MHz | at least 15 dB | 15.65 dB | ff_hot_lowv | chain, core extracted | CI, commit fc7c29d | met |
-| smallest adjacent gain step, codes 0 to 12 | at least 1.5 dB | 1.749 dB | ss_cold | chain, core extracted | CI, commit fc7c29d | met |
-| largest adjacent gain step, codes 0 to 12 | at most 2.5 dB | 2.038 dB | mismatch tt sample 5 | chain, core extracted | CI, commit fc7c29d | met |
-| codes 13 to 15 against code 12, largest difference | at most 0.05 dB | 0 dB | tt | chain, core extracted | CI, commit fc7c29d | met |
-| IIP3 at code 0, auxiliary pair on, referred to 50 ohm | at least -12 dBm | -8.763 dBm | ff_cold_highv | chain, core extracted | CI, commit fc7c29d | met |
-| IIP3 with the auxiliary pair on, over its value with the pair off | at least 6 dB | 6.968 dB | ff_hot | chain, core extracted | CI, commit fc7c29d | met |
-| DMGTR improvement, stretch goal | at least 12 dB | 14.71 dB | tt | chain, core extracted | CI, commit fc7c29d | stretch, met |
-| noise figure at code 0, 433.92 MHz, from .noise | at most 6 dB | 5.943 dB | ff_hot_lowv | chain, core extracted | CI, commit fc7c29d | met |
-| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone | at least 1 mV | 4.217 mV | ff_hot | chain, core extracted | CI, commit fc7c29d | met |
-| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | tt | chain, core extracted | CI, commit fc7c29d | met |
-| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | tt | chain, core extracted | CI, commit fc7c29d | met |
-| whole circuit from power-up, transient gain at code 0 | at least 15 dB | 16.48 dB | ss_cold | chain, core extracted | CI, commit fc7c29d | met |
-| whole circuit, every code and mode change, faults | at most 0 | 0 | tt | chain, core extracted | CI, commit fc7c29d | met |
-| bias start-up, enable or supply ramp to every bias current within 5 percent of final | at most 5 us | 1.447 us | ss_cold | chain, core extracted | CI, commit fc7c29d | met |
-| supply power, worse of normal and test mode | at most 18 mW | 17.31 mW | tt | chain, core extracted | CI, commit fc7c29d | met |
-| input return loss at 433.92 MHz, stretch goal | at most -10 dB | -11.75 dB | tt | chain, core extracted | CI, commit fc7c29d | stretch, met |
-| model against transistors, gain per code, largest error | at most 0.5 dB | 0.0121 dB | ff_hot | model against the chain, core extracted | CI, commit fc7c29d | met |
-| sequencer self-checking bench, failures | at most 0 | 0 | tt | model with the RTL in Icarus | CI, commit fc7c29d | met |
-| outputs unknown after reset | at most 0 | 0 | tt | RTL in Icarus | CI, commit fc7c29d | met |
-| routed logic, DRC and router violations | at most 0 | 0 | tt | routed standard cells | CI, commit fc7c29d | met |
-| worst setup slack, slow and fast corners, 5 percent derate | at least 0 ns | 116.7 ns | tt | routed standard cells | CI, commit fc7c29d | met |
-| worst hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.2297 ns | tt | routed standard cells | CI, commit fc7c29d | met |
-| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off | at least 6 dB | 12.74 dB | tt | DMGTR block, core extracted | CI, commit fc7c29d | met |
-| input stage drain loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 47.88 deg | ss_hot_lowv | input stage schematic | CI, commit fc7c29d | met |
-| auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 83.74 deg | ff_hot | bias block schematic | CI, commit fc7c29d | met |
-| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage | at least 150 mV | 175.1 mV | ss_hot_lowv | bias block schematic, DMGTR tail at DC | CI, commit fc7c29d | met |
-| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted | at least 15 dB | 16.81 dB | ff_hot | chain, core extracted | CI, commit fc7c29d | met |
+| maximum voltage gain, code 0, 433.92 MHz | at least 15 dB | 15.65 dB | ff_hot_lowv | chain, core extracted | CI, commit 71612ca | met |
+| smallest adjacent gain step, codes 0 to 12 | at least 1.5 dB | 1.749 dB | ss_cold | chain, core extracted | CI, commit 71612ca | met |
+| largest adjacent gain step, codes 0 to 12 | at most 2.5 dB | 2.038 dB | mismatch tt sample 5 | chain, core extracted | CI, commit 71612ca | met |
+| codes 13 to 15 against code 12, largest difference | at most 0.05 dB | 0 dB | tt | chain, core extracted | CI, commit 71612ca | met |
+| IIP3 at code 0, auxiliary pair on, referred to 50 ohm | at least -12 dBm | -8.763 dBm | ff_cold_highv | chain, core extracted | CI, commit 71612ca | met |
+| IIP3 with the auxiliary pair on, over its value with the pair off | at least 6 dB | 6.968 dB | ff_hot | chain, core extracted | CI, commit 71612ca | met |
+| DMGTR improvement, stretch goal | at least 12 dB | 14.71 dB | tt | chain, core extracted | CI, commit 71612ca | stretch, met |
+| noise figure at code 0, 433.92 MHz, from .noise | at most 6 dB | 5.943 dB | ff_hot_lowv | chain, core extracted | CI, commit 71612ca | met |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone | at least 1 mV | 4.216 mV | ff_hot | chain, core extracted | CI, commit 71612ca | met |
+| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | tt | chain, core extracted | CI, commit 71612ca | met |
+| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | tt | chain, core extracted | CI, commit 71612ca | met |
+| whole circuit from power-up, transient gain at code 0 | at least 15 dB | 16.48 dB | ss_cold | chain, core extracted | CI, commit 71612ca | met |
+| whole circuit, every code and mode change, faults | at most 0 | 0 | tt | chain, core extracted | CI, commit 71612ca | met |
+| bias start-up, enable or supply ramp to every bias current within 5 percent of final | at most 5 us | 1.447 us | ss_cold | chain, core extracted | CI, commit 71612ca | met |
+| supply power, worse of normal and test mode | at most 18 mW | 17.31 mW | tt | chain, core extracted | CI, commit 71612ca | met |
+| input return loss at 433.92 MHz, stretch goal | at most -10 dB | -11.75 dB | tt | chain, core extracted | CI, commit 71612ca | stretch, met |
+| model against transistors, gain per code, largest error | at most 0.5 dB | 0.0121 dB | ff_hot | model against the chain, core extracted | CI, commit 71612ca | met |
+| sequencer self-checking bench, failures | at most 0 | 0 | tt | model with the RTL in Icarus | CI, commit 71612ca | met |
+| outputs unknown after reset | at most 0 | 0 | tt | RTL in Icarus | CI, commit 71612ca | met |
+| routed logic, DRC and router violations | at most 0 | 0 | tt | routed standard cells | CI, commit 71612ca | met |
+| worst setup slack, slow and fast corners, 5 percent derate | at least 0 ns | 116.7 ns | tt | routed standard cells | CI, commit 71612ca | met |
+| worst hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.2297 ns | tt | routed standard cells | CI, commit 71612ca | met |
+| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off | at least 6 dB | 12.74 dB | tt | DMGTR block, core extracted | CI, commit 71612ca | met |
+| input stage drain loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 47.88 deg | ss_hot_lowv | input stage schematic | CI, commit 71612ca | met |
+| auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 83.74 deg | ff_hot | bias block schematic | CI, commit 71612ca | met |
+| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage | at least 150 mV | 165.1 mV | ss_cold | bias block schematic, DMGTR tail at DC | CI, commit 71612ca | met |
+| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted | at least 15 dB | 16.81 dB | ff_hot | chain, core extracted | CI, commit 71612ca | met |
 
 Every row is met. The NF rows hold with 0.06 dB to spare at ff_hot_lowv and 0.08 dB at ss_hot_lowv.
 The model meets the chain within 0.013 dB of gain at every code and corner. Beside it the model bench
