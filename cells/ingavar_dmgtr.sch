@@ -67,7 +67,7 @@ T {matches M1} 660 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 350 300 0 0 {name=M3
 W=480
 L=1
-nf=30
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -82,11 +82,11 @@ C {devices/lab_pin.sym} 370 270 0 0 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 370 330 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 330 300 0 0 {name=l33 lab=itail}
 C {devices/lab_pin.sym} 370 300 0 0 {name=l34 lab=vss}
-T {tail, 30 diode fingers, 1.47 mA, saturation voltage under 0.15 V} 310 210 0 0 0.25 0.25 {}
+T {tail, 30 times the diode, 60 fingers of 8 um in two rows about the axis} 310 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -350 300 0 0 {name=M4
 W=16
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} -330 270 0 0 {name=l35 lab=itail}
 C {devices/lab_pin.sym} -330 330 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} -370 300 0 0 {name=l37 lab=itail}
 C {devices/lab_pin.sym} -330 300 0 0 {name=l38 lab=vss}
-T {mirror diode, one finger at 50 uA, long for mirror accuracy} -390 210 0 0 0.25 0.25 {}
+T {mirror diode, one 8 um finger in each tail row, long for mirror accuracy} -390 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M5
 W=270
 L=0.15
