@@ -257,18 +257,18 @@ T {matches R5} 1060 910 0 0 0.25 0.25 {}
 T {shunt ladder, each segment sized from the AC gain at 433.92 MHz with the rest of the ladder in place} 2800 -500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 -300 0 0 {name=R10
 W=5.73
-L=4.07
+L=3.261
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2800 -330 0 0 {name=l81 lab=mid_p}
 C {devices/lab_pin.sym} 2800 -270 0 0 {name=l82 lab=shunt_p0}
 C {devices/lab_pin.sym} 2780 -300 0 0 {name=l83 lab=vss}
-T {segment 0 half, 303.3 ohm} 2760 -390 0 0 0.25 0.25 {}
+T {segment 0 half, 256.8 ohm} 2760 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M10
-W=29.75
+W=17.85
 L=0.15
-nf=6
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,10 +283,10 @@ C {devices/lab_pin.sym} 2820 -30 0 0 {name=l84 lab=shunt_p0}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l85 lab=shunt_n_side0}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l86 lab=shunt_n0}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l87 lab=vdd}
-T {switch, 23 % of its resistors} 2760 -90 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 2760 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 300 0 0 {name=R11
 W=5.73
-L=4.07
+L=3.261
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -296,18 +296,18 @@ C {devices/lab_pin.sym} 2780 300 0 0 {name=l90 lab=vss}
 T {matches the upper half} 2760 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3250 -300 0 0 {name=R12
 W=5.73
-L=3.02
+L=2.372
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3250 -330 0 0 {name=l91 lab=mid_p}
 C {devices/lab_pin.sym} 3250 -270 0 0 {name=l92 lab=shunt_p1}
 C {devices/lab_pin.sym} 3230 -300 0 0 {name=l93 lab=vss}
-T {segment 1 half, 243.8 ohm} 3210 -390 0 0 0.25 0.25 {}
+T {segment 1 half, 206.4 ohm} 3210 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3250 0 0 0 {name=M11
-W=37.0
+W=22.2
 L=0.15
-nf=8
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -322,10 +322,10 @@ C {devices/lab_pin.sym} 3270 -30 0 0 {name=l94 lab=shunt_p1}
 C {devices/lab_pin.sym} 3270 30 0 0 {name=l95 lab=shunt_n_side1}
 C {devices/lab_pin.sym} 3230 0 0 0 {name=l96 lab=shunt_n1}
 C {devices/lab_pin.sym} 3270 0 0 0 {name=l97 lab=vdd}
-T {switch, 23 % of its resistors} 3210 -90 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 3210 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3250 300 0 0 {name=R13
 W=5.73
-L=3.02
+L=2.372
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -335,18 +335,18 @@ C {devices/lab_pin.sym} 3230 300 0 0 {name=l100 lab=vss}
 T {matches the upper half} 3210 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 -300 0 0 {name=R14
 W=5.73
-L=2.16
+L=1.644
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3700 -330 0 0 {name=l101 lab=mid_p}
 C {devices/lab_pin.sym} 3700 -270 0 0 {name=l102 lab=shunt_p2}
 C {devices/lab_pin.sym} 3680 -300 0 0 {name=l103 lab=vss}
-T {segment 2 half, 195.1 ohm} 3660 -390 0 0 0.25 0.25 {}
+T {segment 2 half, 165.2 ohm} 3660 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=M12
-W=46.24
+W=27.74
 L=0.15
-nf=10
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -361,10 +361,10 @@ C {devices/lab_pin.sym} 3720 -30 0 0 {name=l104 lab=shunt_p2}
 C {devices/lab_pin.sym} 3720 30 0 0 {name=l105 lab=shunt_n_side2}
 C {devices/lab_pin.sym} 3680 0 0 0 {name=l106 lab=shunt_n2}
 C {devices/lab_pin.sym} 3720 0 0 0 {name=l107 lab=vdd}
-T {switch, 23 % of its resistors} 3660 -90 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 3660 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 300 0 0 {name=R15
 W=5.73
-L=2.16
+L=1.644
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -374,18 +374,18 @@ C {devices/lab_pin.sym} 3680 300 0 0 {name=l110 lab=vss}
 T {matches the upper half} 3660 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 4150 -300 0 0 {name=R16
 W=5.73
-L=1.46
+L=1.051
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4150 -330 0 0 {name=l111 lab=mid_p}
 C {devices/lab_pin.sym} 4150 -270 0 0 {name=l112 lab=shunt_p3}
 C {devices/lab_pin.sym} 4130 -300 0 0 {name=l113 lab=vss}
-T {segment 3 half, 155.5 ohm} 4110 -390 0 0 0.25 0.25 {}
+T {segment 3 half, 131.7 ohm} 4110 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4150 0 0 0 {name=M13
-W=58.03
+W=34.82
 L=0.15
-nf=12
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -400,10 +400,10 @@ C {devices/lab_pin.sym} 4170 -30 0 0 {name=l114 lab=shunt_p3}
 C {devices/lab_pin.sym} 4170 30 0 0 {name=l115 lab=shunt_n_side3}
 C {devices/lab_pin.sym} 4130 0 0 0 {name=l116 lab=shunt_n3}
 C {devices/lab_pin.sym} 4170 0 0 0 {name=l117 lab=vdd}
-T {switch, 23 % of its resistors} 4110 -90 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 4110 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 4150 300 0 0 {name=R17
 W=5.73
-L=1.46
+L=1.051
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -413,18 +413,18 @@ C {devices/lab_pin.sym} 4130 300 0 0 {name=l120 lab=vss}
 T {matches the upper half} 4110 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 -300 0 0 {name=R18
 W=5.73
-L=0.9
+L=0.577
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4600 -330 0 0 {name=l121 lab=mid_p}
 C {devices/lab_pin.sym} 4600 -270 0 0 {name=l122 lab=shunt_p4}
 C {devices/lab_pin.sym} 4580 -300 0 0 {name=l123 lab=vss}
-T {segment 4 half, 123.7 ohm} 4560 -390 0 0 0.25 0.25 {}
+T {segment 4 half, 104.7 ohm} 4560 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=M14
-W=72.91
+W=43.75
 L=0.15
-nf=15
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -439,10 +439,10 @@ C {devices/lab_pin.sym} 4620 -30 0 0 {name=l124 lab=shunt_p4}
 C {devices/lab_pin.sym} 4620 30 0 0 {name=l125 lab=shunt_n_side4}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l126 lab=shunt_n4}
 C {devices/lab_pin.sym} 4620 0 0 0 {name=l127 lab=vdd}
-T {switch, 23 % of its resistors} 4560 -90 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 4560 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 300 0 0 {name=R19
 W=5.73
-L=0.9
+L=0.577
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -452,18 +452,18 @@ C {devices/lab_pin.sym} 4580 300 0 0 {name=l130 lab=vss}
 T {matches the upper half} 4560 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 5050 -300 0 0 {name=R20
 W=5.73
-L=2.2
+L=1.678
 model=res_high_po
 spiceprefix=X
 mult=2}
 C {devices/lab_pin.sym} 5050 -330 0 0 {name=l131 lab=mid_p}
 C {devices/lab_pin.sym} 5050 -270 0 0 {name=l132 lab=shunt_p5}
 C {devices/lab_pin.sym} 5030 -300 0 0 {name=l133 lab=vss}
-T {segment 5 half, 98.7 ohm} 5010 -390 0 0 0.25 0.25 {}
+T {segment 5 half, 83.6 ohm} 5010 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5050 0 0 0 {name=M15
-W=91.42
+W=54.85
 L=0.15
-nf=19
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -478,10 +478,10 @@ C {devices/lab_pin.sym} 5070 -30 0 0 {name=l134 lab=shunt_p5}
 C {devices/lab_pin.sym} 5070 30 0 0 {name=l135 lab=shunt_n_side5}
 C {devices/lab_pin.sym} 5030 0 0 0 {name=l136 lab=shunt_n5}
 C {devices/lab_pin.sym} 5070 0 0 0 {name=l137 lab=vdd}
-T {switch, 23 % of its resistors} 5010 -90 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 5010 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 5050 300 0 0 {name=R21
 W=5.73
-L=2.2
+L=1.678
 model=res_high_po
 spiceprefix=X
 mult=2}
@@ -491,18 +491,18 @@ C {devices/lab_pin.sym} 5030 300 0 0 {name=l140 lab=vss}
 T {matches the upper half} 5010 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 700 0 0 {name=R22
 W=5.73
-L=1.48
+L=1.068
 model=res_high_po
 spiceprefix=X
 mult=2}
 C {devices/lab_pin.sym} 2800 670 0 0 {name=l141 lab=mid_p}
 C {devices/lab_pin.sym} 2800 730 0 0 {name=l142 lab=shunt_p6}
 C {devices/lab_pin.sym} 2780 700 0 0 {name=l143 lab=vss}
-T {segment 6 half, 78.3 ohm} 2760 610 0 0 0.25 0.25 {}
+T {segment 6 half, 66.3 ohm} 2760 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1000 0 0 {name=M16
-W=115.23
+W=69.14
 L=0.15
-nf=24
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -517,10 +517,10 @@ C {devices/lab_pin.sym} 2820 970 0 0 {name=l144 lab=shunt_p6}
 C {devices/lab_pin.sym} 2820 1030 0 0 {name=l145 lab=shunt_n_side6}
 C {devices/lab_pin.sym} 2780 1000 0 0 {name=l146 lab=shunt_n6}
 C {devices/lab_pin.sym} 2820 1000 0 0 {name=l147 lab=vdd}
-T {switch, 23 % of its resistors} 2760 910 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 2760 910 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 1300 0 0 {name=R23
 W=5.73
-L=1.48
+L=1.068
 model=res_high_po
 spiceprefix=X
 mult=2}
@@ -530,18 +530,18 @@ C {devices/lab_pin.sym} 2780 1300 0 0 {name=l150 lab=vss}
 T {matches the upper half} 2760 1210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3250 700 0 0 {name=R24
 W=5.73
-L=0.92
+L=0.594
 model=res_high_po
 spiceprefix=X
 mult=2}
 C {devices/lab_pin.sym} 3250 670 0 0 {name=l151 lab=mid_p}
 C {devices/lab_pin.sym} 3250 730 0 0 {name=l152 lab=shunt_p7}
 C {devices/lab_pin.sym} 3230 700 0 0 {name=l153 lab=vss}
-T {segment 7 half, 62.4 ohm} 3210 610 0 0 0.25 0.25 {}
+T {segment 7 half, 52.8 ohm} 3210 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3250 1000 0 0 {name=M17
-W=144.5
+W=86.7
 L=0.15
-nf=29
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -556,10 +556,10 @@ C {devices/lab_pin.sym} 3270 970 0 0 {name=l154 lab=shunt_p7}
 C {devices/lab_pin.sym} 3270 1030 0 0 {name=l155 lab=shunt_n_side7}
 C {devices/lab_pin.sym} 3230 1000 0 0 {name=l156 lab=shunt_n7}
 C {devices/lab_pin.sym} 3270 1000 0 0 {name=l157 lab=vdd}
-T {switch, 23 % of its resistors} 3210 910 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 3210 910 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3250 1300 0 0 {name=R25
 W=5.73
-L=0.92
+L=0.594
 model=res_high_po
 spiceprefix=X
 mult=2}
@@ -569,18 +569,18 @@ C {devices/lab_pin.sym} 3230 1300 0 0 {name=l160 lab=vss}
 T {matches the upper half} 3210 1210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 700 0 0 {name=R26
 W=5.73
-L=1.34
+L=0.95
 model=res_high_po
 spiceprefix=X
 mult=3}
 C {devices/lab_pin.sym} 3700 670 0 0 {name=l161 lab=mid_p}
 C {devices/lab_pin.sym} 3700 730 0 0 {name=l162 lab=shunt_p8}
 C {devices/lab_pin.sym} 3680 700 0 0 {name=l163 lab=vss}
-T {segment 8 half, 49.6 ohm} 3660 610 0 0 0.25 0.25 {}
+T {segment 8 half, 42.0 ohm} 3660 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 1000 0 0 {name=M18
-W=182.06
+W=109.24
 L=0.15
-nf=37
+nf=23
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -595,10 +595,10 @@ C {devices/lab_pin.sym} 3720 970 0 0 {name=l164 lab=shunt_p8}
 C {devices/lab_pin.sym} 3720 1030 0 0 {name=l165 lab=shunt_n_side8}
 C {devices/lab_pin.sym} 3680 1000 0 0 {name=l166 lab=shunt_n8}
 C {devices/lab_pin.sym} 3720 1000 0 0 {name=l167 lab=vdd}
-T {switch, 23 % of its resistors} 3660 910 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 3660 910 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 1300 0 0 {name=R27
 W=5.73
-L=1.34
+L=0.95
 model=res_high_po
 spiceprefix=X
 mult=3}
@@ -608,18 +608,18 @@ C {devices/lab_pin.sym} 3680 1300 0 0 {name=l170 lab=vss}
 T {matches the upper half} 3660 1210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 4150 700 0 0 {name=R28
 W=5.73
-L=0.8
+L=1.058
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 4150 670 0 0 {name=l171 lab=mid_p}
 C {devices/lab_pin.sym} 4150 730 0 0 {name=l172 lab=shunt_p9}
 C {devices/lab_pin.sym} 4130 700 0 0 {name=l173 lab=vss}
-T {segment 9 half, 39.4 ohm} 4110 610 0 0 0.25 0.25 {}
+T {segment 9 half, 33.4 ohm} 4110 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4150 1000 0 0 {name=M19
-W=229.23
+W=137.54
 L=0.15
-nf=46
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -634,31 +634,31 @@ C {devices/lab_pin.sym} 4170 970 0 0 {name=l174 lab=shunt_p9}
 C {devices/lab_pin.sym} 4170 1030 0 0 {name=l175 lab=shunt_n_side9}
 C {devices/lab_pin.sym} 4130 1000 0 0 {name=l176 lab=shunt_n9}
 C {devices/lab_pin.sym} 4170 1000 0 0 {name=l177 lab=vdd}
-T {switch, 23 % of its resistors} 4110 910 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 4110 910 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 4150 1300 0 0 {name=R29
 W=5.73
-L=0.8
+L=1.058
 model=res_high_po
 spiceprefix=X
-mult=3}
+mult=4}
 C {devices/lab_pin.sym} 4150 1270 0 0 {name=l178 lab=shunt_n_side9}
 C {devices/lab_pin.sym} 4150 1330 0 0 {name=l179 lab=mid_n}
 C {devices/lab_pin.sym} 4130 1300 0 0 {name=l180 lab=vss}
 T {matches the upper half} 4110 1210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 700 0 0 {name=R30
 W=5.73
-L=0.92
+L=0.594
 model=res_high_po
 spiceprefix=X
 mult=4}
 C {devices/lab_pin.sym} 4600 670 0 0 {name=l181 lab=mid_p}
 C {devices/lab_pin.sym} 4600 730 0 0 {name=l182 lab=shunt_p10}
 C {devices/lab_pin.sym} 4580 700 0 0 {name=l183 lab=vss}
-T {segment 10 half, 31.2 ohm} 4560 610 0 0 0.25 0.25 {}
+T {segment 10 half, 26.4 ohm} 4560 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 1000 0 0 {name=M20
-W=289.0
+W=173.4
 L=0.15
-nf=58
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -673,10 +673,10 @@ C {devices/lab_pin.sym} 4620 970 0 0 {name=l184 lab=shunt_p10}
 C {devices/lab_pin.sym} 4620 1030 0 0 {name=l185 lab=shunt_n_side10}
 C {devices/lab_pin.sym} 4580 1000 0 0 {name=l186 lab=shunt_n10}
 C {devices/lab_pin.sym} 4620 1000 0 0 {name=l187 lab=vdd}
-T {switch, 23 % of its resistors} 4560 910 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 4560 910 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 1300 0 0 {name=R31
 W=5.73
-L=0.92
+L=0.594
 model=res_high_po
 spiceprefix=X
 mult=4}
@@ -686,18 +686,18 @@ C {devices/lab_pin.sym} 4580 1300 0 0 {name=l190 lab=vss}
 T {matches the upper half} 4560 1210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 5050 700 0 0 {name=R32
 W=5.73
-L=0.91
+L=0.586
 model=res_high_po
 spiceprefix=X
 mult=5}
 C {devices/lab_pin.sym} 5050 670 0 0 {name=l191 lab=mid_p}
 C {devices/lab_pin.sym} 5050 730 0 0 {name=l192 lab=shunt_p11}
 C {devices/lab_pin.sym} 5030 700 0 0 {name=l193 lab=vss}
-T {segment 11 half, 24.9 ohm} 5010 610 0 0 0.25 0.25 {}
+T {segment 11 half, 21.1 ohm} 5010 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5050 1000 0 0 {name=M21
-W=362.89
+W=217.73
 L=0.15
-nf=73
+nf=44
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -712,10 +712,10 @@ C {devices/lab_pin.sym} 5070 970 0 0 {name=l194 lab=shunt_p11}
 C {devices/lab_pin.sym} 5070 1030 0 0 {name=l195 lab=shunt_n_side11}
 C {devices/lab_pin.sym} 5030 1000 0 0 {name=l196 lab=shunt_n11}
 C {devices/lab_pin.sym} 5070 1000 0 0 {name=l197 lab=vdd}
-T {switch, 23 % of its resistors} 5010 910 0 0 0.25 0.25 {}
+T {switch, 45 % of its resistors, small for the mid-node capacitance} 5010 910 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 5050 1300 0 0 {name=R33
 W=5.73
-L=0.91
+L=0.586
 model=res_high_po
 spiceprefix=X
 mult=5}

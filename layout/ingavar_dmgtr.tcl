@@ -26,9 +26,9 @@ set xm10_l 0.15
 
 # ladder segments R10 to R33 and XM10 to XM21: half length, strips per half, switch width, fingers
 set segments {
-    {4.07 1 29.75 6} {3.02 1 37.0 8} {2.16 1 46.24 10} {1.46 1 58.03 12}
-    {0.9 1 72.91 15} {2.2 2 91.42 19} {1.48 2 115.23 24} {0.92 2 144.5 29}
-    {1.34 3 182.06 37} {0.8 3 229.23 46} {0.92 4 289.0 58} {0.91 5 362.89 73}
+    {3.261 1 17.85 4} {2.372 1 22.2 5} {1.644 1 27.74 6} {1.051 1 34.82 8}
+    {0.577 1 43.75 9} {1.678 2 54.85 12} {1.068 2 69.14 14} {0.594 2 86.7 18}
+    {0.95 3 109.24 23} {1.058 4 137.54 28} {0.594 4 173.4 36} {0.586 5 217.73 44}
 }
 
 # worst DC currents in mA over corners and trim codes (bias_op): the tail at trim code 1 and the
@@ -192,6 +192,7 @@ proc strip {name x ytop w l} {
 }
 
 proc bar {diff contact a b c d} {
+    lassign [list [expr {min($a,$c)}] [expr {min($b,$d)}] [expr {max($a,$c)}] [expr {max($b,$d)}]] a b c d
     rect $diff $a $b $c $d
     rect locali $a $b $c $d
     rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
@@ -252,10 +253,10 @@ proc tie_dummy {m} {
     lassign $m x0 xn drain_band source_band gt gb
     set lo [expr {min([lindex $drain_band 0], [lindex $source_band 0])}]
     set hi [expr {max([lindex $drain_band 1], [lindex $source_band 1])}]
-    rect metal2 [expr {$xn + 0.1}] [expr {min($lo, $gb - 0.275)}] [expr {$xn + 0.9}] [expr {max($hi, $gt + 0.275)}]
-    foreach b [list $drain_band $source_band] {rect metal2 [expr {$xn - 0.2}] [lindex $b 0] [expr {$xn + 0.9}] [lindex $b 1]}
-    vias via1 [expr {$xn + 0.2}] [expr {$gt + 0.008}] [expr {$xn + 0.8}] [expr {$gt + 0.268}]
-    vias via1 [expr {$xn + 0.2}] [expr {$gb - 0.268}] [expr {$xn + 0.8}] [expr {$gb - 0.008}]
+    rect metal2 [expr {$xn + 0.1}] [expr {min($lo, $gb - 0.275)}] [expr {$xn + 0.7}] [expr {max($hi, $gt + 0.275)}]
+    foreach b [list $drain_band $source_band] {rect metal2 [expr {$xn - 0.2}] [lindex $b 0] [expr {$xn + 0.7}] [lindex $b 1]}
+    vias via1 [expr {$xn + 0.2}] [expr {$gt + 0.008}] [expr {$xn + 0.6}] [expr {$gt + 0.268}]
+    vias via1 [expr {$xn + 0.2}] [expr {$gb - 0.268}] [expr {$xn + 0.6}] [expr {$gb - 0.008}]
 }
 
 # a diode's gate strap on the drain side joined to its drain band
@@ -356,6 +357,7 @@ set tail [list \
     [list tail_right $tail_finger $tail_unit_fingers $xm3_l 1 100 tail itail vss] \
     [list tail_dummy_right $tail_finger 2 $xm3_l 1 100 "" "" ""]]
 set y [expr {$y_tail + [unit_height $tail_finger] + 1.4}]
+set y_tap_tail [expr {$y + 2.4}]
 set y [channel $y {tail itail gate_main_p gate_main_n} $centre_left $lines_right]
 set y_main [expr {$y + 0.6}]
 set y [expr {$y_main + [unit_height $main_finger] + 1.4}]
@@ -363,6 +365,7 @@ set y_mid_line $y
 set y [channel $y {mid_p mid_n} $centre_left $lines_right 2.0]
 set y_cascode [expr {$y + 0.8}]
 set y [expr {$y_cascode + [unit_height $cascode_finger] + 1.4}]
+set y_tap_aux [expr {$y + 3.2}]
 set y [channel $y {aux_drain_p aux_drain_n vcas_aux gate_aux_p gate_aux_n} $centre_left $lines_right]
 set y_aux [expr {$y + 0.6}]
 set y_aux_top [expr {$y_aux + [unit_height $aux_finger]}]
@@ -482,21 +485,23 @@ foreach p [lsearch -all -inline -glob $placed aux*] {
 }
 foreach s {1 -1} {
     rect metal3 [expr {$centre_left - 3.0}] [expr {$s * ($y_aux_top - 1.5)}] $axis_right [expr {$s * ($y_vss_bar + 2.4)}]
-    bar psd psc $ring_left [expr {$s * ($y_vss_bar + 0.6)}] $ring_right [expr {$s * ($y_vss_bar + 1.4)}]
     vias {via1 via2} [expr {$axis_left + 0.3}] [expr {$s * ($y_vss_bar + 0.8)}] [expr {$axis_right - 0.3}] [expr {$s * ($y_vss_bar + 1.2)}]
 }
 em "aux source bar" vss $aux_ma metal3 3.9
 
-# substrate ring round the centre
+# substrate ring round the centre, and tap bars across it under the tail and auxiliary channels
 set ring_top [expr {$y_vss_bar + 1.4}]
 ring p $ring_left [expr {-$ring_top}] $ring_right $ring_top
+foreach s {1 -1} {
+    foreach y [list $y_tap_tail $y_tap_aux] {bar psd psc $ring_left [expr {$s * $y - 0.4}] $ring_right [expr {$s * $y + 0.4}]}
+}
 
 # passives above each auxiliary row: gate lines, the bias resistors, then the coupling capacitors
 set y_gate [expr {$ring_top + 2.4}]
 set y [channel $y_gate {gate_main_p gate_aux_p} -52.0 100.0]
 set y_resistors [expr {$y + 1.0}]
 set y_bias [expr {$y_resistors + max($r3_l, $r5_l) + 4.16 + 2.0}]
-channel $y_bias {vcm_main vaux} -52.0 -14.0
+channel $y_bias {vcm_main vaux} -52.0 -17.0
 set x -30.0
 foreach {name width length gate bias} [list bias_main_p $r3_w $r3_l gate_main_p vcm_main bias_aux_p $r5_w $r5_l gate_aux_p vaux] {
     foreach s {1 -1} {
