@@ -149,6 +149,25 @@ drawn for the currents and resistances it carries: a resistance extraction of it
 design review, gave gain steps falling from 1.48 dB at code 1 to 0.21 dB at code 12, and the core is
 to be redrawn to the wiring rules of `doc/design_review.rst` (DR24 to DR28).
 
+Three checks read the drawn core. `layout/ladder_wiring.py` solves the resistance network of a
+resistance extraction for each ladder segment and the loads, and gives the wiring of each half as a
+share of its strips' resistance at the nominal corner, against 1 %. Magic's extraction gives each
+strip's heads a few ohm that the kit's model already holds in its contact resistance, and the
+script prints them so that the double count can be taken out. `layout/neighbours.py` lists the
+coupling of mid_p to each net beside that of mid_n to the mirrored net. The `dmgtr_wiring` bench
+simulates the extracted core beside its schematic, with ideal bias, and gives the currents, the
+gain at every code and the common-mode rejection of both.
+
+| Figure of dmgtr_wiring | Meaning |
+|---|---|
+| `tail_ma`, `aux_p_ma`, `aux_n_ma` | tail and auxiliary drain currents, summed over the fingers |
+| `tail_error_pct`, `aux_error_pct` | drawn against schematic, the larger side for the auxiliary pair |
+| `gain<code>_db` | differential gain from the core's inputs to its mid nodes at 433.92 MHz |
+| `step_min_db`, `step_max_db` | the smallest and largest step between neighbouring codes |
+| `cm_rejection_db` | differential output for a differential drive over that for a common-mode drive, code 0 |
+
+Each figure has a `_schematic` twin from the schematic's core.
+
 The chain benches simulate the project's own extraction of the core, capacitance only, from
 `layout/extract.tcl`. `layout/merge_fingers.py` then merges the fingers of each transistor into one
 device with m, which is exact with no wiring resistance and makes a two-tone run about five times
@@ -174,6 +193,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 `make crossings` runs each block's shortest bench and the benches of the balance, headroom, even-order and trim targets once at every corner and crossing, side by side, and writes `doc/crossings.txt`; with `RESUME=1` it keeps the cases that already gave figures in `build/crossings/` and runs only the others.
 `make layout` draws the DMGTR core in Magic into `build/layout/` and extracts it into `build/extract/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
 `make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
+`make wiring` extracts the core with wiring resistance, measures the wiring of each ladder half and load, compares the coupling of the two mid nodes, runs the core beside its schematic, and writes `doc/ingavar_dmgtr_wiring.txt`.
 `make model` compiles the behavioural model into `build/model/ingavar.osdi`.
 `make run_record` writes every figure that the gain, iip3 and noise benches printed in the last `make test` into `doc/run_figures.txt`.
 `make dynamic_range` runs the model bench at the three corners and then the model at every code, and writes `doc/dynamic_range.txt`.
@@ -189,7 +209,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `chain/logic_cosim.spice` | the logic co-simulated in Icarus, for transient benches |
 | `logic/` | the gain decoder, test multiplexer and sequencer in SystemVerilog, the script that turns its synthesised netlist into kit cells, the reset test in `logic/reset/` and the OpenROAD flow script in `logic/flow/` |
 | `model/ingavar.va` | the behavioural model of the analog chain in Verilog-A |
-| `layout/` | the Magic Tcl script that draws the DMGTR core from the kit's device generators, its extraction and finger merge for the chain benches, and the script of its picture |
+| `layout/` | the Magic Tcl script that draws the DMGTR core from the kit's device generators, its extraction and finger merge for the chain benches, the wiring and symmetry checks, and the script of its picture |
 | `benches/` | the chain benches, plain ngspice decks, the board and the package they share (`board.spice`, `package.spice`), and `benches/blocks/` for the block benches |
 | `python/ingavar/` | the measurements: IIP3, noise figure, gain steps, detector readings, settling time, dynamic range, the iip3 bench's trim search, the model bench and the sequencer bench |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
