@@ -147,7 +147,8 @@ class Ladder:
             device = parallel([model_ohms(strip, self.pdk_root) for strip in group])
             share = sum(p for (a, b, _), p in zip(branches, taken)
                         if self.circuit.net(a) in nets and self.circuit.net(b) in nets)
-            sides.append({"side": name, "strips": len(group), "device": device, "wiring": share - device})
+            sides.append({"side": name, "strips": len(group), "device": device, "wiring": share - device,
+                          "widths": [width(strip) for strip in group]})
         device_sum = sum(side["device"] for side in sides)
         if abs(bare - device_sum) > 1e-6 * device_sum:
             raise WiringError(f"with the wires shorted {first} to {second} is {bare:.4f} ohm, not the strips' {device_sum:.4f}")
@@ -176,8 +177,12 @@ class Ladder:
         return self.path([(side, {side, "vdd"}, group)], [], side, "vdd")
 
     def widths(self):
-        return sorted({device.model.rsplit("_", 1)[1] for device in self.strips
-                       if self.nets(device) & {"mid_p", "mid_n"}})
+        return sorted({width(device) for device in self.strips if self.nets(device) & {"mid_p", "mid_n"}})
+
+
+def width(device):
+    """A strip's width in um, from the kit's model name such as sky130_fd_pr__res_high_po_5p73."""
+    return device.model.rsplit("_", 1)[1].replace("p", ".")
 
 
 def lone_strip_heads(width, pdk_root):
@@ -213,7 +218,8 @@ def table(ladder, heads):
         same = abs(upper["device"] - lower["device"]) < 1e-9 * upper["device"]
         device = f"{upper['device']:.2f}" if same else f"{upper['device']:.2f}/{lower['device']:.2f}"
         percent = [100 * side["wiring"] / side["device"] for side in (upper, lower)]
-        beyond = [100 * (side["wiring"] - heads / side["strips"]) / side["device"] for side in (upper, lower)]
+        beyond = [100 * (side["wiring"] - parallel([heads[w] for w in side["widths"]])) / side["device"]
+                  for side in (upper, lower)]
         verdict = "pass" if max(percent) < LIMIT_PCT else "miss"
         misses += verdict == "miss"
         lines.append(f"{label:<8} {strips:>6} {device:>10} {upper['wiring']:>13.3f} {percent[0]:>6.2f} "
@@ -228,10 +234,7 @@ def main(argv):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
         ladder = Ladder(netlist.read(argv[1]), pdk_root)
-        widths = ladder.widths()
-        if len(widths) != 1:
-            raise WiringError(f"the ladder and loads are not of one strip width: {widths}")
-        heads = lone_strip_heads(widths[0].replace("p", "."), pdk_root)
+        heads = {size: lone_strip_heads(size, pdk_root) for size in ladder.widths()}
         lines, misses = table(ladder, heads)
     except (WiringError, netlist.NetlistError) as error:
         print(f"Error: {error}", file=sys.stderr)
@@ -242,8 +245,9 @@ def main(argv):
     print()
     print("\n".join(lines))
     print()
-    print(f"A lone {widths[0].replace('p', '.')} um strip's heads take {heads:.3f} ohm in Magic's extraction, which the "
-          "model's rcon already holds. The wiring above counts them twice, and 'less heads %' takes them out.")
+    for size, ohms in heads.items():
+        print(f"A lone {size} um strip's heads take {ohms:.3f} ohm in Magic's extraction, which the model's rcon "
+              "already holds. The wiring above counts them twice, and 'less heads %' takes them out.")
     print(f"{misses} of {netlist.SEGMENTS + 1} paths miss {LIMIT_PCT:g} %.")
     return 0
 

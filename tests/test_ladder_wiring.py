@@ -100,3 +100,11 @@ def test_neighbours_name_the_switch_nodes_and_compare_sides():
     lines, worst = neighbours.report(circuit)
     assert worst[0] == "vss" and worst[1] == pytest.approx(5.0)
     assert lines[-1].split()[1:4:2] == ["13.800", "13.810"]
+
+
+def test_missing_port_exits_non_zero(tmp_path, capsys):
+    text = (CASES / "ladder_segment.spice").read_text().replace("vdd vss mid_p mid_n", "vss mid_p mid_n")
+    (tmp_path / "cut.spice").write_text(text)
+    assert ladder_wiring.main(["ladder_wiring.py", str(tmp_path / "cut.spice")]) == 1
+    captured = capsys.readouterr()
+    assert "no port vdd" in captured.err and captured.out == ""
