@@ -13,6 +13,10 @@ Ingavar gain at 433.92 MHz for every code, at every trim code from 1 to 7
 .include benches/board.spice
 .include benches/static_pins.spice
 
+* KLU gives the same figures as the default solver here and is three times faster with the core's
+* wiring resistance extracted
+.options klu
+
 * the logic acts at the operating point here, so its synthesised cells stand in for the co-simulation
 .param vdd=1.8 code=0 trim=4
 vsource rf_src 0 dc 0 ac 1

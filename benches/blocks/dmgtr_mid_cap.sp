@@ -1,14 +1,11 @@
 DMGTR block, load and capacitance of each mid node at code 0, 433.92 MHz
 .include build/cells/ingavar_dmgtr.spice
-.param supply=1.8 vcm=1.30 vaux=0.643 vcas=1.408
+.include benches/blocks/dmgtr_ideal_bias.spice
+.param vdd=1.8
 
-* supplies and bias
-vsupply vdd 0 {supply}
+* supplies
+vsupply vdd 0 {vdd}
 vground vss 0 0
-iref vdd itail 50u
-vcm_main vcm_main 0 {vcm}
-vaux vaux 0 {vaux}
-vcas_aux vcas_aux 0 {vcas}
 
 * input stage drains, 200 ohm per side
 vsource_p source_p 0 dc 1.4 ac 0.5
@@ -17,18 +14,18 @@ rsource_p source_p in_p 200
 rsource_n source_n in_n 200
 
 * gain code, all segments off
-vshunt0 shunt_n0 0 {supply}
-vshunt1 shunt_n1 0 {supply}
-vshunt2 shunt_n2 0 {supply}
-vshunt3 shunt_n3 0 {supply}
-vshunt4 shunt_n4 0 {supply}
-vshunt5 shunt_n5 0 {supply}
-vshunt6 shunt_n6 0 {supply}
-vshunt7 shunt_n7 0 {supply}
-vshunt8 shunt_n8 0 {supply}
-vshunt9 shunt_n9 0 {supply}
-vshunt10 shunt_n10 0 {supply}
-vshunt11 shunt_n11 0 {supply}
+vshunt0 shunt_n0 0 {vdd}
+vshunt1 shunt_n1 0 {vdd}
+vshunt2 shunt_n2 0 {vdd}
+vshunt3 shunt_n3 0 {vdd}
+vshunt4 shunt_n4 0 {vdd}
+vshunt5 shunt_n5 0 {vdd}
+vshunt6 shunt_n6 0 {vdd}
+vshunt7 shunt_n7 0 {vdd}
+vshunt8 shunt_n8 0 {vdd}
+vshunt9 shunt_n9 0 {vdd}
+vshunt10 shunt_n10 0 {vdd}
+vshunt11 shunt_n11 0 {vdd}
 
 xdut vdd vss in_p in_n mid_p mid_n vaux vcas_aux vcm_main itail
 + shunt_n0 shunt_n1 shunt_n2 shunt_n3 shunt_n4 shunt_n5 shunt_n6 shunt_n7 shunt_n8 shunt_n9 shunt_n10 shunt_n11
