@@ -90,6 +90,7 @@ proc em {item net ma layer amount} {
 
 proc viaem {item net ma layers x1 y1 x2 y2} {
     vias $layers $x1 $y1 $x2 $y2
+    if {$ma <= 0} return
     foreach layer $layers {
         em $item $net $ma $layer [cuts $layer [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]]
     }
@@ -292,13 +293,23 @@ proc band_stub {m which net {ma 0} {item ""}} {
     set yline [line_of $net $cy]
     set yb [expr {([lindex $b 0] + [lindex $b 1]) / 2.0}]
     set centre [expr {($x0 + $xn) / 2.0 - ($which eq "drain" ? 0.0 : 0.2)}]
-    set x [free_x [list $centre [expr {$x0 + 0.3}] [expr {$xn - 0.3}] [expr {$centre - 0.6}] [expr {$centre + 0.6}]] $yb $yline]
-    vias via2 [expr {$x - 0.2}] [expr {[lindex $b 0] + 0.1}] [expr {$x + 0.2}] [expr {[lindex $b 1] - 0.1}]
-    stub $x $yb $yline
-    if {$ma > 0} {
-        em "$item $which band" $net $ma via2 [cuts via2 0.4 [expr {[lindex $b 1] - [lindex $b 0] - 0.2}]]
-        em "$item $which stub" $net $ma via3 [cuts via3 0.4 0.8]
-        em "$item $which stub" $net $ma metal3 0.6
+
+    # wide units carrying more than one stub's share get two
+    if {$ma > 0.45} {
+        set places [list [expr {$x0 + 0.3 * ($xn - $x0)}] [expr {$x0 + 0.7 * ($xn - $x0)}]]
+        set ma [expr {$ma / 2.0}]
+    } else {
+        set places [list $centre]
+    }
+    foreach place $places {
+        set x [free_x [list $place [expr {$x0 + 0.3}] [expr {$xn - 0.3}] [expr {$place - 0.6}] [expr {$place + 0.6}]] $yb $yline]
+        vias via2 [expr {$x - 0.2}] [expr {[lindex $b 0] + 0.1}] [expr {$x + 0.2}] [expr {[lindex $b 1] - 0.1}]
+        stub $x $yb $yline
+        if {$ma > 0} {
+            em "$item $which band" $net $ma via2 [cuts via2 0.4 [expr {[lindex $b 1] - [lindex $b 0] - 0.2}]]
+            em "$item $which stub" $net $ma via3 [cuts via3 0.4 0.8]
+            em "$item $which stub" $net $ma metal3 0.6
+        }
     }
 }
 
@@ -461,8 +472,8 @@ foreach p $tail_rows {
     lassign [lindex $p 1] x0 xn drain_band source_band
     lappend xs $x0 $xn
     set n [vias via2 [expr {$x0 - 0.2}] [expr {[lindex $source_band 0] + 0.1}] [expr {$xn + 0.2}] [expr {[lindex $source_band 1] - 0.1}]]
-    if {![string match *dummy* [lindex $p 0]] && ![string match *diode* [lindex $p 0]] && [lindex $p 5] > 0} {
-        em "tail unit source" vss $tail_unit_ma via2 $n
+    if {![string match *dummy* [lindex $p 0]] && ![string match *diode* [lindex $p 0]]} {
+        em "[lindex $p 0] source band" vss $tail_unit_ma via2 $n
     }
 }
 set axis_left [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
@@ -481,7 +492,7 @@ set y_vss_bar [expr {$y_aux_top + 0.2}]
 foreach p [lsearch -all -inline -glob $placed aux*] {
     lassign [lindex $p 1] x0 xn drain_band source_band
     set n [vias via2 [expr {$x0 - 0.2}] [expr {[lindex $source_band 0] + 0.1}] [expr {$xn + 0.2}] [expr {[lindex $source_band 1] - 0.1}]]
-    if {![string match *dummy* [lindex $p 0]] && [lindex $p 5] > 0} {em "aux unit source" vss $aux_unit_ma via2 $n}
+    if {![string match *dummy* [lindex $p 0]]} {em "[lindex $p 0] source band" vss $aux_unit_ma via2 $n}
 }
 foreach s {1 -1} {
     rect metal3 [expr {$centre_left - 3.0}] [expr {$s * ($y_aux_top - 1.5)}] $axis_right [expr {$s * ($y_vss_bar + 2.4)}]
@@ -587,13 +598,15 @@ set strip_pitch 7.0
 set y_strip_top 16.45
 set y_bus [expr {$y_strip_top - 2.05}]
 set bus_width 6.0
-# right spine: risers joining the lines of the nets that both halves share
+# right spine: risers joining the lines of the nets that both halves share, in an order whose
+# mirror image with p and n exchanged is itself, so that each mid riser has the same neighbours
+set right_spine {tail aux_drain_n mid_n mid_p aux_drain_p}
 set x [expr {$centre_right + 1.6}]
-foreach net {tail aux_drain_p aux_drain_n mid_n mid_p} {
+foreach net $right_spine {
     set riser($net) $x
     set x [expr {$x + 1.6}]
 }
-foreach net {tail aux_drain_p aux_drain_n mid_n mid_p} {
+foreach net $right_spine {
     set reach [expr {max($riser($net), $riser([mirror $net]))}]
     set ys [lsort -real $lines($net)]
     foreach y $ys {
@@ -660,18 +673,20 @@ foreach column $columns {
             set ytop [expr {$s > 0 ? $y_strip_top : -$y_strip_top + $height}]
             lassign [strip $name $xr $ytop $r1_w $length] head_top head_bottom
             if {$s > 0} {set outer $head_top; set inner $head_bottom; set band $band_top} else {set outer $head_bottom; set inner $head_top; set band $band_bottom}
+            set ma [expr {$k eq "loads" ? $load_ma / $r1_mult : 0}]
+            set mid [expr {$s > 0 ? "mid_p" : "mid_n"}]
             lassign $outer x1 y1 x2 y2
-            set n1 [vias {via1 via2} [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]]
+            viaem "$name outer head" $mid $ma {via1 via2} [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
             lassign $inner x1 y1 x2 y2
-            vias {via1 via2} [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+            set net [expr {$k eq "loads" ? "vdd" : ($s > 0 ? "shunt_p$k" : "shunt_n_side$k")}]
+            viaem "$name inner head" $net $ma {via1 via2} [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
             set yb [expr {$s > 0 ? [lindex $band 0] : [lindex $band 1]}]
             set yh [expr {$s > 0 ? $y2 : $y1}]
             rect metal3 $x1 $yb $x2 $yh
-            vias via2 [expr {$x1 + 0.15}] [expr {[lindex $band 0] + 0.1}] [expr {$x2 - 0.15}] [expr {[lindex $band 1] - 0.1}]
-            if {$k eq "loads" && $n == 0 && $s > 0} {
-                foreach layer {via1 via2} {em "load head" mid_p [expr {$load_ma / $r1_mult}] $layer [cuts $layer [expr {$x2 - $x1 - 0.3}] [expr {$y2 - $y1 - 0.3}]]}
-                em "load riser" vdd [expr {$load_ma / $r1_mult}] metal3 [expr {$x2 - $x1}]
-                em "load at vdd bar" vdd [expr {$load_ma / $r1_mult}] via2 [cuts via2 [expr {$x2 - $x1 - 0.3}] 1.8]
+            viaem "$name riser foot" $net $ma via2 [expr {$x1 + 0.15}] [expr {[lindex $band 0] + 0.1}] [expr {$x2 - 0.15}] [expr {[lindex $band 1] - 0.1}]
+            if {$ma > 0} {
+                em "$name riser" vdd $ma metal3 [expr {$x2 - $x1}]
+                em "$name at mid bus" $mid $ma via3 [cuts via3 [expr {$x2 - $x1 - 0.6}] [expr {$bus_width - 0.6}]]
             }
         }
         set xr [expr {$xr + $strip_pitch}]
@@ -689,7 +704,6 @@ foreach s {1 -1} {
 }
 label_port mid_p [expr {$x_ladder + $r1_mult * $strip_pitch / 2.0}] [expr {$y_bus + $bus_width / 2.0}] metal4
 label_port mid_n [expr {$x_ladder + $r1_mult * $strip_pitch / 2.0}] [expr {-$y_bus - $bus_width / 2.0}] metal4
-em "load at mid bus" mid_p [expr {$load_ma / $r1_mult}] via3 [cuts via3 [expr {$r1_w - 0.6}] [expr {$bus_width - 0.6}]]
 em "mid bus" mid_p $load_ma metal3 $bus_width
 
 # the switch well, tied along its length, with substrate taps outside it
