@@ -268,7 +268,7 @@ T {segment 0 half, 256.8 ohm} 2760 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M10
 W=17.85
 L=0.15
-nf=4
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -346,7 +346,7 @@ T {segment 2 half, 165.2 ohm} 3660 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=M12
 W=27.74
 L=0.15
-nf=6
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -385,7 +385,7 @@ T {segment 3 half, 131.7 ohm} 4110 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4150 0 0 0 {name=M13
 W=34.82
 L=0.15
-nf=8
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -463,7 +463,7 @@ T {segment 5 half, 83.6 ohm} 5010 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5050 0 0 0 {name=M15
 W=54.85
 L=0.15
-nf=12
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -502,7 +502,7 @@ T {segment 6 half, 66.3 ohm} 2760 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1000 0 0 {name=M16
 W=69.14
 L=0.15
-nf=14
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -541,7 +541,7 @@ T {segment 7 half, 52.8 ohm} 3210 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3250 1000 0 0 {name=M17
 W=86.7
 L=0.15
-nf=18
+nf=19
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -619,7 +619,7 @@ T {segment 9 half, 33.4 ohm} 4110 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4150 1000 0 0 {name=M19
 W=137.54
 L=0.15
-nf=28
+nf=29
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -658,7 +658,7 @@ T {segment 10 half, 26.4 ohm} 4560 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 1000 0 0 {name=M20
 W=173.4
 L=0.15
-nf=36
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -697,7 +697,7 @@ T {segment 11 half, 21.1 ohm} 5010 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5050 1000 0 0 {name=M21
 W=217.73
 L=0.15
-nf=44
+nf=45
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

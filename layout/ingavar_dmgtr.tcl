@@ -26,9 +26,9 @@ set xm10_l 0.15
 
 # ladder segments R10 to R33 and XM10 to XM21: half length, strips per half, switch width, fingers
 set segments {
-    {3.261 1 17.85 4} {2.372 1 22.2 5} {1.644 1 27.74 6} {1.051 1 34.82 8}
-    {0.577 1 43.75 9} {1.678 2 54.85 12} {1.068 2 69.14 14} {0.594 2 86.7 18}
-    {0.95 3 109.24 23} {1.058 4 137.54 28} {0.594 4 173.4 36} {0.586 5 217.73 44}
+    {3.261 1 17.85 5} {2.372 1 22.2 5} {1.644 1 27.74 7} {1.051 1 34.82 7}
+    {0.577 1 43.75 9} {1.678 2 54.85 11} {1.068 2 69.14 15} {0.594 2 86.7 19}
+    {0.95 3 109.24 23} {1.058 4 137.54 29} {0.594 4 173.4 35} {0.586 5 217.73 45}
 }
 
 # worst DC currents in mA over corners and trim codes (bias_op): the tail at trim code 1 and the
@@ -496,9 +496,12 @@ foreach p [lsearch -all -inline -glob $placed aux*] {
 }
 foreach s {1 -1} {
     rect metal3 [expr {$centre_left - 3.0}] [expr {$s * ($y_aux_top - 1.5)}] $axis_right [expr {$s * ($y_vss_bar + 2.4)}]
+    rect metal4 $centre_left [expr {$s * ($y_aux_top - 1.5)}] $axis_right [expr {$s * ($y_vss_bar + 2.4)}]
+    vias via3 [expr {$centre_left + 0.3}] [expr {$s * ($y_aux_top - 1.2)}] [expr {$axis_right - 0.3}] [expr {$s * ($y_vss_bar + 2.1)}]
     vias {via1 via2} [expr {$axis_left + 0.3}] [expr {$s * ($y_vss_bar + 0.8)}] [expr {$axis_right - 0.3}] [expr {$s * ($y_vss_bar + 1.2)}]
 }
 em "aux source bar" vss $aux_ma metal3 3.9
+em "aux source bar" vss $aux_ma metal4 3.9
 
 # substrate ring round the centre, and tap bars across it under the tail and auxiliary channels
 set ring_top [expr {$y_vss_bar + 1.4}]
@@ -509,10 +512,10 @@ foreach s {1 -1} {
 
 # passives above each auxiliary row: gate lines, the bias resistors, then the coupling capacitors
 set y_gate [expr {$ring_top + 2.4}]
-set y [channel $y_gate {gate_main_p gate_aux_p} -52.0 100.0]
+set y [channel $y_gate {gate_main_p gate_aux_p} -56.0 100.0]
 set y_resistors [expr {$y + 1.0}]
 set y_bias [expr {$y_resistors + max($r3_l, $r5_l) + 4.16 + 2.0}]
-channel $y_bias {vcm_main vaux} -52.0 -17.0
+channel $y_bias {vcm_main vaux} -56.0 -17.0
 set x -30.0
 foreach {name width length gate bias} [list bias_main_p $r3_w $r3_l gate_main_p vcm_main bias_aux_p $r5_w $r5_l gate_aux_p vaux] {
     foreach s {1 -1} {
@@ -568,11 +571,11 @@ label_port in_n 0.0 [expr {-$y_input}] metal4
 
 # spine on the left: one m3 riser a net, joining that net's lines in both halves. Each pair of
 # p and n lines runs to the farther riser of the pair, so the two sides see equal lengths.
-rect metal3 -39.0 [expr {-$y_vss_bar - 2.4}] -37.0 [expr {$y_vss_bar + 2.4}]
-label_port vss -38.0 0.0 metal3
-em "vss riser" vss $aux_ma metal3 2.0
-set spine {itail vcas_aux gate_aux_p gate_aux_n gate_main_p gate_main_n vcm_main vaux}
-set x -40.5
+rect metal3 -43.0 [expr {-$y_vss_bar - 2.4}] -37.0 [expr {$y_vss_bar + 2.4}]
+label_port vss -40.0 0.0 metal3
+em "vss riser" vss $aux_ma metal3 6.0
+set spine {aux_drain_p aux_drain_n itail vcas_aux gate_aux_p gate_aux_n gate_main_p gate_main_n vcm_main vaux}
+set x -44.5
 foreach net $spine {
     set riser($net) $x
     set x [expr {$x - 1.5}]
@@ -598,22 +601,24 @@ set strip_pitch 7.0
 set y_strip_top 16.45
 set y_bus [expr {$y_strip_top - 2.05}]
 set bus_width 6.0
-# right spine: risers joining the lines of the nets that both halves share, in an order whose
-# mirror image with p and n exchanged is itself, so that each mid riser has the same neighbours
-set right_spine {tail aux_drain_n mid_n mid_p aux_drain_p}
+# right spine: risers joining the mid and tail lines of the two halves, the mid risers between two
+# tail risers so that each has the same neighbours
+set right_spine {tail mid_n mid_p tail}
 set x [expr {$centre_right + 1.6}]
 foreach net $right_spine {
-    set riser($net) $x
+    lappend risers($net) $x
     set x [expr {$x + 1.6}]
 }
-foreach net $right_spine {
-    set reach [expr {max($riser($net), $riser([mirror $net]))}]
+foreach net {tail mid_n mid_p} {
+    set reach [tcl::mathfunc::max {*}$risers($net) {*}$risers([mirror $net])]
     set ys [lsort -real $lines($net)]
     foreach y $ys {
         rect metal4 $lines_right [expr {$y - 0.5}] [expr {$reach + 0.5}] [expr {$y + 0.5}]
-        vias via3 [expr {$riser($net) - 0.3}] [expr {$y - 0.3}] [expr {$riser($net) + 0.3}] [expr {$y + 0.3}]
     }
-    rect metal3 [expr {$riser($net) - 0.4}] [expr {[lindex $ys 0] - 0.4}] [expr {$riser($net) + 0.4}] [expr {[lindex $ys end] + 0.4}]
+    foreach xr $risers($net) {
+        foreach y $ys {vias via3 [expr {$xr - 0.3}] [expr {$y - 0.3}] [expr {$xr + 0.3}] [expr {$y + 0.3}]}
+        rect metal3 [expr {$xr - 0.4}] [expr {[lindex $ys 0] - 0.4}] [expr {$xr + 0.4}] [expr {[lindex $ys end] + 0.4}]
+    }
 }
 em "mid riser" mid_n [expr {$main_unit_ma * 2 + $aux_unit_ma * 5}] metal3 0.8
 set x_jog [expr {$x + 0.4}]
