@@ -10,8 +10,8 @@ import re
 import sys
 
 MARGIN = 2.0
-LEF_NAMES = {"mcon": "mcon", "via1": "via", "via2": "via2", "via3": "via3",
-             "metal1": "met1", "metal2": "met2", "metal3": "met3", "metal4": "met4"}
+LEF_NAMES = {"mcon": "mcon", "via1": "via", "via2": "via2", "via3": "via3", "via4": "via4",
+             "metal1": "met1", "metal2": "met2", "metal3": "met3", "metal4": "met4", "metal5": "met5"}
 
 
 def limits(lef):

@@ -57,7 +57,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # cuts that Magic writes for a contact box, from the kit's cut size, spacing and border
 proc cuts {layer w h} {
-    set rule [dict get {mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}} $layer]
+    set rule [dict get {mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2} via4 {0.19 0.8 0.8}} $layer]
     lassign $rule border size space
     set n 1
     foreach d [list $w $h] {
@@ -496,7 +496,7 @@ foreach p [lsearch -all -inline -glob $placed aux*] {
 }
 foreach s {1 -1} {
     rect metal3 [expr {$centre_left - 3.0}] [expr {$s * ($y_aux_top - 1.5)}] $axis_right [expr {$s * ($y_vss_bar + 2.4)}]
-    rect metal4 $centre_left [expr {$s * ($y_aux_top - 1.5)}] $axis_right [expr {$s * ($y_vss_bar + 2.4)}]
+    rect metal4 -43.0 [expr {$s * ($y_aux_top - 1.5)}] $axis_right [expr {$s * ($y_vss_bar + 2.4)}]
     vias via3 [expr {$centre_left + 0.3}] [expr {$s * ($y_aux_top - 1.2)}] [expr {$axis_right - 0.3}] [expr {$s * ($y_vss_bar + 2.1)}]
     vias {via1 via2} [expr {$axis_left + 0.3}] [expr {$s * ($y_vss_bar + 0.8)}] [expr {$axis_right - 0.3}] [expr {$s * ($y_vss_bar + 1.2)}]
 }
@@ -573,7 +573,18 @@ label_port in_n 0.0 [expr {-$y_input}] metal4
 # p and n lines runs to the farther riser of the pair, so the two sides see equal lengths.
 rect metal3 -43.0 [expr {-$y_vss_bar - 2.4}] -37.0 [expr {$y_vss_bar + 2.4}]
 label_port vss -40.0 0.0 metal3
+
+# the auxiliary returns also run on m5 over the riser, since m4 lines cross it
+rect metal4 -43.0 [expr {-$y_bar}] $centre_left $y_bar
+vias via3 [expr {$centre_left - 2.7}] [expr {-$y_bar + 0.3}] [expr {$axis_right - 0.3}] [expr {$y_bar - 0.3}]
+rect metal4 $centre_left [expr {-$y_bar}] $axis_right $y_bar
+rect metal5 -42.8 [expr {-$y_vss_bar - 2.4}] -37.2 [expr {$y_vss_bar + 2.4}]
+foreach {y1 y2} [list [expr {-$y_bar}] $y_bar [expr {$y_aux_top - 1.5}] [expr {$y_vss_bar + 2.4}] [expr {-$y_vss_bar - 2.4}] [expr {-$y_aux_top + 1.5}]] {
+    rect via4 -42.4 [expr {$y1 + 0.4}] -37.6 [expr {$y2 - 0.4}]
+}
 em "vss riser" vss $aux_ma metal3 6.0
+em "vss riser" vss $aux_ma via4 [cuts via4 4.8 [expr {$y_vss_bar + 2.4 - $y_aux_top + 1.5 - 0.8}]]
+em "vss riser" vss $aux_ma metal5 5.6
 set spine {aux_drain_p aux_drain_n itail vcas_aux gate_aux_p gate_aux_n gate_main_p gate_main_n vcm_main vaux}
 set x -44.5
 foreach net $spine {
