@@ -307,6 +307,51 @@ drain to source coupling) and 0.21 pF from the mid nodes' own straps and columns
 CI run of commit 0c712e7 it is 16.84 dB at ss_cold, the worst over trim codes 1 to 7, with 1.62 pF
 on each mid node from the project's extraction.
 
+DMGTR core redrawn to its wiring rules
+--------------------------------------
+
+The core is now drawn about one horizontal axis, the lower half the mirror image of the upper with p
+and n exchanged, and the ladder sits in one row to the right of the pair with its upper halves above
+the switch row and its lower halves below. The failures met on the way:
+
+- Tcl's ``expr`` returns ``+35`` as the number 35, so the generator's contact coverage lost the sign
+  that anchors it and the switches' source strips got first metal in their middle, away from their
+  band. The coverages are now set as strings.
+- With an odd finger count the generator turns the device round: its source strips are the odd ones
+  and ``+`` covers the bottom. The tail units of 15 fingers took their full source contacts on the
+  drain strips. The unit procedure now swaps both for odd counts.
+- Via boxes 0.235 um tall joined the dummies' gates in Magic's own extraction but wrote no cut into
+  the GDS that signoff judges, so signoff's match found the dummy gates open. Every via box is now at
+  least 0.26 um.
+- A 2.5 um cascode finger has no room for two 1.2 um bands, and they touched. The band height now
+  follows the finger.
+- Stubs of neighbouring rows crossed the same channel at the same place: a tail gate stub met a main
+  source stub (itail to tail), and a cascode drain stub met a main drain stub (mid_p to mid_n). Each
+  stub now takes the first free place among a few beside its unit.
+- The substrate ring ran under the gate stub of the last cascode dummy and shorted vcas_aux to vss.
+  The ring is now sized from the widest row.
+- With every switch at its former width the extracted mid nodes carried 1.56 pF (dmgtr_mid_cap at tt
+  on commit f16044f, capacitance only). Halving every switch in the schematic took the mid node from
+  942 to 605 fF, so the switches' junction and overlap capacitance, and the 141 fF of drain to source
+  coupling that the off switches add in the layout, are most of it. The switches are now 0.6 of
+  their former width, 45 % of their two strips instead of 23 %, and each strip is shortened so that
+  the segment keeps its resistance. The extracted mid node then carries 1.15 pF (commit acf2f16,
+  capacitance only), and the schematic's steps at tt, ss_cold and ff_hot are 1.99 to 2.08 dB.
+- With even finger counts a switch has one source strip more than drain strips, so its two sides see
+  different contacts. Segment 0's upper half had 45.2 ohm of wiring and its lower half 33.2 ohm, and
+  the core rejected common mode to differential by 49.0 dB with resistance (make wiring on commit
+  e13f464). The switches now have odd counts, and the rejection is 61.1 dB.
+- The right spine first had the auxiliary drain risers beside the mid risers. mid_p coupled 0.60 fF
+  to aux_drain_p against 4.08 fF for mid_n to aux_drain_n (commit 262359e), and reordering left a
+  7.7 % difference. The auxiliary drains now join on the left spine, and the two mid risers stand
+  between two tail risers, which gives every neighbour within 1.92 % and 75.1 dB of rejection.
+- The auxiliary current with resistance stayed 2.85 % under the schematic's with a 2 um vss riser,
+  2.23 % with a 6 um riser and m4 on the auxiliary source bars, and 2.15 % with m5 over the riser
+  (make wiring at tt). The auxiliary sources sit 0.64 to 1.37 mV above the vss pin. In signoff's
+  extraction each auxiliary finger's source terminal reaches its contact through one resistor of
+  82.6 ohm, and the path from there to the vss pin is 0.72 ohm (commit 34202ed), so most of the drop lies inside the
+  generator's diffusion and contacts.
+
 Extracted core in the chain benches
 -----------------------------------
 

@@ -32,3 +32,15 @@ def test_code_above_not_tried_keeps_the_best():
 def test_empty_search_fails():
     with pytest.raises(RuntimeError):
         iip3bench.held_code({})
+
+
+def test_fixed_code_unset_or_a_code():
+    assert iip3bench.fixed_code(None) is None
+    assert iip3bench.fixed_code("") is None
+    assert iip3bench.fixed_code("6") == 6
+
+
+@pytest.mark.parametrize("text", ["0", "8", "six", "6.0"])
+def test_fixed_code_refuses_other_text(text):
+    with pytest.raises(RuntimeError):
+        iip3bench.fixed_code(text)

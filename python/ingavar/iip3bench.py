@@ -98,8 +98,26 @@ def run(name, text, temperature):
     return linearity.iip3_dbm(time, value, TONE_DBM)
 
 
+def fixed_code(text):
+    """The trim code that INGAVAR_TRIM holds in place of the search, or None where it is unset."""
+    if text is None or text == "":
+        return None
+    if not re.fullmatch(r"[1-7]", text.strip()):
+        raise RuntimeError(f"INGAVAR_TRIM must be a trim code from 1 to 7, not {text!r}")
+    return int(text)
+
+
 def search():
-    """The trim code to hold, from IIP3 at 1.8 V and 27 C coarse to fine, and every code tried."""
+    """The trim code to hold, from IIP3 at 1.8 V and 27 C coarse to fine, and every code tried.
+
+    INGAVAR_TRIM holds one code without searching, for records that compare views of one circuit
+    at the code that the corner holds, where a search on the core with its wiring resistance would
+    take hours.
+    """
+    fixed = fixed_code(os.environ.get("INGAVAR_TRIM"))
+    if fixed is not None:
+        print(f"search: trim {fixed} held by INGAVAR_TRIM")
+        return fixed, {}
     tried = {}
     for code in FIRST_CODES:
         tried[code] = run(f"search{code}", deck(code, SEARCH_VDD, SEARCH_TEMP), SEARCH_TEMP)
@@ -137,7 +155,7 @@ def main():
     chosen, tried = search()
 
     # held code, and the auxiliary pair off, at the corner's own supply and temperature
-    held = tried[chosen] if at_search_conditions() else run("held", deck(chosen), corner_temp)
+    held = tried[chosen] if chosen in tried and at_search_conditions() else run("held", deck(chosen), corner_temp)
     off = run("off", deck(0), corner_temp)
     print(f"trim_code = {chosen}")
     print(f"iip3_dbm = {held:.4f}")
