@@ -351,6 +351,12 @@ the switch row and its lower halves below. The failures met on the way:
   extraction each auxiliary finger's source terminal reaches its contact through one resistor of
   82.6 ohm, and the path from there to the vss pin is 0.72 ohm (commit 34202ed), so most of the drop lies inside the
   generator's diffusion and contacts.
+- Every ladder half misses the 1 % wiring target with signoff's resistance extraction, at 16.4 to
+  23.6 % of the half. The strips' own heads take 5.2 ohm a strip, and the wires that end on each
+  switch finger's drain and source, the diffusion and contacts that the extraction draws from the
+  finger's terminal, take most of the rest. Without both the drawn wiring is 0.70 to 1.86 % of the
+  half. First metal over the whole of every switch strip, tried on commit f29804b, left that figure
+  within 0.1 % and put 1.37 pF on the mid node at ss_cold, so the switches keep 35 % cover.
 
 Extracted core in the chain benches
 -----------------------------------

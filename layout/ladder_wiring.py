@@ -156,6 +156,17 @@ class Ladder:
             raise WiringError(f"the power from {first} to {second} does not add up to its resistance")
         if abs(sum(side["wiring"] for side in sides) - (whole - bare)) > 1e-6 * whole:
             raise WiringError(f"the wiring from {first} to {second} lies partly on other nets")
+
+        # the switch's own diffusion and contacts: the wires that end on a finger's terminal
+        ends = {node for device in fingers for node in (device.nodes[0], device.nodes[2])}
+        if ends:
+            inner = [(a, b, None if a in ends or b in ends else ohms) for a, b, ohms in self.wires]
+            rest, _ = solve(inner + strips + shorts, first, second)
+            for side in sides:
+                side["terminals"] = (whole - rest) / len(sides)
+        else:
+            for side in sides:
+                side["terminals"] = 0.0
         return sides
 
     def segment(self, k):
@@ -209,7 +220,7 @@ def lone_strip_heads(width, pdk_root):
 
 def table(ladder, heads):
     lines = [f"{'segment':<8} {'strips':>6} {'half ohm':>10} {'mid_p wiring':>13} {'%':>6} "
-             f"{'mid_n wiring':>13} {'%':>6} {'less heads %':>13}  result"]
+             f"{'mid_n wiring':>13} {'%':>6} {'less heads %':>13} {'drawn %':>8}  result"]
     rows = [(str(k), ladder.segment(k)) for k in range(netlist.SEGMENTS)]
     rows.append(("loads", ladder.load("mid_p") + ladder.load("mid_n")))
     misses = 0
@@ -220,10 +231,11 @@ def table(ladder, heads):
         percent = [100 * side["wiring"] / side["device"] for side in (upper, lower)]
         beyond = [100 * (side["wiring"] - parallel([heads[w] for w in side["widths"]])) / side["device"]
                   for side in (upper, lower)]
+        drawn = [value - 100 * side["terminals"] / side["device"] for value, side in zip(beyond, (upper, lower))]
         verdict = "pass" if max(percent) < LIMIT_PCT else "miss"
         misses += verdict == "miss"
         lines.append(f"{label:<8} {strips:>6} {device:>10} {upper['wiring']:>13.3f} {percent[0]:>6.2f} "
-                     f"{lower['wiring']:>13.3f} {percent[1]:>6.2f} {max(beyond):>13.2f}  {verdict}")
+                     f"{lower['wiring']:>13.3f} {percent[1]:>6.2f} {max(beyond):>13.2f} {max(drawn):>8.2f}  {verdict}")
     return lines, misses
 
 
@@ -248,6 +260,8 @@ def main(argv):
     for size, ohms in heads.items():
         print(f"A lone {size} um strip's heads take {ohms:.3f} ohm in Magic's extraction, which the model's rcon "
               "already holds. The wiring above counts them twice, and 'less heads %' takes them out.")
+    print("'drawn %' also takes out the wires that end on a switch finger's drain or source, the diffusion and")
+    print("contacts that the extraction draws from each finger's terminal, and leaves the wiring that the script draws.")
     print(f"{misses} of {netlist.SEGMENTS + 1} paths miss {LIMIT_PCT:g} %.")
     return 0
 

@@ -13,9 +13,9 @@ crossings between them, except those listed in `signoff/pending`. The 3-bit trim
 pair's current and the DMGTR stage's tail together, along a line that follows the IIP3 optimum
 across the process corners, and the trim code is chosen once for each part at 1.8 V and 27 C. Every bench feeds the IP through
 its package (bond wires, pads and the regulator's output resistance), and the IP carries its own
-decoupling between vdd and vss. The DMGTR core is drawn in Magic and every chain bench simulates it
-extracted, capacitance only, so no row yet sees the core's wiring resistance. The other blocks are
-still schematics.
+decoupling between vdd and vss. The DMGTR core is drawn in Magic. Its own configuration signs it off
+extracted with its wiring resistance, and every chain bench of the other configurations simulates it
+extracted with capacitance only. The other blocks are still schematics.
 
 ## Block diagram
 
@@ -98,10 +98,11 @@ source.
 | least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage (mV) | at least 150 | 214.7 | 165.1 | 268.9 |  | 175.1 | 192.1 | 224.1 | 170.5 | met |
 | maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 18.24 | 17.68 | 16.81 |  |  |  |  |  | met |
 
-The last row is the locked row of the drawn core, run by `signoff/ingavar_dmgtr.toml`, which
-signs off with no error in Magic's rules or the kit's KLayout deck, an LVS match and both its planted
-faults caught. The core measures 1.0766e5 um2. Its extraction is capacitance only, so no row here sees
-the core's wiring resistance, which stands in `signoff/pending`.
+The last four rows are the drawn core's, run by `signoff/ingavar_dmgtr.toml` on signoff's extraction
+of the core with its wiring resistance. The gain row is locked; the step rows hold the specification's
+limits on that extraction, and the mid-node row holds the plan's 1.3 pF. The configuration signs off
+with no error in Magic's rules or the kit's KLayout deck, an LVS match and both its planted faults
+caught. The core measures AREA um2.
 
 The trim search held code 6 at tt, ss_cold, tt_cold_lowv and every mismatch sample, code 2 at
 ss_hot_lowv and code 7 at ff_hot, ff_cold_highv and ff_hot_lowv. Every figure that the gain, iip3
@@ -138,16 +139,35 @@ design review table is `doc/design_review.rst`, and the failures met on the way 
 ![DMGTR core](doc/ingavar_dmgtr_layout.png)
 
 `layout/ingavar_dmgtr.tcl` draws the DMGTR stage in Magic from the kit's device generators, with the
-schematic's device names as its size variables. The main pair sits in two rows of ABBA over BAAB with
-dummies at both ends, the tail in two halves above and below it, the auxiliary pair and its cascodes
-interdigitated with dummies, and the loads and ladder halves in one row of 5.73 um res_high_po
-strips with dummy strips at both ends, above the twelve switches in their n-well ring. It has no
-error in Magic's full rules or in the kit's KLayout deck, and it matches the schematic in LVS. The
-extracted mid nodes carry 1.62 pF each (dmgtr_mid_cap at tt on commit 4a10ef4) against the 1 pF of the plan's gain budget, because the off
-switches couple the two ladder halves, and this stands in `signoff/pending`. The core's wiring is not yet
-drawn for the currents and resistances it carries: a resistance extraction of it, made in the third
-design review, gave gain steps falling from 1.48 dB at code 1 to 0.21 dB at code 12, and the core is
-to be redrawn to the wiring rules of `doc/design_review.rst` (DR24 to DR28).
+schematic's device names as its size variables. The core is drawn about one horizontal axis, and the
+lower half is the mirror image of the upper with p and n exchanged. The two tail rows lie along the
+axis on one source bar, with one finger of the tail diode inside each. Outward from them come the
+main pair in ABBA over BAAB with dummies, the cascodes, and the auxiliary pair interdigitated below
+its cascodes, each row with its mirror image in the lower half. The ladder runs in one row to the
+right of the pair, the loads first and then the segments from the lowest resistance out, with the
+upper halves' strips above the switch row and the lower halves' below it. Both mid buses are 6 um
+wide on m3 and m4 over the strips' outer heads, and every head has a via array across it. The
+sources of the tail, its diode and both pairs have contacts along their whole strip, and the main
+and cascode units have sources on their outer strips. A spine on each side joins the two halves'
+lines, with the two mid risers between two tail risers so that each sees the same neighbours. A
+substrate ring with tap bars surrounds the pair, and the switch well is tied along its length.
+
+`signoff/ingavar_dmgtr.toml` extracts the core with its wiring resistance (`parasitics = "rc"`) and
+runs the locked gain row, the two step rows and the mid-node capacitance row on that extraction.
+
+| Figure at tt | Schematic | Capacitance only | With wiring resistance |
+|---|---|---|---|
+VIEWS
+Generated by `make core_views` on commit VIEWCOMMIT (`doc/core_views.txt`). The gain is that of the
+whole chain at code 0, the iip3 and noise benches hold trim code 6 in all three views, and the
+improvement is IIP3 with the auxiliary pair on over that with it off.
+
+| Wiring check | Figure | Target |
+|---|---|---|
+WIRING
+From `make wiring` (`doc/ingavar_dmgtr_wiring.txt`) and `make em` (`doc/ingavar_dmgtr_em.txt`) on
+commit WIRINGCOMMIT. The ladder and auxiliary-current misses stand in `signoff/pending`; the design
+notes give what was tried.
 
 Three checks read the drawn core. `layout/ladder_wiring.py` solves the resistance network of a
 resistance extraction for each ladder segment and the loads, and gives the wiring of each half as a
@@ -168,7 +188,7 @@ gain at every code and the common-mode rejection of both.
 
 Each figure has a `_schematic` twin from the schematic's core.
 
-The chain benches simulate the project's own extraction of the core, capacitance only, from
+The chain benches of `signoff/ingavar.toml` and `signoff/ingavar_crossings.toml` simulate the project's own extraction of the core, capacitance only, from
 `layout/extract.tcl`. `layout/merge_fingers.py` then merges the fingers of each transistor into one
 device with m, which is exact with no wiring resistance and makes a two-tone run about five times
 shorter. signoff takes it through its `extracted` key in place of its own extraction.
@@ -193,6 +213,8 @@ Two commands do all the set-up on a fresh machine and run the work:
 `make crossings` runs each block's shortest bench and the benches of the balance, headroom, even-order and trim targets once at every corner and crossing, side by side, and writes `doc/crossings.txt`; with `RESUME=1` it keeps the cases that already gave figures in `build/crossings/` and runs only the others.
 `make layout` draws the DMGTR core in Magic into `build/layout/` and extracts it into `build/extract/`, `make picture` draws `doc/ingavar_dmgtr_layout.png` from it, and
 `make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
+`make em` lists every DC via and strap of the core with its current against the kit's limits at 90 C and writes `doc/ingavar_dmgtr_em.txt`.
+`make core_views` runs the gain, iip3 and noise benches at tt on the core as its schematic, extracted with capacitance only and extracted with its wiring resistance, and writes `doc/core_views.txt`.
 `make wiring` extracts the core with wiring resistance, measures the wiring of each ladder half and load, compares the coupling of the two mid nodes, runs the core beside its schematic, and writes `doc/ingavar_dmgtr_wiring.txt`.
 `make model` compiles the behavioural model into `build/model/ingavar.osdi`.
 `make run_record` writes every figure that the gain, iip3 and noise benches printed in the last `make test` into `doc/run_figures.txt`.
@@ -209,7 +231,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `chain/logic_cosim.spice` | the logic co-simulated in Icarus, for transient benches |
 | `logic/` | the gain decoder, test multiplexer and sequencer in SystemVerilog, the script that turns its synthesised netlist into kit cells, the reset test in `logic/reset/` and the OpenROAD flow script in `logic/flow/` |
 | `model/ingavar.va` | the behavioural model of the analog chain in Verilog-A |
-| `layout/` | the Magic Tcl script that draws the DMGTR core from the kit's device generators, its extraction and finger merge for the chain benches, the wiring and symmetry checks, and the script of its picture |
+| `layout/` | the Magic Tcl script that draws the DMGTR core from the kit's device generators, its extraction and finger merge for the chain benches, the wiring, symmetry and electromigration checks, and the script of its picture |
 | `benches/` | the chain benches, plain ngspice decks, the board and the package they share (`board.spice`, `package.spice`), and `benches/blocks/` for the block benches |
 | `python/ingavar/` | the measurements: IIP3, noise figure, gain steps, detector readings, settling time, dynamic range, the iip3 bench's trim search, the model bench and the sequencer bench |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
