@@ -8,7 +8,7 @@ it, and what that run gave. Runs marked tt are at 1.8 V and 27 C on typical devi
 DR9 and R2 were run on the schematic before the DMGTR core was drawn. Rows DR10 to DR17 come from
 block benches and from chain runs with the drawn core extracted. Rows DR19 to DR28 come from a third review
 of the built circuit and its drawn core, DR19 to DR23 of the circuit and DR24 to DR28 of the core's
-wiring, which the core's next drawing is to fix. Rows DR29 to DR33 come from a fourth review that
+wiring, which the core's redraw fixes. Rows DR29 to DR33 come from a fourth review that
 measured where the trim must move the bias. Each block's shortest bench at every corner and
 crossing is recorded in doc/crossings.txt. Runs at the locked corners and at
 the crossings are in the sign-off report.
@@ -260,38 +260,51 @@ the crossings are in the sign-off report.
        half of segment 11, with one cut per via level on every strip head. A resistance extraction of
        the core gives steps falling from 1.48 dB at code 1 to 0.21 dB at code 12.
      - high
-     - Not yet fixed. The core is to be redrawn with the ladder folded beside the loads and the pair,
-       wide stacked mid straps and via arrays on every head.
-     - None yet. Sign-off extracts the core with capacitance only, so the step rows read the layout
-       without its wiring resistance. This stands in signoff/pending as dmgtr_wiring_resistance.
+     - The core is redrawn. The ladder runs in one row beside the loads and the pair, the lowest
+       resistance nearest the drains, its upper and lower halves above and below the switch row, the
+       mid buses 6 um wide on m3 and m4, and every strip head under a via array.
+     - The core's configuration runs signoff's resistance extraction, and its step rows give STEPS
+       (CIRUN). make wiring on commit 363ea10 gives each half's wiring as 16.4 to 23.6 % of the
+       half, 0.70 to 1.86 % without the strips' own heads and the switch fingers' own diffusion and
+       contacts, against the 1 % target, in signoff/pending as dmgtr_ladder_wiring.
    * - DR25
      - The source contacts cover 35 % of each strip and every DC return shares one 0.6 um spine, so
        with resistance the tail falls 19 % and the auxiliary pair 27 %, and the gain at code 0 1.4 dB.
      - high
-     - Not yet fixed. Full source contacts, the tail diode inside the tail array and a star return
-       for the auxiliary sources are part of the redraw.
-     - None yet. In signoff/pending as dmgtr_wiring_resistance.
+     - Full source contacts on the tail, its diode and both pairs, the tail diode as one finger
+       inside each tail row on one source bar along the axis, and the auxiliary sources on bars of m3
+       and m4 returned on a 6 um riser with m5 over it to the vss pin.
+     - dmgtr_wiring at tt (make wiring on commit 363ea10) gives the tail 0.42 % and the auxiliary
+       pair 2.15 % under the schematic's, against 2 %. The auxiliary miss stands in signoff/pending as
+       dmgtr_aux_current.
    * - DR26
      - Every via on the DC paths is a single cut. Load heads carry 0.53 mA through one via1 (0.29 mA
        limit at 90 C), the load buses 1.06 mA and the tail stubs 0.735 mA through one via3 (0.48 mA).
      - high
-     - Not yet fixed. Via arrays sized to the kit's per-cut limits with 2 times margin are part of the
-       redraw.
-     - None yet. In signoff/pending as dmgtr_wiring_resistance.
+     - Via arrays and straps sized from the worst DC currents over corners and trim codes (tail
+       2.5 mA at trim code 1, auxiliary pair 0.8 mA a side at code 7).
+     - make em on commit 9daadfa lists 304 DC vias and straps from the layout script's own figures
+       against the kit's technology LEF, with a least margin of 2.33 (doc/ingavar_dmgtr_em.txt).
    * - DR27
      - The extracted mid nodes carry 1.62 pF a side against the 1 pF budget, of which 0.98 pF is the
        devices. The budget is restated at 1.3 pF.
      - medium
-     - Not yet fixed. Sources on the outer strips, inner-node columns off the mid buses and smaller
-       top switches are part of the redraw.
-     - dmgtr_mid_cap at tt on commit 4a10ef4 gives 1.62 pF, in signoff/pending as dmgtr_mid_cap.
+     - Sources on the outer strips of the main and cascode units, the switches' inner nodes joined to
+       their strips by short risers off the mid buses, and every switch at 0.6 of its former width
+       with its strips shortened to keep the segment.
+     - The mid_cap_extracted row of the core's configuration gives MIDCAP with wiring resistance
+       (CIRUN).
    * - DR28
      - mid_p and mid_n have different neighbours and gate buses of different length, so mid_p couples
        21.1 fF to vcas_aux against 10.4 fF for mid_n, and the core rejects common mode to differential
        by 38 dB with resistance.
      - medium
-     - Not yet fixed. Mirrored channel and spine orders and equal gate buses are part of the redraw.
-     - None yet. In signoff/pending as dmgtr_wiring_resistance.
+     - The lower half mirrors the upper with p and n exchanged, both ladder buses are mirror images
+       about the switch row, the mid risers stand between two tail risers, each pair of p and n lines
+       runs to the same length, and the switches have odd finger counts.
+     - make wiring on commit 363ea10 gives mid_p's and mid_n's coupling to every neighbour above 1 fF
+       within 1.92 %, and dmgtr_wiring gives 81.1 dB of common mode to differential rejection with
+       resistance (117.3 dB for the schematic).
    * - DR29
      - The trim covers temperature but not process. Across the process and resistor corners at 27 C the
        IIP3 optimum spans 0.53 to 1.9 times the auxiliary current of code 4 against a DAC of 0.65 to

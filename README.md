@@ -70,33 +70,36 @@ source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | ss_hot_lowv | ff_cold_highv | ff_hot_lowv | tt_cold_lowv | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| maximum voltage gain, code 0, 433.92 MHz (dB) | at least 15 | 18.24 | 17.68 | 16.81 | 16.93 of 20 | 17.17 | 20.34 | 15.65 | 18.14 | met |
-| smallest adjacent gain step, codes 0 to 12 (dB) | at least 1.5 | 1.833 | 1.749 | 1.876 | 1.823 of 20 | 1.783 | 1.867 | 1.751 | 1.827 | met |
-| largest adjacent gain step, codes 0 to 12 (dB) | at most 2.5 | 2.015 | 2.008 | 2.019 | 2.038 of 20 | 2.003 | 2.03 | 2.023 | 2.007 | met |
+| maximum voltage gain, code 0, 433.92 MHz (dB) | at least 15 | 18.6 | 18.15 | 17.13 | 18.15 of 20 | 17.47 | 20.79 | 16.2 | 18.48 | met |
+| smallest adjacent gain step, codes 0 to 12 (dB) | at least 1.5 | 1.995 | 1.926 | 1.994 | 1.962 of 20 | 1.845 | 2.002 | 1.993 | 1.96 | met |
+| largest adjacent gain step, codes 0 to 12 (dB) | at most 2.5 | 2.064 | 2.027 | 2.097 | 2.102 of 20 | 2.004 | 2.177 | 2.087 | 2.033 | met |
 | codes 13 to 15 against code 12, largest difference (dB) | at most 0.05 | 0 | 0 | 0 |  |  |  |  |  | met |
-| IIP3 at code 0, auxiliary pair on, referred to 50 ohm (dBm) | at least -12 | -1.064 | -5.562 | -6.078 | -0.9735 of 5 | -2.177 | -8.763 | -7.24 | -6.552 | met |
-| IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 14.71 | 11.76 | 6.968 | 14.65 of 5 | 10.71 | 10.99 | 8.227 | 10.31 | met |
-| DMGTR improvement, stretch goal (dB) | at least 12 | 14.71 |  |  |  |  |  |  |  | stretch, met |
-| noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 4.76 | 4.514 | 5.675 |  | 5.923 | 3.777 | 5.943 | 4.405 | met |
-| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.897 | 5.424 | 4.216 | 5.379 of 5 |  |  |  |  | met |
+| IIP3 at code 0, auxiliary pair on, referred to 50 ohm (dBm) | at least -12 | -1.061 | -5.965 | -5.945 | -1.519 of 5 | -2.319 | -9.494 | -7.363 | -6.6 | met |
+| IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 14.63 | 11.29 | 7.037 | 14.34 of 5 | 10.52 | 10.19 | 8.029 | 10.19 | met |
+| DMGTR improvement, stretch goal (dB) | at least 12 | 14.63 |  |  |  |  |  |  |  | stretch, met |
+| noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 4.731 | 4.475 | 5.643 |  | 5.894 | 3.76 | 5.867 | 4.38 | met |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.851 | 5.469 | 4.161 | 5.135 of 5 |  |  |  |  | met |
 | adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
 | test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
-| whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 19.17 | 16.48 | 18.03 |  |  |  |  |  | met |
+| whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 19.55 | 16.97 | 18.3 |  |  |  |  |  | met |
 | whole circuit, every code and mode change, faults | at most 0 | 0 |  |  |  |  |  |  |  | met |
-| bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9481 | 1.447 | 0.6428 |  |  |  |  |  | met |
+| bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9472 | 1.445 | 0.6431 |  |  |  |  |  | met |
 | supply power, worse of normal and test mode (mW) | at most 18 | 17.31 |  |  |  |  |  |  |  | met |
-| input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -11.75 |  |  |  |  |  |  |  | stretch, met |
-| model against transistors, gain per code, largest error (dB) | at most 0.5 | 0.0014 | 0.008 | 0.0121 |  |  |  |  |  | met |
+| input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -11.76 |  |  |  |  |  |  |  | stretch, met |
+| model against transistors, gain per code, largest error (dB) | at most 0.5 | 0.0033 | 0.0085 | 0.0204 |  |  |  |  |  | met |
 | sequencer self-checking bench, failures | at most 0 | 0 |  |  |  |  |  |  |  | met |
 | outputs unknown after reset | at most 0 | 0 |  |  |  |  |  |  |  | met |
 | routed logic, DRC and router violations | at most 0 | 0 |  |  |  |  |  |  |  | met |
 | worst setup slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 116.7 |  |  |  |  |  |  |  | met |
 | worst hold slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 0.2297 |  |  |  |  |  |  |  | met |
-| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 12.74 |  |  |  |  |  |  |  | met |
+| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 12.02 |  |  |  |  |  |  |  | met |
 | input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 63.34 | 50.76 | 86.77 |  | 47.88 | 86.74 | 84.61 | 62.67 | met |
 | auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 85.21 | 86.28 | 83.74 |  | 84.45 | 85.75 | 85.5 | 85.51 | met |
 | least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage (mV) | at least 150 | 214.7 | 165.1 | 268.9 |  | 175.1 | 192.1 | 224.1 | 170.5 | met |
-| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 18.24 | 17.68 | 16.81 |  |  |  |  |  | met |
+| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 17.5 | 17.13 | 16.43 |  |  |  |  |  | met |
+| smallest adjacent gain step, codes 0 to 12, DMGTR core extracted with its wiring resistance (dB) | at least 1.5 | 1.836 | 1.783 | 1.837 |  |  |  |  |  | met |
+| largest adjacent gain step, codes 0 to 12, DMGTR core extracted with its wiring resistance (dB) | at most 2.5 | 1.984 | 1.983 | 1.982 |  |  |  |  |  | met |
+| capacitance of each mid node at code 0, 433.92 MHz, DMGTR core alone extracted with its wiring resistance (fF) | at most 1300 | 1146 | 1169 | 1128 |  |  |  |  |  | met |
 
 The last four rows are the drawn core's, run by `signoff/ingavar_dmgtr.toml` on signoff's extraction
 of the core with its wiring resistance. The gain row is locked; the step rows hold the specification's
@@ -164,9 +167,16 @@ improvement is IIP3 with the auxiliary pair on over that with it off.
 
 | Wiring check | Figure | Target |
 |---|---|---|
-WIRING
-From `make wiring` (`doc/ingavar_dmgtr_wiring.txt`) and `make em` (`doc/ingavar_dmgtr_em.txt`) on
-commit WIRINGCOMMIT. The ladder and auxiliary-current misses stand in `signoff/pending`; the design
+| Wiring of each ladder half, segments 0 to 11 | 16.4 to 23.6 % of the half, loads 2.82 % | at most 1 % |
+| the same without the strips' own heads | 13.8 to 18.4 %, loads 0.36 % | |
+| the same without the switch fingers' own diffusion and contacts too | 0.70 to 1.86 %, loads 0.36 % | at most 1 % |
+| Tail current against the schematic's | -0.42 % | within 2 % |
+| Auxiliary current against the schematic's | -2.15 % | within 2 % |
+| Largest difference between mid_p's and mid_n's coupling to one neighbour above 1 fF | 1.92 % (vss) | within 2 % |
+| Common mode to differential rejection at code 0 | 81.1 dB (schematic 117.3 dB) | at least 50 dB |
+| Least electromigration margin of 304 DC vias and straps at 90 C | 2.33 (main drain strip, first metal) | at least 2 |
+From `make wiring` on commit 363ea10 (`doc/ingavar_dmgtr_wiring.txt`) and `make em` on commit 9daadfa
+(`doc/ingavar_dmgtr_em.txt`), which draw the same layout. The ladder and auxiliary-current misses stand in `signoff/pending`; the design
 notes give what was tried.
 
 Three checks read the drawn core. `layout/ladder_wiring.py` solves the resistance network of a
