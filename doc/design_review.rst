@@ -263,8 +263,8 @@ the crossings are in the sign-off report.
      - The core is redrawn. The ladder runs in one row beside the loads and the pair, the lowest
        resistance nearest the drains, its upper and lower halves above and below the switch row, the
        mid buses 6 um wide on m3 and m4, and every strip head under a via array.
-     - The core's configuration runs signoff's resistance extraction, and its step rows give STEPS
-       (CIRUN). make wiring on commit 363ea10 gives each half's wiring as 16.4 to 23.6 % of the
+     - The core's configuration runs signoff's resistance extraction, and its step rows give steps of 1.78 to 1.98 dB
+       at tt, ss_cold and ff_hot (clean-clone CI run of commit 9daadfa). make wiring on commit 363ea10 gives each half's wiring as 16.4 to 23.6 % of the
        half, 0.70 to 1.86 % without the strips' own heads and the switch fingers' own diffusion and
        contacts, against the 1 % target, in signoff/pending as dmgtr_ladder_wiring.
    * - DR25
@@ -292,8 +292,8 @@ the crossings are in the sign-off report.
      - Sources on the outer strips of the main and cascode units, the switches' inner nodes joined to
        their strips by short risers off the mid buses, and every switch at 0.6 of its former width
        with its strips shortened to keep the segment.
-     - The mid_cap_extracted row of the core's configuration gives MIDCAP with wiring resistance
-       (CIRUN).
+     - The mid_cap_extracted row of the core's configuration gives 1.13 to 1.17 pF with wiring resistance
+       at the three corners (clean-clone CI run of commit 9daadfa), against 1.3 pF.
    * - DR28
      - mid_p and mid_n have different neighbours and gate buses of different length, so mid_p couples
        21.1 fF to vcas_aux against 10.4 fF for mid_n, and the core rejects common mode to differential

@@ -93,6 +93,11 @@ SOURCES = {
     "dmgtr_iip3": "DMGTR block, core extracted",
 }
 
+# the core's own configuration runs signoff's extraction with wiring resistance
+CORE_SOURCES = {
+    "dmgtr_mid_cap": "DMGTR core alone, extracted with wiring resistance",
+}
+
 
 def datasheet(root, run):
     values = {name: values_of(Path(root) / name) for name in CONFIGS}
@@ -116,7 +121,11 @@ def datasheet(root, run):
             limit = " and ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
                                                    f"at most {row['max']:g}" if "max" in row else "") if part)
             unit = f" {row['unit']}" if row.get("unit") else ""
-            source = SOURCES.get(row["figure"].split(".")[0], "chain, core extracted")
+            bench = row["figure"].split(".")[0]
+            if config == "ingavar_dmgtr":
+                source = CORE_SOURCES.get(bench, "chain, core extracted with wiring resistance")
+            else:
+                source = SOURCES.get(bench, "chain, core extracted")
             misses = sorted(place for place, value in measured.items() if not meets(row, value))
             status = ("stretch, " if row.get("stretch") else "") + ("met" if not misses else "missed at " + ", ".join(misses))
             print(f"| {row.get('about', name)} | {limit}{unit} | {figure(measured[where])}{unit} | {where} | {source} | {run} | {status} |")

@@ -54,12 +54,13 @@ datasheet gives the supply impedance that the part needs.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 71612ca, started on
-24 December 2026, which exited 0 after 1611 s. `signoff/ingavar.toml` ends SIGNOFF PASS with all 30
+The figures below come from the run of `.ci/run` on a clean clone of commit 9daadfa, started on
+24 December 2026, which exited 0 after 1819 s. `signoff/ingavar.toml` ends SIGNOFF PASS with all 30
 rows and both planted faults caught, `signoff/ingavar_crossings.toml` ends SIGNOFF PASS with all 9
-rows, and `signoff/ingavar_dmgtr.toml` ends SIGNOFF PASS. Every bench runs with the package and the
-decoupling cell. The DMGTR core is simulated from the project's extraction of its layout,
-capacitance only, and every other block from its schematic. The corners are tt (1.8 V, 27 C),
+rows, and `signoff/ingavar_dmgtr.toml` ends SIGNOFF PASS with its 4 rows and both planted faults
+caught. Every bench runs with the package and the decoupling cell. The chain benches simulate the
+DMGTR core from the project's extraction of its layout, capacitance only, and every other block from
+its schematic; the core's own configuration simulates signoff's extraction with wiring resistance. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and
 capacitors low). The crossings are ss_hot_lowv (ss, 1.7 V, 85 C, passives low), ff_cold_highv (ff,
 1.9 V, -40 C, passives high), ff_hot_lowv (ff, 1.7 V, 85 C, passives high) and tt_cold_lowv (tt,
@@ -105,7 +106,7 @@ The last four rows are the drawn core's, run by `signoff/ingavar_dmgtr.toml` on 
 of the core with its wiring resistance. The gain row is locked; the step rows hold the specification's
 limits on that extraction, and the mid-node row holds the plan's 1.3 pF. The configuration signs off
 with no error in Magic's rules or the kit's KLayout deck, an LVS match and both its planted faults
-caught. The core measures AREA um2.
+caught. The core measures 66968 um2.
 
 The trim search held code 6 at tt, ss_cold, tt_cold_lowv and every mismatch sample, code 2 at
 ss_hot_lowv and code 7 at ff_hot, ff_cold_highv and ff_hot_lowv. Every figure that the gain, iip3
@@ -113,11 +114,10 @@ and noise benches printed in that run, at every corner, crossing and sample, is 
 `doc/run_figures.txt` (`make run_record`): the gain at code 0 for each trim code, the code that each
 search held and the NF at 27 and 85 C. Each block's shortest bench and the benches of the balance,
 headroom, even-order, supply path, bias loop and trim targets at every corner and crossing are in
-`doc/crossings.txt`, made by `make crossings` over five calls on commits 96a8520 to 71612ca, whose
-circuit is that of the run above (the header names the last, whose bias_op holds the tail at trim
-code 1 as well). The block benches at tt are in
-`doc/block_benches_tt.txt`, made on commit 0582bef, whose circuit is the same. trim_curve at tt
-there peaks at code 6, 5.21 dB above the nearer end code. With the package the supply ripple at
+`doc/crossings.txt`, made by `make crossings` on commit CROSSCOMMIT, whose circuit is that of the
+run above. The block benches at tt are in `doc/block_benches_tt.txt`, made on commit 0582bef before the
+core's redraw changed its ladder switches, and not made again since. trim_curve at tt in the crossings record
+peaks at TRIMCURVE. With the package the supply ripple at
 10 MHz reaches in_n by at most 0.58 of vdd's (supply_path), and the package costs 0.07 dB of IIP3 at
 tt against an ideal supply.
 
@@ -127,14 +127,16 @@ the ladder lines into the DMGTR stage in reverse order in the chain. The sequenc
 which stops it one code early, is caught by the sequencer bench.
 
 Every row of the specification is met at every corner, crossing and sample, with thin NF margins at
-85 C (5.94 dB at ff_hot_lowv and 5.92 dB at ss_hot_lowv against 6 dB). The trim line and the noise
+85 C (5.89 dB at ss_hot_lowv and 5.87 dB at ff_hot_lowv against 6 dB). The trim line and the noise
 changes that carry it were built over five revisions, each recorded with its figures in
 `doc/design_notes.rst` (Trim line of auxiliary and tail current). The project's own targets are
 missed where `signoff/pending` says: the ff cases hold the end code of the trim, the improvement is
-under 10 dB at ff_hot and ff_hot_lowv, NF at 85 C is over 5.5 dB at six cases, the gain spreads
-4.69 dB over the held codes and moves 1.21 dB over the trim codes at tt, the input stage's balance
-misses 0.3 dB at six cases, and its 870 MHz even-order products reach -45.27 dBc against -46 dBc. The
-design review table is `doc/design_review.rst`, and the failures met on the way are in
+under 10 dB at ff_hot and ff_hot_lowv, IIP3 is under -9 dBm at ff_cold_highv, NF at 85 C is over
+5.5 dB at four cases, the gain spreads 4.59 dB over the held codes and moves 1.25 dB over the trim
+codes at tt, the input stage's balance
+misses 0.3 dB at six cases, its 870 MHz even-order products reach -45.27 dBc against -46 dBc, and
+the drawn core misses its targets of ladder wiring and auxiliary current (DMGTR core layout below).
+The design review table is `doc/design_review.rst`, and the failures met on the way are in
 `doc/design_notes.rst`.
 
 ## DMGTR core layout
@@ -175,6 +177,7 @@ improvement is IIP3 with the auxiliary pair on over that with it off.
 | Largest difference between mid_p's and mid_n's coupling to one neighbour above 1 fF | 1.92 % (vss) | within 2 % |
 | Common mode to differential rejection at code 0 | 81.1 dB (schematic 117.3 dB) | at least 50 dB |
 | Least electromigration margin of 304 DC vias and straps at 90 C | 2.33 (main drain strip, first metal) | at least 2 |
+
 From `make wiring` on commit 363ea10 (`doc/ingavar_dmgtr_wiring.txt`) and `make em` on commit 9daadfa
 (`doc/ingavar_dmgtr_em.txt`), which draw the same layout. The ladder and auxiliary-current misses stand in `signoff/pending`; the design
 notes give what was tried.
@@ -268,29 +271,32 @@ violations and its worst setup and hold slack at the slow and fast corners with 
 ## CI time
 
 CI runs on 8 cores, one ngspice thread per run, with the three configurations side by side. The run
-of commit 71612ca above took 1611 s in all, inside the specification's aim of 30 minutes. The spec
-checks took 1443 s (`signoff/ingavar.toml`), 570 s (`signoff/ingavar_crossings.toml`) and 328 s
-(`signoff/ingavar_dmgtr.toml`), and the planted faults of `signoff/ingavar.toml` 147 s after its spec
-check. ngspice's own count of analysis time,
-summed over the runs of each bench, was as below. It counts elapsed time, so it grows when more runs
-than cores share the machine, as they did here.
+of commit 9daadfa above took 1819 s in all, 19 s over the specification's aim of 30 minutes, which
+stands in `signoff/pending` as ci_time. The spec checks took 1656 s (`signoff/ingavar.toml`), 597 s
+(`signoff/ingavar_crossings.toml`) and 864 s (`signoff/ingavar_dmgtr.toml`, whose gain bench runs
+112 operating points on the core with its wiring resistance), and the planted faults of
+`signoff/ingavar.toml` 145 s after its spec check. ngspice's own count of analysis time, summed over
+the runs of each bench, was as below. It counts elapsed time, so it grows when more runs than cores
+share the machine, as they did here.
 
 | Bench | Runs | Analysis time (min) |
 |---|---|---|
-| testmode | 8 | 55.0 |
-| gain, corners and samples | 23 | 53.6 |
-| gain, crossings and the drawn core's configuration | 7 | 21.9 |
-| iip3, corners and samples | 50 ngspice runs for 8 cases | 28.2 |
-| iip3, crossings | 28 ngspice runs for 4 cases | 33.0 |
-| noise, corners and crossings | 52 ngspice runs for 7 cases | 28.8 |
-| function | 3 | 6.6 |
-| function_long | 1 | 5.9 |
-| startup | 3 | 1.1 |
-| model | 6 of 36 ngspice runs that report a time | 1.3 |
-| logic_bench | 1 | 0.7 |
+| testmode | 8 | 60.6 |
+| gain, corners and samples | 23 | 57.4 |
+| gain, crossings | 4 | 8.6 |
+| gain, the drawn core's configuration with wiring resistance | 3 | 35.1 |
+| iip3, corners and samples | 50 | 38.0 |
+| iip3, crossings | 28 | 36.3 |
+| noise, corners | 22 | 9.1 |
+| noise, crossings | 30 | 26.4 |
+| function | 3 | 7.4 |
+| function_long | 1 | 6.7 |
+| startup | 3 | 1.7 |
+| model | 6 of 36 ngspice runs that report a time | 1.7 |
+| logic_bench | 1 | 0.8 |
 | power, s11, dmgtr_iip3 | 3 | 0.3 |
-| total | | 236.4 |
+| total | | 290.3 |
 
-The input_loop, bias_loop and bias_op runs and 30 of the model bench's runs (its operating point, AC
-and noise decks) print no analysis time and are not in the total. `.ci/run` prints each
+The input_loop, bias_loop, bias_op and dmgtr_mid_cap runs and 30 of the model bench's runs (its
+operating point, AC and noise decks) print no analysis time and are not in the total. `.ci/run` prints each
 configuration's bench times and its own wall time on every run.

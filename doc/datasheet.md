@@ -112,43 +112,47 @@ crossings configuration runs it, and over fixed-seed mismatch samples at tt wher
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and
 ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The crossings are ss_hot_lowv, ff_cold_highv,
 ff_hot_lowv and tt_cold_lowv. The chain is simulated with the DMGTR core extracted from its layout,
-capacitance only, and every other block from its schematic. Every bench feeds the IP through the
+capacitance only, and every other block from its schematic, except in the last four rows, where the
+core's own configuration simulates signoff's extraction of the core with its wiring resistance. Every bench feeds the IP through the
 package given under Supply. Worst is the worst figure over all of
 these, and Where says where it was found.
 
-Figures from the run of `.ci/run` on a clean clone of commit 71612ca, with the package and the
+Figures from the run of `.ci/run` on a clean clone of commit 9daadfa, with the package and the
 decoupling cell in every bench. The table is printed by
 `python3 tools/results_table.py --datasheet build/signoff RUN` from that run's values.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| maximum voltage gain, code 0, 433.92 MHz | at least 15 dB | 15.65 dB | ff_hot_lowv | chain, core extracted | CI, commit 71612ca | met |
-| smallest adjacent gain step, codes 0 to 12 | at least 1.5 dB | 1.749 dB | ss_cold | chain, core extracted | CI, commit 71612ca | met |
-| largest adjacent gain step, codes 0 to 12 | at most 2.5 dB | 2.038 dB | mismatch tt sample 5 | chain, core extracted | CI, commit 71612ca | met |
-| codes 13 to 15 against code 12, largest difference | at most 0.05 dB | 0 dB | tt | chain, core extracted | CI, commit 71612ca | met |
-| IIP3 at code 0, auxiliary pair on, referred to 50 ohm | at least -12 dBm | -8.763 dBm | ff_cold_highv | chain, core extracted | CI, commit 71612ca | met |
-| IIP3 with the auxiliary pair on, over its value with the pair off | at least 6 dB | 6.968 dB | ff_hot | chain, core extracted | CI, commit 71612ca | met |
-| DMGTR improvement, stretch goal | at least 12 dB | 14.71 dB | tt | chain, core extracted | CI, commit 71612ca | stretch, met |
-| noise figure at code 0, 433.92 MHz, from .noise | at most 6 dB | 5.943 dB | ff_hot_lowv | chain, core extracted | CI, commit 71612ca | met |
-| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone | at least 1 mV | 4.216 mV | ff_hot | chain, core extracted | CI, commit 71612ca | met |
-| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | tt | chain, core extracted | CI, commit 71612ca | met |
-| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | tt | chain, core extracted | CI, commit 71612ca | met |
-| whole circuit from power-up, transient gain at code 0 | at least 15 dB | 16.48 dB | ss_cold | chain, core extracted | CI, commit 71612ca | met |
-| whole circuit, every code and mode change, faults | at most 0 | 0 | tt | chain, core extracted | CI, commit 71612ca | met |
-| bias start-up, enable or supply ramp to every bias current within 5 percent of final | at most 5 us | 1.447 us | ss_cold | chain, core extracted | CI, commit 71612ca | met |
-| supply power, worse of normal and test mode | at most 18 mW | 17.31 mW | tt | chain, core extracted | CI, commit 71612ca | met |
-| input return loss at 433.92 MHz, stretch goal | at most -10 dB | -11.75 dB | tt | chain, core extracted | CI, commit 71612ca | stretch, met |
-| model against transistors, gain per code, largest error | at most 0.5 dB | 0.0121 dB | ff_hot | model against the chain, core extracted | CI, commit 71612ca | met |
-| sequencer self-checking bench, failures | at most 0 | 0 | tt | model with the RTL in Icarus | CI, commit 71612ca | met |
-| outputs unknown after reset | at most 0 | 0 | tt | RTL in Icarus | CI, commit 71612ca | met |
-| routed logic, DRC and router violations | at most 0 | 0 | tt | routed standard cells | CI, commit 71612ca | met |
-| worst setup slack, slow and fast corners, 5 percent derate | at least 0 ns | 116.7 ns | tt | routed standard cells | CI, commit 71612ca | met |
-| worst hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.2297 ns | tt | routed standard cells | CI, commit 71612ca | met |
-| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off | at least 6 dB | 12.74 dB | tt | DMGTR block, core extracted | CI, commit 71612ca | met |
-| input stage drain loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 47.88 deg | ss_hot_lowv | input stage schematic | CI, commit 71612ca | met |
-| auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 83.74 deg | ff_hot | bias block schematic | CI, commit 71612ca | met |
-| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage | at least 150 mV | 165.1 mV | ss_cold | bias block schematic, DMGTR tail at DC | CI, commit 71612ca | met |
-| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted | at least 15 dB | 16.81 dB | ff_hot | chain, core extracted | CI, commit 71612ca | met |
+| maximum voltage gain, code 0, 433.92 MHz | at least 15 dB | 16.2 dB | ff_hot_lowv | chain, core extracted | CI, commit 9daadfa | met |
+| smallest adjacent gain step, codes 0 to 12 | at least 1.5 dB | 1.845 dB | ss_hot_lowv | chain, core extracted | CI, commit 9daadfa | met |
+| largest adjacent gain step, codes 0 to 12 | at most 2.5 dB | 2.177 dB | ff_cold_highv | chain, core extracted | CI, commit 9daadfa | met |
+| codes 13 to 15 against code 12, largest difference | at most 0.05 dB | 0 dB | tt | chain, core extracted | CI, commit 9daadfa | met |
+| IIP3 at code 0, auxiliary pair on, referred to 50 ohm | at least -12 dBm | -9.494 dBm | ff_cold_highv | chain, core extracted | CI, commit 9daadfa | met |
+| IIP3 with the auxiliary pair on, over its value with the pair off | at least 6 dB | 7.037 dB | ff_hot | chain, core extracted | CI, commit 9daadfa | met |
+| DMGTR improvement, stretch goal | at least 12 dB | 14.63 dB | tt | chain, core extracted | CI, commit 9daadfa | stretch, met |
+| noise figure at code 0, 433.92 MHz, from .noise | at most 6 dB | 5.894 dB | ss_hot_lowv | chain, core extracted | CI, commit 9daadfa | met |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone | at least 1 mV | 4.161 mV | ff_hot | chain, core extracted | CI, commit 9daadfa | met |
+| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | tt | chain, core extracted | CI, commit 9daadfa | met |
+| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | tt | chain, core extracted | CI, commit 9daadfa | met |
+| whole circuit from power-up, transient gain at code 0 | at least 15 dB | 16.97 dB | ss_cold | chain, core extracted | CI, commit 9daadfa | met |
+| whole circuit, every code and mode change, faults | at most 0 | 0 | tt | chain, core extracted | CI, commit 9daadfa | met |
+| bias start-up, enable or supply ramp to every bias current within 5 percent of final | at most 5 us | 1.445 us | ss_cold | chain, core extracted | CI, commit 9daadfa | met |
+| supply power, worse of normal and test mode | at most 18 mW | 17.31 mW | tt | chain, core extracted | CI, commit 9daadfa | met |
+| input return loss at 433.92 MHz, stretch goal | at most -10 dB | -11.76 dB | tt | chain, core extracted | CI, commit 9daadfa | stretch, met |
+| model against transistors, gain per code, largest error | at most 0.5 dB | 0.0204 dB | ff_hot | model against the chain, core extracted | CI, commit 9daadfa | met |
+| sequencer self-checking bench, failures | at most 0 | 0 | tt | model with the RTL in Icarus | CI, commit 9daadfa | met |
+| outputs unknown after reset | at most 0 | 0 | tt | RTL in Icarus | CI, commit 9daadfa | met |
+| routed logic, DRC and router violations | at most 0 | 0 | tt | routed standard cells | CI, commit 9daadfa | met |
+| worst setup slack, slow and fast corners, 5 percent derate | at least 0 ns | 116.7 ns | tt | routed standard cells | CI, commit 9daadfa | met |
+| worst hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.2297 ns | tt | routed standard cells | CI, commit 9daadfa | met |
+| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off | at least 6 dB | 12.02 dB | tt | DMGTR block, core extracted | CI, commit 9daadfa | met |
+| input stage drain loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 47.88 deg | ss_hot_lowv | input stage schematic | CI, commit 9daadfa | met |
+| auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken | at least 45 deg | 83.74 deg | ff_hot | bias block schematic | CI, commit 9daadfa | met |
+| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage | at least 150 mV | 165.1 mV | ss_cold | bias block schematic, DMGTR tail at DC | CI, commit 9daadfa | met |
+| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted | at least 15 dB | 16.43 dB | ff_hot | chain, core extracted with wiring resistance | CI, commit 9daadfa | met |
+| smallest adjacent gain step, codes 0 to 12, DMGTR core extracted with its wiring resistance | at least 1.5 dB | 1.783 dB | ss_cold | chain, core extracted with wiring resistance | CI, commit 9daadfa | met |
+| largest adjacent gain step, codes 0 to 12, DMGTR core extracted with its wiring resistance | at most 2.5 dB | 1.984 dB | tt | chain, core extracted with wiring resistance | CI, commit 9daadfa | met |
+| capacitance of each mid node at code 0, 433.92 MHz, DMGTR core alone extracted with its wiring resistance | at most 1300 fF | 1169 fF | ss_cold | DMGTR core alone, extracted with wiring resistance | CI, commit 9daadfa | met |
 
 Every row is met. The NF rows hold with 0.06 dB to spare at ff_hot_lowv and 0.08 dB at ss_hot_lowv.
 The model meets the chain within 0.013 dB of gain at every code and corner. Beside it the model bench
@@ -213,5 +217,8 @@ the clock. The figures are in the Results table.
 
 ![DMGTR core](ingavar_dmgtr_layout.png)
 
-The core is drawn in Magic from the kit's device generators, with the main pair in common centroid,
-and measures 1.0766e5 um2.
+The core is drawn in Magic from the kit's device generators, about one axis with the lower half the
+mirror image of the upper, the main pair in common centroid and the ladder in one row beside it, and
+measures 66968 um2. With its wiring resistance each mid node carries at most 1.17 pF (ss_cold), the
+steps run from 1.78 to 1.98 dB, and the common mode to differential rejection of the core alone is
+81.1 dB at tt. Every DC via and strap carries at most half the kit's current limit at 90 C.
