@@ -147,7 +147,7 @@ The design review table is `doc/design_review.rst`, and the failures met on the 
 schematic's device names as its size variables. The core is drawn about one horizontal axis, and the
 lower half is the mirror image of the upper with p and n exchanged. The two tail rows lie along the
 axis on one source bar, with one finger of the tail diode inside each. Outward from them come the
-main pair in ABBA over BAAB with dummies, the cascodes, and the auxiliary pair interdigitated below
+main pair in ABBA over BAAB with dummies, the cascodes, and the auxiliary pair interdigitated beyond
 its cascodes, each row with its mirror image in the lower half. The ladder runs in one row to the
 right of the pair, the loads first and then the segments from the lowest resistance out, with the
 upper halves' strips above the switch row and the lower halves' below it. Both mid buses are 6 um
@@ -193,7 +193,9 @@ Three checks read the drawn core. `layout/ladder_wiring.py` solves the resistanc
 resistance extraction for each ladder segment and the loads, and gives the wiring of each half as a
 share of its strips' resistance at the nominal corner, against 1 %. Magic's extraction gives each
 strip's heads a few ohm that the kit's model already holds in its contact resistance, and the
-script prints them so that the double count can be taken out. `layout/neighbours.py` lists the
+script prints them so that the double count can be taken out. Its last column also takes out the
+wires that end on each switch finger's drain and source, the finger's own diffusion and contacts as
+the extraction draws them, and leaves the wiring that the layout script draws. `layout/neighbours.py` lists the
 coupling of mid_p to each net beside that of mid_n to the mirrored net. The `dmgtr_wiring` bench
 simulates the extracted core beside its schematic, with ideal bias, and gives the currents, the
 gain at every code and the common-mode rejection of both.
