@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-CROSSINGS = ["ss_hot_lowv", "ff_cold_highv", "ff_hot_lowv", "tt_cold_lowv"]
+CROSSINGS = ["ss_hot_lowv", "ff_cold_highv", "ff_hot_lowv", "ff_hot_lowv_rclow", "tt_cold_lowv"]
 CONFIGS = {"ingavar": "signoff/ingavar.toml", "ingavar_crossings": "signoff/ingavar_crossings.toml",
            "ingavar_dmgtr": "signoff/ingavar_dmgtr.toml"}
 
