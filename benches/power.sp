@@ -5,7 +5,7 @@ Ingavar supply power in normal and test mode
 .include benches/board.spice
 
 * en at 0.1 us, normal mode read from 2.5 to 3 us, test mode from 4.5 to 5 us
-* trim code 1 draws the most DMGTR current, its tail at the top of the trim line, so it bounds any part's power
+* trim code 1 draws the most current, its tail at the top of the trim line; code 7, with the buffer step, draws 0.09 mW less at tt
 .param vdd=1.8 trim=1 edge=200p
 vsupply supply 0 {vdd}
 vsource rf_src 0 dc 0

@@ -6,7 +6,7 @@ S {}
 E {}
 T {enable inverter, minimum size} -400 -460 0 0 0.2 0.2 {}
 T {bias diode, two 4 um fingers at 44 uA} -400 -40 0 0 0.2 0.2 {}
-T {followers, 48 x 4 um at 0.79 mA, wide for gm since their noise reaches the output directly} 0 -460 0 0 0.2 0.2 {}
+T {followers, 48 x 4 um at 0.79 mA, 1.01 mA at trim code 7, wide for gm since their noise reaches the output directly} 0 -460 0 0 0.2 0.2 {}
 T {headers open the follower drains with en low} 0 -420 0 0 0.2 0.2 {}
 T {sinks, 36 fingers of the bias diode, 0.79 mA each} 0 80 0 0 0.2 0.2 {}
 T {pull-downs hold the outputs low when off} 400 80 0 0 0.2 0.2 {}

@@ -23,31 +23,31 @@ module ingavar_model(rf_in, out_p, out_n, det, shunt_n0, shunt_n1, shunt_n2, shu
     parameter real frequency = 433.92e6 from (0:inf);
 
     // input port, as a resistor and capacitor in parallel
-    parameter real rin = 53.404 from (0:inf);
-    parameter real cin = 3.2589e-12 from [0:inf);
+    parameter real rin = 52.6543 from (0:inf);
+    parameter real cin = 3.67455e-12 from [0:inf);
 
     // voltage gain from rf_in to the differential output per code, and its phase
-    parameter real gain0_db = 19.698, gain1_db = 17.851, gain2_db = 15.945, gain3_db = 14.001, gain4_db = 12.03;
-    parameter real gain5_db = 10.044, gain6_db = 8.0555, gain7_db = 6.0572, gain8_db = 4.0612, gain9_db = 2.0617;
-    parameter real gain10_db = 0.060085, gain11_db = -1.9446, gain12_db = -3.9436;
-    parameter real phase0_deg = -64.079, phase1_deg = -59.032, phase2_deg = -54.984, phase3_deg = -51.755, phase4_deg = -49.188;
-    parameter real phase5_deg = -47.154, phase6_deg = -45.52, phase7_deg = -44.232, phase8_deg = -43.222, phase9_deg = -42.413;
-    parameter real phase10_deg = -41.78, phase11_deg = -41.275, phase12_deg = -40.877;
+    parameter real gain0_db = 19.0085, gain1_db = 16.9513, gain2_db = 14.887, gain3_db = 12.8316, gain4_db = 10.7776;
+    parameter real gain5_db = 8.73701, gain6_db = 6.70268, gain7_db = 4.67406, gain8_db = 2.65418, gain9_db = 0.637392;
+    parameter real gain10_db = -1.38935, gain11_db = -3.40399, gain12_db = -5.40419;
+    parameter real phase0_deg = -56.7511, phase1_deg = -52.4351, phase2_deg = -49.1116, phase3_deg = -46.5439, phase4_deg = -44.547;
+    parameter real phase5_deg = -42.9955, phase6_deg = -41.7618, phase7_deg = -40.7995, phase8_deg = -40.0501, phase9_deg = -39.4539;
+    parameter real phase10_deg = -38.9798, phase11_deg = -38.6145, phase12_deg = -38.3269;
 
     // third-order coefficient at the input, in 1/V^2; it is negative for a compressing amplifier
-    parameter real a3 = -9.1113 from (-inf:0);
+    parameter real a3 = -83.123 from (-inf:0);
 
     // noise voltage densities in V/sqrt(Hz): at rf_in with a 50 ohm source, and across the outputs
-    parameter real noise_density = 6.2385e-10 from [0:inf);
-    parameter real output_noise_density = 2.3035e-09 from [0:inf);
+    parameter real noise_density = 6.01155e-10 from [0:inf);
+    parameter real output_noise_density = 1.71906e-09 from [0:inf);
 
     // output common mode
-    parameter real output_level = 0.79063;
+    parameter real output_level = 0.882272;
 
     // detector: det = V0 + K A^2 through one pole, A the differential output amplitude
-    parameter real det_v0 = 0.36908;
-    parameter real det_k = 18.831;
-    parameter real det_pole = 5.097e+06 from (0:inf);
+    parameter real det_v0 = 0.368989;
+    parameter real det_k = 18.8252;
+    parameter real det_pole = 4.96971e+06 from (0:inf);
 
     real threshold, width, code, enabled, detecting;
     real gain_db, phase, vsat, vin, shaped, amplified, target;

@@ -176,12 +176,15 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 
-* trim sources at code 7, where every one is on
+* trim sources and the buffer step at code 7, where every one is on
 let headroom_mp_base_mv = 1000*(abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_base.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_0_mv = 1000*(abs(@m.xdut.xmp_dac_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_1_mv = 1000*(abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let headroom_mp_dac_2_mv = 1000*(abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp_dac_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-print headroom_mp_base_mv headroom_mp_dac_0_mv headroom_mp_dac_1_mv headroom_mp_dac_2_mv
+let headroom_mp_buffer_step_mv = 1000*(abs(@m.xdut.xmp_buffer_step.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp_buffer_step.msky130_fd_pr__pfet_01v8[vdsat]))
+print headroom_mp_base_mv headroom_mp_dac_0_mv headroom_mp_dac_1_mv headroom_mp_dac_2_mv headroom_mp_buffer_step_mv
+let ibias_buffer_code7_ua = 1e6*i(vsense_buffer)
+echo "ibias_buffer_code7_ua = $&ibias_buffer_code7_ua"
 
 * least headroom of every source, the trim sources at codes 4 and 7, the tail and its sources at code 1
 let least = min($least_code4, $base_code4)
@@ -190,6 +193,7 @@ let least = min(least, headroom_mp_base_mv)
 let least = min(least, headroom_mp_dac_0_mv)
 let least = min(least, headroom_mp_dac_1_mv)
 let least = min(least, headroom_mp_dac_2_mv)
+let least = min(least, headroom_mp_buffer_step_mv)
 let headroom_min_mv = least
 print headroom_min_mv
 
