@@ -58,6 +58,13 @@ def test_contributions_sum_device_totals_only():
     assert blocks == pytest.approx({"input": 0.25e-18 / reference**2, "dmgtr": 0.25e-18 / reference**2})
 
 
+def test_elements_placed_in_a_block_count_to_it():
+    assert noise.device_of("onoise_r.xdut.xdmgtr.rw12") == ("xdut.xdmgtr.rw12", "dmgtr")
+    assert noise.device_of("onoise_m.xdut.xdmgtr.xf18.msky130_fd_pr__nfet_01v8") == ("xdut.xdmgtr.xf18", "dmgtr")
+    assert noise.device_of("onoise_r.xpackage_supply.r1") == ("xpackage_supply", "board")
+    assert noise.device_of("onoise_rpin_en") == ("rpin_en", "board")
+
+
 def test_contributions_need_the_source():
     densities = records.read_ascii_raw(CASES / "noise_raw.txt")
     del densities["onoise_rsource"]

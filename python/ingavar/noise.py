@@ -34,11 +34,16 @@ def noise_figure_db(output_density, source_gain, source_density=None, source_ohm
 def device_of(vector):
     """The instance that an onoise vector belongs to, and its block."""
     name = vector.split(".", 1)[1] if vector.startswith("onoise.") else vector[len("onoise_"):]
-    path = [part for part in name.split(".") if part.startswith("x")]
+    parts = name.split(".")
+    path = [part for part in parts if part.startswith("x")]
     if not path:
         return name, "board"
-    if path[0] != "xdut" or len(path) < 3:
+    if path[0] != "xdut" or len(path) < 2:
         return ".".join(path), "board"
+
+    # an element placed in the block itself, such as an extracted wiring resistor
+    if len(path) == 2:
+        return ".".join(path + parts[-1:]), path[1][1:]
     return ".".join(path[:3]), path[1][1:]
 
 
