@@ -1580,3 +1580,53 @@ gives -7.92 dBm at code 1, -0.65 dBm at code 6 and -5.86 dBm at code 7, an inner
 the nearer end code, with a tone gain of 18.03 to 19.38 dB over codes 1 to 7. The ff cases hold code 7
 and ss_hot_lowv code 2, the improvement at ff_hot and ff_hot_lowv stays under 10 dB, and NF at 85 C
 is over 5.5 dB at five cases, so those targets stay open.
+
+NF at ff_hot_lowv_rclow
+-----------------------
+
+Fast devices at 1.7 V and 85 C with resistors and capacitors low read 6.02 dB at code 0 with the held
+trim code 7, against the 6 dB row (noise bench at that crossing on commit 1757895 with the crossings' limits copied in). Code 7 halves the
+DMGTR tail so that fast parts find their IIP3 null, and the gain from the source to the outputs falls
+by about 1.1 dB against code 6. The DMGTR stage's and the buffer's noise then weigh more, F - 1 of 0.87
+and 0.47 against 0.78 and 0.36 at code 6, while the input stage's 1.66 does not move. Low passives give
+the smallest loads and so the least gain. The crossing ff_hot_lowv, with high passives, read 5.87 dB.
+
+The bias block now gives the buffer one PMOS unit more at code 7 alone. MP_BUFFER_STEP, two 6 um
+fingers off vbp, feeds ibias_buffer through three 8 um switches in series on trim_bar0 to trim_bar2.
+Each follower then carries 1.01 mA in place of 0.79 mA at tt, about the tail current that code 7 gives
+up, and the power bench at tt reads 17.22 mW at code 7 against 17.31 mW at code 1, where it runs. With
+2 um switches the step kept only 143.6 mV of headroom at ss_hot_lowv, under the 150 mV row.
+
+Scratch copies of commit 1757895, noise bench at ff_hot_lowv_rclow with code 7 held:
+
+============================================  ========  =============================================
+Design                                        NF (dB)   Cost
+============================================  ========  =============================================
+none                                          6.02
+step of one unit (this design)                5.95
+step of 1.5 units                             5.93      17.64 mW at code 7 at tt, more than code 1
+step, followers 240 um                        5.92      about 30 fF more on each mid node
+step, followers 384 um                        5.87      about 120 fF more on each mid node
+step, R5 and R6 1.5 times longer              5.91      IIP3 at tt, code 6, -1.60 against -1.07 dBm
+step, R5 and R6 twice as long                 5.89      IIP3 at tt, code 6, -1.94 dBm
+R5 and R6 twice as long, no step              5.95
+followers 384 um, no step                     5.94      about 120 fF more on each mid node
+============================================  ========  =============================================
+
+An AC run of the buffer alone at tt, with 1 pF on each output, gives an input capacitance of 122 fF
+for the 192 um followers and 242 fF for 384 um ones, while dmgtr_mid_cap stands in 58 fF of MIM and
+20 fF of wire for the follower gates, so the mid-node row reads about 64 fF under the node that the
+chain sees. Wider followers would add to that and were not taken. Longer auxiliary gate resistors load
+in_p less, but lower the gate network's corner and let more of the 10 MHz product reach the auxiliary
+gates.
+
+The step also makes the followers more linear where the gain is highest. At ff_cold_highv the iip3
+bench gives -3.99 dBm at code 7 against -9.49 dBm before, and the improvement at ff_hot and
+ff_hot_lowv rises from 7.04 and 8.03 dB to 7.42 and 8.90 dB (clean-clone CI runs of commits 9daadfa
+and 74f6eb3). At tt code 7 loses IIP3 instead, -5.31 to -7.11 dBm with the core extracted with
+capacitance only and -4.85 to -6.99 dBm with it as its schematic (iip3 at tt with code 7 held and the
+search on the schematic view, commits 1757895 and 74f6eb3), so there the followers' own third-order
+term had been offsetting the stage's. In the chain runs the codes that the search holds do not change
+at any corner or crossing. On the schematic the search at tt held code 7 before and holds code 6 now,
+since code 7 then fell 3.67 dB below code 6, past the 3 dB step-up. NF at ff_hot_lowv_rclow with the
+core's wiring resistance is 6.22 dB (make crossing_noise on commit 74f6eb3).

@@ -356,3 +356,8 @@ the crossings are in the sign-off report.
        0.13 to 0.20 V (DR22). The trim DAC is centred on the lower auxiliary drains.
      - bias_op and the bias_headroom row, which takes MP_CAS among every bias source: 179.5 mV at
        ss_cold on commit 03e068e.
+   * - DR34
+     - NF at ff_hot_lowv_rclow reads 6.02 dB at the held code 7, whose halved tail lowers the gain.
+     - medium
+     - One PMOS unit more for the buffer at code 7 alone.
+     - noise at that crossing gives 5.95 dB (clean-clone CI run of commit 74f6eb3).

@@ -11,6 +11,19 @@ CONFIGS = {"ingavar": "signoff/ingavar.toml", "ingavar_crossings": "signoff/inga
            "ingavar_dmgtr": "signoff/ingavar_dmgtr.toml"}
 
 
+# rows whose status depends on the core's view; the chain runs take the core extracted with capacitance only
+VIEW_STATUS = {
+    "dmgtr_stretch": "met at code 6, which the search holds at tt on the extracted core and on its schematic",
+}
+
+
+def status_of(name, row, misses):
+    status = "stretch, " if row.get("stretch") else ""
+    if not misses and name in VIEW_STATUS:
+        return status + VIEW_STATUS[name]
+    return status + ("met" if not misses else "missed at " + ", ".join(sorted(misses)))
+
+
 def rows_of(config):
     table = tomllib.loads(Path(config).read_text())
     includes = table.get("include", [])
@@ -71,8 +84,7 @@ def main(root):
             continue
         misses = [where for where, value in measured.items() if not meets(row, value)]
         misses += ["mismatch"] if samples and not meets(row, worst(row, samples)) else []
-        status = "stretch, " if row.get("stretch") else ""
-        status += "met" if not misses else "missed at " + ", ".join(sorted(misses))
+        status = status_of(name, row, misses)
         unit = f" ({row['unit']})" if row.get("unit") else ""
         cells = [figure(own.get(corner)) for corner in CORNERS]
         cells.append(f"{figure(worst(row, samples))} of {len(samples)}" if samples else "")
@@ -127,7 +139,7 @@ def datasheet(root, run):
             else:
                 source = SOURCES.get(bench, "chain, core extracted")
             misses = sorted(place for place, value in measured.items() if not meets(row, value))
-            status = ("stretch, " if row.get("stretch") else "") + ("met" if not misses else "missed at " + ", ".join(misses))
+            status = status_of(name, row, misses)
             print(f"| {row.get('about', name)} | {limit}{unit} | {figure(measured[where])}{unit} | {where} | {source} | {run} | {status} |")
     return 0
 

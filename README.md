@@ -54,8 +54,8 @@ datasheet gives the supply impedance that the part needs.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 9daadfa, started on
-24 December 2026, which exited 0 after 1819 s. `signoff/ingavar.toml` ends SIGNOFF PASS with all 30
+The figures below come from the run of `.ci/run` on a clean clone of commit 74f6eb3, started on
+25 December 2026, which exited 0 after 1982 s. `signoff/ingavar.toml` ends SIGNOFF PASS with all 30
 rows and both planted faults caught, `signoff/ingavar_crossings.toml` ends SIGNOFF PASS with all 9
 rows, and `signoff/ingavar_dmgtr.toml` ends SIGNOFF PASS with its 4 rows and both planted faults
 caught. Every bench runs with the package and the decoupling cell. The chain benches simulate the
@@ -63,44 +63,44 @@ DMGTR core from the project's extraction of its layout, capacitance only, and ev
 its schematic; the core's own configuration simulates signoff's extraction with wiring resistance. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and
 capacitors low). The crossings are ss_hot_lowv (ss, 1.7 V, 85 C, passives low), ff_cold_highv (ff,
-1.9 V, -40 C, passives high), ff_hot_lowv (ff, 1.7 V, 85 C, passives high) and tt_cold_lowv (tt,
-1.7 V, -40 C). Mismatch rows draw fixed-seed samples at tt. The gain rows give the worst over trim
+1.9 V, -40 C, passives high), ff_hot_lowv (ff, 1.7 V, 85 C, passives high), ff_hot_lowv_rclow (ff, 1.7 V, 85 C, passives low)
+and tt_cold_lowv (tt, 1.7 V, -40 C). Mismatch rows draw fixed-seed samples at tt. The gain rows give the worst over trim
 codes 1 to 7, and the IIP3 and noise rows use the code that the trim search held at 1.8 V and 27 C on
 the corner's devices. The datasheet, `doc/datasheet.md`, gives each row's worst figure with its
 source.
 
-| Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | ss_hot_lowv | ff_cold_highv | ff_hot_lowv | tt_cold_lowv | Status |
-|---|---|---|---|---|---|---|---|---|---|---|
-| maximum voltage gain, code 0, 433.92 MHz (dB) | at least 15 | 18.6 | 18.15 | 17.13 | 18.15 of 20 | 17.47 | 20.79 | 16.2 | 18.48 | met |
-| smallest adjacent gain step, codes 0 to 12 (dB) | at least 1.5 | 1.995 | 1.926 | 1.994 | 1.962 of 20 | 1.845 | 2.002 | 1.993 | 1.96 | met |
-| largest adjacent gain step, codes 0 to 12 (dB) | at most 2.5 | 2.064 | 2.027 | 2.097 | 2.102 of 20 | 2.004 | 2.177 | 2.087 | 2.033 | met |
-| codes 13 to 15 against code 12, largest difference (dB) | at most 0.05 | 0 | 0 | 0 |  |  |  |  |  | met |
-| IIP3 at code 0, auxiliary pair on, referred to 50 ohm (dBm) | at least -12 | -1.061 | -5.965 | -5.945 | -1.519 of 5 | -2.319 | -9.494 | -7.363 | -6.6 | met |
-| IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 14.63 | 11.29 | 7.037 | 14.34 of 5 | 10.52 | 10.19 | 8.029 | 10.19 | met |
-| DMGTR improvement, stretch goal (dB) | at least 12 | 14.63 |  |  |  |  |  |  |  | stretch, met |
-| noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 4.731 | 4.475 | 5.643 |  | 5.894 | 3.76 | 5.867 | 4.38 | met |
-| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.851 | 5.469 | 4.161 | 5.135 of 5 |  |  |  |  | met |
-| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
-| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | 0 | 0 |  |  |  |  |  | met |
-| whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 19.55 | 16.97 | 18.3 |  |  |  |  |  | met |
-| whole circuit, every code and mode change, faults | at most 0 | 0 |  |  |  |  |  |  |  | met |
-| bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9472 | 1.445 | 0.6431 |  |  |  |  |  | met |
-| supply power, worse of normal and test mode (mW) | at most 18 | 17.31 |  |  |  |  |  |  |  | met |
-| input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -11.76 |  |  |  |  |  |  |  | stretch, met |
-| model against transistors, gain per code, largest error (dB) | at most 0.5 | 0.0033 | 0.0085 | 0.0204 |  |  |  |  |  | met |
-| sequencer self-checking bench, failures | at most 0 | 0 |  |  |  |  |  |  |  | met |
-| outputs unknown after reset | at most 0 | 0 |  |  |  |  |  |  |  | met |
-| routed logic, DRC and router violations | at most 0 | 0 |  |  |  |  |  |  |  | met |
-| worst setup slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 116.7 |  |  |  |  |  |  |  | met |
-| worst hold slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 0.2297 |  |  |  |  |  |  |  | met |
-| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 12.02 |  |  |  |  |  |  |  | met |
-| input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 63.34 | 50.76 | 86.77 |  | 47.88 | 86.74 | 84.61 | 62.67 | met |
-| auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 85.21 | 86.28 | 83.74 |  | 84.45 | 85.75 | 85.5 | 85.51 | met |
-| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage (mV) | at least 150 | 214.7 | 165.1 | 268.9 |  | 175.1 | 192.1 | 224.1 | 170.5 | met |
-| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 17.5 | 17.13 | 16.43 |  |  |  |  |  | met |
-| smallest adjacent gain step, codes 0 to 12, DMGTR core extracted with its wiring resistance (dB) | at least 1.5 | 1.836 | 1.783 | 1.837 |  |  |  |  |  | met |
-| largest adjacent gain step, codes 0 to 12, DMGTR core extracted with its wiring resistance (dB) | at most 2.5 | 1.984 | 1.983 | 1.982 |  |  |  |  |  | met |
-| capacitance of each mid node at code 0, 433.92 MHz, DMGTR core alone extracted with its wiring resistance (fF) | at most 1300 | 1146 | 1169 | 1128 |  |  |  |  |  | met |
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | ss_hot_lowv | ff_cold_highv | ff_hot_lowv | ff_hot_lowv_rclow | tt_cold_lowv | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| maximum voltage gain, code 0, 433.92 MHz (dB) | at least 15 | 18.6 | 18.15 | 17.14 | 18.15 of 20 | 17.47 | 20.85 | 16.27 | 16.17 | 18.48 | met |
+| smallest adjacent gain step, codes 0 to 12 (dB) | at least 1.5 | 1.995 | 1.926 | 1.994 | 1.962 of 20 | 1.846 | 2.002 | 1.993 | 1.932 | 1.96 | met |
+| largest adjacent gain step, codes 0 to 12 (dB) | at most 2.5 | 2.063 | 2.026 | 2.097 | 2.101 of 20 | 2.004 | 2.177 | 2.087 | 2.032 | 2.032 | met |
+| codes 13 to 15 against code 12, largest difference (dB) | at most 0.05 | 0 | 0 | 0 |  |  |  |  |  |  | met |
+| IIP3 at code 0, auxiliary pair on, referred to 50 ohm (dBm) | at least -12 | -1.083 | -5.971 | -5.559 | -1.515 of 5 | -2.319 | -3.992 | -6.49 | -4.805 | -6.603 | met |
+| IIP3 with the auxiliary pair on, over its value with the pair off (dB) | at least 6 | 14.61 | 11.29 | 7.422 | 14.34 of 5 | 10.52 | 15.7 | 8.902 | 7.585 | 10.18 | met |
+| DMGTR improvement, stretch goal (dB) | at least 12 | 14.61 |  |  |  |  |  |  |  |  | stretch, met at code 6, which the search holds at tt on the extracted core and on its schematic |
+| noise figure at code 0, 433.92 MHz, from .noise (dB) | at most 6 | 4.731 | 4.475 | 5.585 |  | 5.894 | 3.727 | 5.77 | 5.952 | 4.38 | met |
+| smallest detector difference between adjacent codes 0 to 6, -30 dBm tone (mV) | at least 1 | 5.853 | 5.473 | 4.161 | 5.26 of 5 |  |  |  |  |  | met |
+| adjacent codes 0 to 12 whose detector reading does not fall | at most 0 | 0 | 0 | 0 |  |  |  |  |  |  | met |
+| test-mode sequence faults: a missed or extra code step, done early, late or absent | at most 0 | 0 | 0 | 0 |  |  |  |  |  |  | met |
+| whole circuit from power-up, transient gain at code 0 (dB) | at least 15 | 19.55 | 16.96 | 18.3 |  |  |  |  |  |  | met |
+| whole circuit, every code and mode change, faults | at most 0 | 0 |  |  |  |  |  |  |  |  | met |
+| bias start-up, enable or supply ramp to every bias current within 5 percent of final (us) | at most 5 | 0.9478 | 1.447 | 0.6447 |  |  |  |  |  |  | met |
+| supply power, worse of normal and test mode (mW) | at most 18 | 17.31 |  |  |  |  |  |  |  |  | met |
+| input return loss at 433.92 MHz, stretch goal (dB) | at most -10 | -11.76 |  |  |  |  |  |  |  |  | stretch, met |
+| model against transistors, gain per code, largest error (dB) | at most 0.5 | 0.0038 | 0.0079 | 0.0209 |  |  |  |  |  |  | met |
+| sequencer self-checking bench, failures | at most 0 | 0 |  |  |  |  |  |  |  |  | met |
+| outputs unknown after reset | at most 0 | 0 |  |  |  |  |  |  |  |  | met |
+| routed logic, DRC and router violations | at most 0 | 0 |  |  |  |  |  |  |  |  | met |
+| worst setup slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 116.7 |  |  |  |  |  |  |  |  | met |
+| worst hold slack, slow and fast corners, 5 percent derate (ns) | at least 0 | 0.2297 |  |  |  |  |  |  |  |  | met |
+| DMGTR block alone, IIP3 with the auxiliary pair on over its value with the pair off (dB) | at least 6 | 12.02 |  |  |  |  |  |  |  |  | met |
+| input stage drain loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 63.34 | 50.76 | 86.77 |  | 47.88 | 86.74 | 84.61 | 83.38 | 62.67 | met |
+| auxiliary reference VGS/R loop, phase margin by Tian's probe with no DC loop broken (deg) | at least 45 | 85.21 | 86.28 | 83.74 |  | 84.45 | 85.75 | 85.5 | 83.92 | 85.51 | met |
+| least headroom of every bias source and the DMGTR tail, drain-source voltage less saturation voltage (mV) | at least 150 | 214.7 | 165.1 | 268.9 |  | 175.1 | 192.1 | 224.1 | 236.2 | 170.5 | met |
+| maximum voltage gain, code 0, 433.92 MHz, DMGTR core extracted (dB) | at least 15 | 17.5 | 17.13 | 16.43 |  |  |  |  |  |  | met |
+| smallest adjacent gain step, codes 0 to 12, DMGTR core extracted with its wiring resistance (dB) | at least 1.5 | 1.836 | 1.783 | 1.837 |  |  |  |  |  |  | met |
+| largest adjacent gain step, codes 0 to 12, DMGTR core extracted with its wiring resistance (dB) | at most 2.5 | 1.984 | 1.983 | 1.982 |  |  |  |  |  |  | met |
+| capacitance of each mid node at code 0, 433.92 MHz, DMGTR core alone extracted with its wiring resistance (fF) | at most 1300 | 1146 | 1169 | 1128 |  |  |  |  |  |  | met |
 
 The last four rows are the drawn core's, run by `signoff/ingavar_dmgtr.toml` on signoff's extraction
 of the core with its wiring resistance. The gain row is locked; the step rows hold the specification's
@@ -109,7 +109,10 @@ with no error in Magic's rules or the kit's KLayout deck, an LVS match and both 
 caught. The core measures 66968 um2.
 
 The trim search held code 6 at tt, ss_cold, tt_cold_lowv and every mismatch sample, code 2 at
-ss_hot_lowv and code 7 at ff_hot, ff_cold_highv and ff_hot_lowv. Every figure that the gain, iip3
+ss_hot_lowv and code 7 at ff_hot, ff_cold_highv, ff_hot_lowv and ff_hot_lowv_rclow, all with the
+core extracted with capacitance only. With the core as its schematic the search holds code 6 at tt,
+ss_cold and ss_hot_lowv (`signoff sim` of the iip3 bench on the core's schematic view, commit
+74f6eb3). Every figure that the gain, iip3
 and noise benches printed in that run, at every corner, crossing and sample, is in
 `doc/run_figures.txt` (`make run_record`): the gain at code 0 for each trim code, the code that each
 search held and the NF at 27 and 85 C. Each block's shortest bench and the benches of the balance,
@@ -127,13 +130,15 @@ the ladder lines into the DMGTR stage in reverse order in the chain. The sequenc
 which stops it one code early, is caught by the sequencer bench.
 
 Every row of the specification is met at every corner, crossing and sample, with thin NF margins at
-85 C (5.89 dB at ss_hot_lowv and 5.87 dB at ff_hot_lowv against 6 dB). The trim line and the noise
-changes that carry it were built over five revisions, each recorded with its figures in
-`doc/design_notes.rst` (Trim line of auxiliary and tail current). The project's own targets are
+85 C (5.95 dB at ff_hot_lowv_rclow and 5.89 dB at ss_hot_lowv against 6 dB).
+With the core's wiring resistance NF at ff_hot_lowv_rclow is 6.22 dB at code 7, against 5.82 dB with the core as its
+schematic (`make crossing_noise`, `doc/crossing_noise.txt`, commit 74f6eb3). The trim line and the
+noise changes that carry it were built over five revisions, each recorded with its figures in
+`doc/design_notes.rst` (Trim line of auxiliary and tail current, and NF at ff_hot_lowv_rclow). The project's own targets are
 missed where `signoff/pending` says: the ff cases hold the end code of the trim, the improvement is
-under 10 dB at ff_hot and ff_hot_lowv, IIP3 is under -9 dBm at ff_cold_highv, NF at 85 C is over
-5.5 dB at four cases, the gain spreads 4.59 dB over the held codes and moves 1.25 dB over the trim
-codes at tt, the input stage's balance
+under 10 dB at ff_hot, ff_hot_lowv and ff_hot_lowv_rclow, NF at 85 C is over 5.5 dB at five cases,
+NF at ff_hot_lowv_rclow is over 6 dB with the core's wiring resistance, the gain spreads 4.68 dB over
+the held codes and moves 1.25 dB over the trim codes at tt, the input stage's balance
 misses 0.3 dB at six cases, its 870 MHz even-order products reach -45.27 dBc against -46 dBc, and
 the drawn core misses its targets of ladder wiring and auxiliary current (DMGTR core layout below).
 The design review table is `doc/design_review.rst`, and the failures met on the way are in
@@ -172,7 +177,9 @@ runs the locked gain row, the two step rows and the mid-node capacitance row on 
 Generated by `make core_views` on commit dfd05f3 (`doc/core_views.txt`); the uncommitted change
 that its header notes was `doc/crossings.txt`, which `make crossings` was writing at the time. The gain is that of the
 whole chain at code 0, the iip3 and noise benches hold trim code 6 in all three views, and the
-improvement is IIP3 with the auxiliary pair on over that with it off.
+improvement is IIP3 with the auxiliary pair on over that with it off. The buffer step added since acts at trim code 7
+alone, so of these figures only the steps, which the gain bench takes over every trim code, could
+move, and in the Results run the capacitance-only steps at tt are the same to 0.001 dB.
 
 | Wiring check | Figure | Target |
 |---|---|---|
@@ -237,6 +244,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 `make extracted_iip3` runs the iip3 bench at ss_cold with the core extracted and writes `doc/extracted_iip3.txt`.
 `make em` lists every DC via and strap of the core with its current against the kit's limits at 90 C and writes `doc/ingavar_dmgtr_em.txt`.
 `make core_views` runs the gain, iip3 and noise benches at tt on the core as its schematic, extracted with capacitance only and extracted with its wiring resistance, and writes `doc/core_views.txt`.
+`make crossing_noise` runs the noise bench at ff_hot_lowv_rclow, trim code 7 held, in the same three views of the core, and writes `doc/crossing_noise.txt`.
 `make wiring` extracts the core with wiring resistance, measures the wiring of each ladder half and load, compares the coupling of the two mid nodes, runs the core beside its schematic, and writes `doc/ingavar_dmgtr_wiring.txt`.
 `make model` compiles the behavioural model into `build/model/ingavar.osdi`.
 `make run_record` writes every figure that the gain, iip3 and noise benches printed in the last `make test` into `doc/run_figures.txt`.
@@ -280,31 +288,31 @@ violations and its worst setup and hold slack at the slow and fast corners with 
 ## CI time
 
 CI runs on 8 cores, one ngspice thread per run, with the three configurations side by side. The run
-of commit 9daadfa above took 1819 s in all, 19 s over the specification's aim of 30 minutes, which
-stands in `signoff/pending` as ci_time. The spec checks took 1656 s (`signoff/ingavar.toml`), 597 s
-(`signoff/ingavar_crossings.toml`) and 864 s (`signoff/ingavar_dmgtr.toml`, whose gain bench runs
-112 operating points on the core with its wiring resistance), and the planted faults of
-`signoff/ingavar.toml` 145 s after its spec check. ngspice's own count of analysis time, summed over
-the runs of each bench, was as below. It counts elapsed time, so it grows when more runs than cores
-share the machine, as they did here.
+of commit 74f6eb3 above took 1982 s in all, 182 s over the specification's aim of 30 minutes, which
+stands in `signoff/pending` as ci_time. The spec checks took 1834 s (`signoff/ingavar.toml`), 972 s
+(`signoff/ingavar_crossings.toml`, five crossings) and 1080 s (`signoff/ingavar_dmgtr.toml`, whose
+gain bench runs 112 operating points on the core with its wiring resistance), and the planted faults
+of `signoff/ingavar.toml` 127 s after its spec check. ngspice's own count of analysis time, summed
+over the runs of each bench, was as below. It counts elapsed time, so it grows when more runs than
+cores share the machine, as they did here.
 
 | Bench | Runs | Analysis time (min) |
 |---|---|---|
-| testmode | 8 | 60.6 |
-| gain, corners and samples | 23 | 57.4 |
-| gain, crossings | 4 | 8.6 |
-| gain, the drawn core's configuration with wiring resistance | 3 | 35.1 |
-| iip3, corners and samples | 50 | 38.0 |
-| iip3, crossings | 28 | 36.3 |
+| testmode | 8 | 63.3 |
+| gain, corners and samples | 23 | 56.8 |
+| gain, crossings | 5 | 9.8 |
+| gain, the drawn core's configuration with wiring resistance | 3 | 45.2 |
+| iip3, corners and samples | 50 | 62.0 |
+| iip3, crossings | 35 | 49.6 |
 | noise, corners | 22 | 9.1 |
-| noise, crossings | 30 | 26.4 |
-| function | 3 | 7.4 |
-| function_long | 1 | 6.7 |
-| startup | 3 | 1.7 |
-| model | 6 of 36 ngspice runs that report a time | 1.7 |
-| logic_bench | 1 | 0.8 |
+| noise, crossings | 37 | 35.0 |
+| function | 3 | 6.1 |
+| function_long | 1 | 6.1 |
+| startup | 3 | 1.4 |
+| model | 6 of 36 ngspice runs that report a time | 1.4 |
+| logic_bench | 1 | 0.9 |
 | power, s11, dmgtr_iip3 | 3 | 0.3 |
-| total | | 290.3 |
+| total | | 347.0 |
 
 The input_loop, bias_loop, bias_op and dmgtr_mid_cap runs and 30 of the model bench's runs (its
 operating point, AC and noise decks) print no analysis time and are not in the total. `.ci/run` prints each
