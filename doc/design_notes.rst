@@ -1625,8 +1625,8 @@ bench gives -3.99 dBm at code 7 against -9.49 dBm before, and the improvement at
 ff_hot_lowv rises from 7.04 and 8.03 dB to 7.42 and 8.90 dB (clean-clone CI runs of commits 9daadfa
 and 74f6eb3). At tt code 7 loses IIP3 instead, -5.31 to -7.11 dBm with the core extracted with
 capacitance only and -4.85 to -6.99 dBm with it as its schematic (iip3 at tt with code 7 held and the
-search on the schematic view, commits 1757895 and 74f6eb3), so there the followers' own third-order
-term had been offsetting the stage's. In the chain runs the codes that the search holds do not change
+search on the schematic view, commits 1757895 and 74f6eb3). The followers' third-order term, which
+the step shrinks, seems to have offset part of the stage's there, but no run separated the two. In the chain runs the codes that the search holds do not change
 at any corner or crossing. On the schematic the search at tt held code 7 before and holds code 6 now,
 since code 7 then fell 3.67 dB below code 6, past the 3 dB step-up. NF at ff_hot_lowv_rclow with the
 core's wiring resistance is 6.22 dB (make crossing_noise on commit 74f6eb3).
