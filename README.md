@@ -117,10 +117,10 @@ and noise benches printed in that run, at every corner, crossing and sample, is 
 `doc/run_figures.txt` (`make run_record`): the gain at code 0 for each trim code, the code that each
 search held and the NF at 27 and 85 C. Each block's shortest bench and the benches of the balance,
 headroom, even-order, supply path, bias loop and trim targets at every corner and crossing are in
-`doc/crossings.txt`, made by `make crossings` on commit ea03ea0, whose circuit is that of the
+`doc/crossings.txt`, made by `make crossings` on commit 74f6eb3, whose circuit is that of the
 run above. The block benches at tt are in `doc/block_benches_tt.txt`, made on commit 0582bef before the
 core's redraw changed its ladder switches, and not made again since. trim_curve at tt in the crossings record
-peaks at code 6, 5.16 dB above the nearer end code. With the package the supply ripple at
+peaks at code 6, 6.83 dB above the nearer end code. With the package the supply ripple at
 10 MHz reaches in_n by at most 0.58 of vdd's (supply_path), and the package costs 0.07 dB of IIP3 at
 tt against an ideal supply.
 
@@ -139,7 +139,7 @@ missed where `signoff/pending` says: the ff cases hold the end code of the trim,
 under 10 dB at ff_hot, ff_hot_lowv and ff_hot_lowv_rclow, NF at 85 C is over 5.5 dB at five cases,
 NF at ff_hot_lowv_rclow is over 6 dB with the core's wiring resistance, the gain spreads 4.68 dB over
 the held codes and moves 1.25 dB over the trim codes at tt, the input stage's balance
-misses 0.3 dB at six cases, its 870 MHz even-order products reach -45.27 dBc against -46 dBc, and
+misses 0.3 dB or 3 degrees at seven of eight cases, its 870 MHz even-order products reach -45.27 dBc against -46 dBc, and
 the drawn core misses its targets of ladder wiring and auxiliary current (DMGTR core layout below).
 The design review table is `doc/design_review.rst`, and the failures met on the way are in
 `doc/design_notes.rst`.
