@@ -177,6 +177,11 @@ not change with the code, so its 1 dB compression point is the same at every cod
 
 ## Typical curves
 
+The curves are drawn by `make plots` from `doc/dynamic_range.txt` (commit 175880b) and
+`doc/block_benches_tt.txt` (commit 0582bef), both made before the buffer step at trim code 7. On the
+circuit of the Results run, trim_curve at tt gives -0.53 dBm at code 6 and -7.36 dBm at code 7
+(`doc/crossings.txt`, commit 74f6eb3).
+
 ![Gain per code](gain_per_code.png)
 
 ![IIP3 over trim code](iip3_trim.png)
