@@ -46,7 +46,7 @@ commit e09bbd1, the auxiliary current of one of its two devices):
 
 At code 7 the bias block also gives the buffer one PMOS unit more, so that its noise and distortion
 weigh less where the lower tail takes about 1 dB off the gain. The buffer's bias current then rises
-from 43.9 to 56.2 uA (bias_op at tt, commit 74f6eb3), and each follower carries about 1.01 mA in
+from 43.9 to 56.3 uA (bias_op at tt, commit 74f6eb3), and each follower carries about 1.01 mA in
 place of 0.79 mA.
 
 The tester measures IIP3 at code 0 with two -30 dBm tones at 430 and 440 MHz, at trim codes 2, 4 and
