@@ -24,6 +24,7 @@ save out_p out_n rf_in
 tran 50p 3u
 let output = v(out_p) - v(out_n)
 set wr_singlescale
+set numdgt=16
 wrdata tone.txt output v(rf_in)
 rusage time
 .endc

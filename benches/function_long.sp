@@ -31,6 +31,7 @@ save out_p out_n rf_in det vsupply#branch
 tran 50p 8.5u
 let output = v(out_p) - v(out_n)
 set wr_singlescale
+set numdgt=16
 wrdata long.txt output v(rf_in) v(out_p) v(out_n) v(det) i(vsupply)
 rusage time
 .endc

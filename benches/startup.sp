@@ -24,6 +24,7 @@ vtrim2 trim2_drive 0 pwl(0 0 {ramp} {vdd*floor(trim/4)})
 * reset forgets the saves, so each run saves again
 .control
 set wr_singlescale
+set numdgt=16
 set currents = ( @m.xdut.xinput.xmbl.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmp_tail_base.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbuffer.xm3.msky130_fd_pr__nfet_01v8[id] )
 set records = ( $currents v(vdd)-v(xdut.mid_p) v(vdd)-v(xdut.mid_n) )

@@ -24,6 +24,7 @@ save det done xdut.shunt_n0 xdut.shunt_n1 xdut.shunt_n2 xdut.shunt_n3 xdut.shunt
 + xdut.shunt_n6 xdut.shunt_n7 xdut.shunt_n8 xdut.shunt_n9 xdut.shunt_n10 xdut.shunt_n11
 tran 50p 8.7u
 set wr_singlescale
+set numdgt=16
 wrdata testmode.txt v(det) v(done) v(xdut.shunt_n0) v(xdut.shunt_n1) v(xdut.shunt_n2) v(xdut.shunt_n3)
 + v(xdut.shunt_n4) v(xdut.shunt_n5) v(xdut.shunt_n6) v(xdut.shunt_n7) v(xdut.shunt_n8) v(xdut.shunt_n9)
 + v(xdut.shunt_n10) v(xdut.shunt_n11)

@@ -238,7 +238,7 @@ def noise_deck(card, vdd, temp):
 
 
 def sweep_deck(card, vdd, temp, code):
-    control = ["set wr_singlescale"]
+    control = ["set wr_singlescale", "set numdgt=16"]
     for index, level in enumerate(SWEEP_DBM):
         control += [
             f"alterparam emf={iip3bench.tone_emf(level):.9g}",
@@ -254,7 +254,7 @@ def sweep_deck(card, vdd, temp, code):
 def detector_deck(card, vdd, temp, settle, length):
     emf = iip3bench.tone_emf(DETECTOR_DBM)
     step = 50e-12
-    control = ["set wr_singlescale"]
+    control = ["set wr_singlescale", "set numdgt=16"]
     for code in CODES:
         control += code_lines(code, vdd) + [
             f"tran {step:g} {settle + length:.9g} 0 {step:g}",

@@ -48,6 +48,7 @@ def deck(trim, vdd=None, temp=None):
         "tran 15p 200n 0 15p",
         "let output = v(out_p) - v(out_n)",
         "set wr_singlescale",
+        "set numdgt=16",
         "wrdata record.txt output",
         "rusage time",
         ".endc",

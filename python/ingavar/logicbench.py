@@ -271,7 +271,6 @@ def deck(schedule):
         f"tran {STEP:.12g} {schedule.stop:.12g} 0 {STEP:.12g}",
         "let output = v(out_p) - v(out_n)",
         "set wr_singlescale",
-        # ten digits cannot tell apart two time points that the logic's breakpoints set a few attoseconds apart
         "set numdgt=16",
         "wrdata record.txt " + " ".join(name if name == "output" else f"v({name})" for name in COLUMNS),
         "rusage time",

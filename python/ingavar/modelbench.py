@@ -192,6 +192,7 @@ def input_block(bias, temperature):
         "tran 15p 200n 0 15p",
         "let output = v(in_p) - v(in_n)",
         "set wr_singlescale",
+        "set numdgt=16",
         "wrdata record.txt output",
         ".endc",
     ]
@@ -253,6 +254,7 @@ def dmgtr_block(bias, in_dc, input_amplitude, temperature):
         "tran 15p 200n 0 15p",
         "let output = v(out_p) - v(out_n)",
         "set wr_singlescale",
+        "set numdgt=16",
         "wrdata record.txt output",
         ".endc",
     ]
@@ -283,6 +285,7 @@ def detector_block(bias, out_dc, temperature):
         "save det",
         "tran 50p 900n 0 50p",
         "set wr_singlescale",
+        "set numdgt=16",
         "wrdata record.txt det",
         ".endc",
     ]
@@ -414,6 +417,7 @@ def model_iip3(card, temperature):
         "tran 15p 200n 0 15p",
         "let output = v(out_p) - v(out_n)",
         "set wr_singlescale",
+        "set numdgt=16",
         "wrdata record.txt output",
         ".endc",
     ]
@@ -479,6 +483,7 @@ def chain_detector(temperature):
         "tran 200p 1.6u",
         "let output = v(out_p) - v(out_n)",
         "set wr_singlescale",
+        "set numdgt=16",
         "wrdata record.txt output det",
         ".endc",
     ]

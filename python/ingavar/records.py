@@ -38,6 +38,9 @@ def read_waveform(path):
     """Time and value of a two-column wrdata file, with time strictly rising."""
     table = read_columns(path, 2)
     time, value = table[:, 0], table[:, 1]
+
+    # the transient decks write 16 digits, since wrdata's default of ten cannot tell apart time points
+    # that breakpoints set a few attoseconds apart
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise RecordError(f"{path}: time does not rise through the record")
     return time, value
